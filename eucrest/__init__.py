@@ -1,0 +1,1 @@
+"""Eucrest: analog layout primitives drawn from the kits' own rules."""

@@ -1,0 +1,130 @@
+"""The configuration's cells, the converter specification, and writing cells out."""
+from importlib import import_module
+from pathlib import Path
+
+import yaml
+
+from eucrest import kit as kits
+
+
+class SpecError(ValueError):
+    pass
+
+
+def _builder(module, function):
+    def build(kit, **params):
+        return getattr(import_module(module), function)(kit, **params)
+    build.__name__ = function
+    return build
+
+
+CELLS = {
+    "tapstrip": _builder("eucrest.primitives.strips", "tapstrip"),
+    "wellstrip": _builder("eucrest.primitives.strips", "wellstrip"),
+    "guardring": _builder("eucrest.primitives.guardring", "guardring"),
+    "diffpair": _builder("eucrest.primitives.diffpair", "diffpair"),
+    "preamp": _builder("eucrest.cells.preamp", "preamp"),
+    "latch": _builder("eucrest.cells.latch", "latch"),
+}
+
+
+PRIMITIVES = {
+    "mos": _builder("eucrest.primitives.mos", "mos"),
+    "diffpair": _builder("eucrest.primitives.diffpair", "diffpair"),
+    "resistor": _builder("eucrest.primitives.resistor", "resistor"),
+    "guardring": _builder("eucrest.primitives.guardring", "guardring"),
+    "tapstrip": _builder("eucrest.primitives.strips", "tapstrip"),
+    "wellstrip": _builder("eucrest.primitives.strips", "wellstrip"),
+}
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def load_spec(path, kitname):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: no such specification file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SpecError(f"{path}: not valid YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise SpecError(f"{path}: the specification is not a mapping")
+
+    resolution = data.get("resolution")
+    if not isinstance(resolution, int) or isinstance(resolution, bool):
+        raise SpecError(f"{path}: resolution is missing or not a whole number")
+
+    if not isinstance(data.get("kits"), dict):
+        raise SpecError(f"{path}: kits is missing or not a mapping")
+    entry = data["kits"].get(kitname)
+    if not isinstance(entry, dict):
+        raise SpecError(f"{path}: kits.{kitname} is missing or not a mapping")
+    for key in ("vdd", "refn", "refp"):
+        if not _is_number(entry.get(key)):
+            raise SpecError(f"{path}: kits.{kitname}.{key} is missing or not a number")
+
+    sizes = entry.get("sizes", {})
+    if not isinstance(sizes, dict):
+        raise SpecError(f"{path}: kits.{kitname}.sizes is not a mapping")
+    for cell, params in sizes.items():
+        if params is not None and not isinstance(params, dict):
+            raise SpecError(f"{path}: kits.{kitname}.sizes.{cell} is not a mapping")
+    return data
+
+
+def _write(cells, out_dir):
+    out_dir = Path(out_dir)
+    (out_dir / "gds").mkdir(parents=True, exist_ok=True)
+    (out_dir / "spice").mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in cells:
+        gds = out_dir / "gds" / f"{cell.name}.gds"
+        spice = out_dir / "spice" / f"{cell.name}.spice"
+        cell.write(gds)
+        cell.schematic.write(spice)
+        written += [gds, spice]
+    return written
+
+
+def build(kitname, spec_path, out_dir, cells=None):
+    kit = kits.load(kitname)
+    spec = load_spec(spec_path, kitname)
+    sizes = spec["kits"][kitname].get("sizes") or {}
+
+    names = list(CELLS) if not cells else list(cells)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise SpecError(f"unknown cell {', '.join(unknown)}: the cells are {', '.join(CELLS)}")
+
+    # Draw everything before writing anything, so a failing cell leaves no partial build.
+    drawn = []
+    for name in names:
+        params = sizes.get(name) or {}
+        cell = CELLS[name](kit, **params)
+        if cell.schematic is None:
+            raise ValueError(f"{name}: the cell has no schematic")
+        drawn.append(cell)
+    return _write(drawn, out_dir)
+
+
+def value(text):
+    for kind in (int, float):
+        try:
+            return kind(text)
+        except ValueError:
+            pass
+    return text
+
+
+def prim(name, kitname, params, out_dir):
+    if name not in PRIMITIVES:
+        raise ValueError(f"unknown primitive {name!r}: accepted primitives are {', '.join(PRIMITIVES)}")
+    kit = kits.load(kitname)
+    parsed = {key: value(item) if isinstance(item, str) else item for key, item in params.items()}
+    cell = PRIMITIVES[name](kit, **parsed)
+    if cell.schematic is None:
+        raise ValueError(f"{name}: the primitive has no schematic")
+    return _write([cell], out_dir)

@@ -1,0 +1,615 @@
+"""Rows of devices stacked bottom to top, wired through channels of third-metal tracks.
+
+Every device terminal is brought out on a second-metal stub: diffusion strips and upper
+resistor heads go up, gates and lower resistor heads go down. In the channel between two
+items each net has a third-metal track. A net with tracks in several channels, or on a tap
+bar, is joined by a second-metal column in the spine to the right of every row.
+"""
+from dataclasses import dataclass, field
+
+from eucrest.layout import Cell
+
+
+def up(value, step=10):
+    return -(-value // step) * step
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: int
+    y: int
+    side: str            # "up" or "down"
+
+
+@dataclass
+class Island:
+    """One diffusion island: strip nets left to right, and the gate net of each finger."""
+    strips: list
+    gates: list
+    w: float
+    l: float
+    name: str = ""
+
+    def __post_init__(self):
+        if len(self.strips) != len(self.gates) + 1:
+            raise ValueError(f"island {self.name}: {len(self.gates)} gates need "
+                             f"{len(self.gates) + 1} strips, not {len(self.strips)}")
+
+
+@dataclass
+class Strip:
+    """One resistor strip: the nets of its upper and lower heads and its body length in um."""
+    top: str
+    bottom: str
+    l: float
+
+
+@dataclass
+class Placed:
+    top: int = 0
+    bottom: int = 0
+    left: int = 0
+    right: int = 0
+    terminals: list = field(default_factory=list)
+
+
+class Rules:
+    """Derived dimensions in nm, all from the kit's rules."""
+
+    def __init__(self, kit):
+        nm = kit.nm
+        self.licon = nm("licon.1")
+        self.licon_space = nm("licon.2")
+        self.diff_licon = nm("licon.5c")
+        self.licon_gate = nm("licon.11")
+        self.poly_licon_diff = up(nm("licon.14")) + 10
+        self.poly_licon_side = nm("licon.8")
+        self.poly_licon_end = nm("licon.8a")
+        self.npc_over = nm("npc.5")
+        self.li_end = nm("li.5")
+        self.li_area = kit.rule("li.6") * 1e6
+        self.mcon = nm("ct.1")
+        self.mcon_space = nm("ct.2")
+        self.m1_side = nm("m1.4")
+        self.m1_end = nm("m1.5")
+        self.m1_space = nm("m1.2")
+        self.m1_area = kit.rule("m1.6") * 1e6
+        self.via = nm("via.1a")
+        self.via_m1_side = nm("via.4a")
+        self.via_m1_end = nm("via.5a")
+        self.via_m2_side = nm("m2.4")
+        self.via_m2_end = nm("m2.5")
+        self.m2_width = nm("m2.1")
+        self.m2_space = nm("m2.2")
+        self.via2 = nm("via2.1a")
+        self.via2_m2_side = nm("via2.4")
+        self.via2_m2_end = nm("via2.5")
+        self.via2_m3 = nm("m3.4")
+        self.m3_width = nm("m3.1")
+        self.m3_space = nm("m3.2")
+        self.poly_space = nm("poly.2")
+        self.endcap = nm("poly.8")
+        self.diff_space = nm("difftap.3")
+        self.tap_licon = nm("licon.7")
+        self.implant = max(nm("nsd.5a"), nm("psd.5a"), nm("psd.5b"))
+        self.well_p = nm("difftap.8")
+        self.well_n = nm("difftap.10")
+
+        # pads: a via1 pad is 2 x side by 2 x end around the cut, ends along the stub
+        self.pad1 = (self.via + 2 * max(self.via_m1_side, self.via_m2_side),
+                     self.via + 2 * max(self.via_m1_end, self.via_m2_end))
+        self.pad2 = (self.via2 + 2 * self.via2_m2_side, self.via2 + 2 * self.via2_m2_end)
+        self.stub = up(max(self.m2_width, 200))
+        widest = max(self.pad1[0], self.pad2[0], self.stub)
+        self.stub_pitch = up(widest + self.m2_space)
+        self.track = up(max(self.m3_width, self.via2 + 2 * self.via2_m3))
+        self.track_pitch = up(self.track + self.m3_space) + 10
+        # a gate head: poly pad around one licon, li1, mcon and met1 stacked, via1 on top
+        self.head_poly = (self.licon + 2 * self.poly_licon_side, self.licon + 2 * self.poly_licon_end)
+        self.min_pitch = up(max(self.head_poly[0] + self.poly_space, self.stub_pitch, 500))
+        self.tap = self.licon + 2 * self.tap_licon
+        self.clear = 600       # item edge to the first or last track centre
+
+
+def _column(cell, rules, x, y0, y1):
+    """Licons, li1, mcons and met1 down a diffusion strip centred at x, within y0..y1.
+    Returns the met1 box; the box's top holds room for a via1."""
+    r = rules
+    count = max(1, (y1 - y0 - 2 * r.diff_licon + r.licon_space) // (r.licon + r.licon_space))
+    span = count * r.licon + (count - 1) * r.licon_space
+    start = (y0 + y1 - span) // 2
+    half = r.licon // 2
+    for index in range(count):
+        bottom = start + index * (r.licon + r.licon_space)
+        cell.rect("licon", x - half, bottom, x + half, bottom + r.licon)
+    li_low, li_high = start - r.li_end, start + span + r.li_end
+    while (li_high - li_low) * r.licon < r.li_area:
+        li_low, li_high = li_low - 5, li_high + 5
+    cell.rect("li1", x - half, li_low, x + half, li_high)
+    count = max(1, (li_high - li_low + r.mcon_space) // (r.mcon + r.mcon_space))
+    span = count * r.mcon + (count - 1) * r.mcon_space
+    start = (li_low + li_high - span) // 2
+    for index in range(count):
+        bottom = start + index * (r.mcon + r.mcon_space)
+        cell.rect("mcon", x - half, bottom, x + half, bottom + r.mcon)
+    return start - r.m1_end, start + span + r.m1_end
+
+
+def _via1(cell, rules, x, y):
+    r = rules
+    half = r.via // 2
+    cell.rect("via", x - half, y - half, x + half, y + half)
+    w, h = r.pad1
+    cell.rect("met1", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    cell.rect("met2", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+
+
+def _via2(cell, rules, x, y):
+    r = rules
+    half = r.via2 // 2
+    cell.rect("via2", x - half, y - half, x + half, y + half)
+    w, h = r.pad2
+    cell.rect("met2", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    cell.rect("met3", x - r.track // 2, y - r.track // 2, x + r.track // 2, y + r.track // 2)
+
+
+class DeviceRow:
+    """Islands of one kind of transistor side by side, diffusion bottoms aligned."""
+
+    def __init__(self, kind, islands):
+        if kind not in ("n", "p"):
+            raise ValueError(f"row kind must be n or p, not {kind!r}")
+        self.kind = kind
+        self.islands = islands
+
+    def pitch(self, rules, l):
+        pitch = max(l + 2 * rules.licon_gate + rules.licon, rules.min_pitch)
+        return up(pitch)
+
+    def width(self, rules):
+        total = 0
+        for island in self.islands:
+            l = round(island.l * 1000)
+            end = rules.diff_licon + rules.licon // 2
+            total += 2 * end + len(island.gates) * self.pitch(rules, l) + rules.diff_space + 2 * rules.implant
+        return total
+
+    def draw(self, cell, rules, x0, y0):
+        """Draw with the lowest head pad at y0. Returns the placed extent and terminals."""
+        r = rules
+        head_low = y0
+        pad1_h = r.pad1[1]
+        head_centre = head_low + pad1_h // 2
+        licon_low = head_centre - r.licon // 2
+        # heads sit low enough that their li1 and met1 clear the strip columns diagonally
+        diff_bottom = max(licon_low + r.licon + r.poly_licon_diff, head_centre + r.pad1[1] // 2 + 350)
+        placed = Placed(bottom=y0, left=x0)
+        x = x0 + r.implant
+        tops = []
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        for island in self.islands:
+            w = round(island.w * 1000)
+            l = round(island.l * 1000)
+            pitch = self.pitch(r, l)
+            end = r.diff_licon + r.licon // 2
+            length = 2 * end + len(island.gates) * pitch
+            cell.rect("diff", x, diff_bottom, x + length, diff_bottom + w)
+            strip_x = [x + end + index * pitch for index in range(len(island.strips))]
+            for sx, net in zip(strip_x, island.strips):
+                low, high = _column(cell, r, sx, diff_bottom, diff_bottom + w)
+                via_y = high - pad1_h // 2 + (r.pad1[1] - (r.mcon + 2 * r.m1_end)) // 2
+                via_y = max(via_y, low + pad1_h // 2)
+                cell.rect("met1", sx - r.pad1[0] // 2, low, sx + r.pad1[0] // 2, via_y + pad1_h // 2)
+                _via1(cell, r, sx, via_y)
+                placed.terminals.append(Terminal(net, sx, via_y, "up"))
+                tops.append(via_y + pad1_h // 2)
+            for index, net in enumerate(island.gates):
+                gx = (strip_x[index] + strip_x[index + 1]) // 2
+                half = l // 2
+                poly_top = diff_bottom + w + r.endcap
+                head_w = max(r.head_poly[0], l)
+                cell.rect("poly", gx - half, licon_low - r.poly_licon_end, gx + half, poly_top)
+                cell.rect("poly", gx - head_w // 2, licon_low - r.poly_licon_end,
+                          gx + head_w // 2, licon_low + r.licon + r.poly_licon_end)
+                lh = r.licon // 2
+                cell.rect("licon", gx - lh, licon_low, gx + lh, licon_low + r.licon)
+                li_h = max(r.licon + 2 * r.li_end, up(int(r.li_area / r.licon) + 10))
+                li_low = head_centre - li_h // 2
+                cell.rect("li1", gx - lh, li_low, gx + lh, li_low + li_h)
+                cell.rect("mcon", gx - lh, head_centre - lh, gx + lh, head_centre + lh)
+                _via1(cell, r, gx, head_centre)
+                placed.terminals.append(Terminal(net, gx, head_centre, "down"))
+                tops.append(poly_top)
+            # npc over every poly licon of the island
+            cell.rect("npc", strip_x[0], licon_low - r.npc_over, strip_x[-1],
+                      licon_low + r.licon + r.npc_over)
+            x += length + r.diff_space + 2 * r.implant
+        placed.right = x
+        placed.top = max(tops)
+        placed.diff = (diff_bottom, diff_bottom + max(round(i.w * 1000) for i in self.islands))
+        # one implant and one well over the whole row, so islands never leave a narrow gap
+        first = x0 + r.implant
+        last = x - r.diff_space - r.implant
+        cell.rect(implant, first - r.implant, diff_bottom - r.implant, last + r.implant,
+                  placed.diff[1] + r.implant)
+        if self.kind == "p":
+            cell.rect("nwell", first - r.well_p, diff_bottom - r.well_p, last + r.well_p,
+                      placed.diff[1] + r.well_p)
+        return placed
+
+
+class ResistorRow:
+    """High-resistance poly strips side by side; heads carry the terminals."""
+
+    def __init__(self, strips, kit):
+        self.strips = strips
+        self.kit = kit
+
+    def dims(self, rules):
+        kit = self.kit
+        nm = kit.nm
+        return dict(
+            width=nm("poly.res.width"),
+            slot=(nm("licon.1b"), nm("licon.1c")),
+            head_over=nm("licon.8a"),
+            pitch=up(nm("poly.res.width") + nm("poly.9")),
+            psdm=nm("rpm.4"),
+            npc=nm("rpm.5"),
+            rpm=nm("rpm.3"),
+            rpm_width=nm("rpm.1a"),
+        )
+
+    def width(self, rules):
+        d = self.dims(rules)
+        return len(self.strips) * d["pitch"] + 2 * d["rpm"] + d["rpm_width"]
+
+    def draw(self, cell, rules, x0, y0):
+        r = rules
+        d = self.dims(rules)
+        slot_w, slot_l = d["slot"]
+        head = slot_l + d["head_over"]
+        longest = max(round(s.l * 1000) for s in self.strips)
+        margin = d["rpm"] + d["rpm_width"] // 2
+        placed = Placed(bottom=y0, left=x0)
+        # pads sit at the outer end of each head
+        bottom_poly = y0 + d["rpm"]
+        first = x0 + margin + d["width"] // 2
+        tops = []
+        for index, strip in enumerate(self.strips):
+            cx = first + index * d["pitch"]
+            l = round(strip.l * 1000)
+            body0 = bottom_poly + head
+            body1 = body0 + l
+            top_poly = body1 + head
+            half = d["width"] // 2
+            cell.rect("poly", cx - half, bottom_poly, cx + half, top_poly)
+            cell.rect("poly_res", cx - half, body0, cx + half, body1)
+            cell.rect("npc", cx - half - d["npc"], bottom_poly - d["npc"], cx + half + d["npc"],
+                      top_poly + d["npc"])
+            for lo, hi, net, side in ((body0 - slot_l, body0, strip.bottom, "down"),
+                                      (body1, body1 + slot_l, strip.top, "up")):
+                sh = slot_w // 2
+                cell.rect("licon", cx - sh, lo, cx + sh, hi)
+                cell.rect("li1", cx - half, lo - d["head_over"], cx + half, hi + d["head_over"])
+                count = max(1, (hi - lo + r.mcon_space) // (r.mcon + r.mcon_space))
+                span = count * r.mcon + (count - 1) * r.mcon_space
+                start = (lo + hi - span) // 2
+                mh = r.mcon // 2
+                for k in range(count):
+                    cell.rect("mcon", cx - mh, start + k * (r.mcon + r.mcon_space),
+                              cx + mh, start + k * (r.mcon + r.mcon_space) + r.mcon)
+                m1_low, m1_high = start - r.m1_end, start + span + r.m1_end
+                if side == "down":
+                    via_y = m1_low + r.pad1[1] // 2
+                else:
+                    via_y = m1_high - r.pad1[1] // 2
+                cell.rect("met1", cx - r.pad1[0] // 2, m1_low, cx + r.pad1[0] // 2, m1_high)
+                _via1(cell, r, cx, via_y)
+                placed.terminals.append(Terminal(net, cx, via_y, side))
+            tops.append(top_poly)
+        last = first + (len(self.strips) - 1) * d["pitch"]
+        top = max(tops)
+        cell.rect("psdm", first - d["width"] // 2 - d["psdm"], bottom_poly - d["psdm"],
+                  last + d["width"] // 2 + d["psdm"], top + d["psdm"])
+        rpm_low = first - d["width"] // 2 - d["rpm"]
+        rpm_high = last + d["width"] // 2 + d["rpm"]
+        if rpm_high - rpm_low < d["rpm_width"]:
+            grow = up((d["rpm_width"] - (rpm_high - rpm_low)) // 2 + 5, 5)
+            rpm_low, rpm_high = rpm_low - grow, rpm_high + grow
+        cell.rect("rpm", rpm_low, bottom_poly - d["rpm"], rpm_high, top + d["rpm"])
+        placed.top = top + d["rpm"]
+        placed.bottom = min(y0, bottom_poly - d["rpm"])
+        placed.right = last + margin + d["width"] // 2
+        return placed
+
+
+class TapBar:
+    """A horizontal tap bar across the stack: p+ in substrate or n+ in n-well."""
+
+    def __init__(self, kind, net):
+        if kind not in ("p", "n"):
+            raise ValueError(f"tap kind must be p or n, not {kind!r}")
+        self.kind = kind
+        self.net = net
+
+    def width(self, rules):
+        return 0
+
+    def draw(self, cell, rules, x0, y0, x1):
+        r = rules
+        low = y0 + r.implant + (r.well_n if self.kind == "n" else 0)
+        box = draw_tap(cell, r, x0, low, x1, low + r.tap, self.kind)
+        placed = Placed(bottom=y0, left=x0, right=x1)
+        placed.top = box[3] + r.implant + (r.well_n if self.kind == "n" else 0)
+        placed.bar = box
+        return placed
+
+
+def draw_tap(cell, rules, x0, y0, x1, y1, kind):
+    """Tap diffusion with its implant, licons, li1, mcons and a met1 bar. Returns the tap box."""
+    r = rules
+    cell.rect("tap", x0, y0, x1, y1)
+    cell.rect("psdm" if kind == "p" else "nsdm", x0 - r.implant, y0 - r.implant,
+              x1 + r.implant, y1 + r.implant)
+    if kind == "n":
+        cell.rect("nwell", x0 - r.well_n, y0 - r.well_n, x1 + r.well_n, y1 + r.well_n)
+    _contacts_along(cell, r, x0, y0, x1, y1)
+    return (x0, y0, x1, y1)
+
+
+def _contacts_along(cell, r, x0, y0, x1, y1):
+    """Licons, li1, mcons and met1 along a tap bar, horizontal or vertical by its long side."""
+    horizontal = (x1 - x0) >= (y1 - y0)
+    a0, a1, c0, c1 = (x0, x1, y0, y1) if horizontal else (y0, y1, x0, x1)
+    middle = (c0 + c1) // 2
+
+    def put(layer, lo, hi, half):
+        box = (lo, middle - half, hi, middle + half)
+        cell.rect(layer, *(box if horizontal else (box[1], box[0], box[3], box[2])))
+
+    def row(size, space, margin, layer):
+        count = max(1, (a1 - a0 - 2 * margin + space) // (size + space))
+        span = count * size + (count - 1) * space
+        first = (a0 + a1 - span) // 2
+        for index in range(count):
+            lo = first + index * (size + space)
+            put(layer, lo, lo + size, size // 2)
+        return first, first + span
+
+    row(r.licon, r.licon_space, r.tap_licon, "licon")
+    put("li1", a0, a1, r.licon // 2)
+    first, last = row(r.mcon, r.mcon_space, r.m1_end, "mcon")
+    put("met1", min(first - r.m1_end, a0), max(last + r.m1_end, a1), r.mcon // 2 + r.m1_side)
+
+
+class Stack:
+    """Items bottom to top: DeviceRow, ResistorRow and TapBar. Ports are labelled on third metal,
+    or on a tap bar's first metal for a net that has no track."""
+
+    def __init__(self, kit, name, ports):
+        self.kit = kit
+        self.rules = Rules(kit)
+        self.cell = Cell(kit, name)
+        self.ports = list(ports)
+        self.items = []
+        self.rings = []
+        self.wells = []
+        self.min_width = 0
+
+    def add(self, item):
+        self.items.append(item)
+        return len(self.items) - 1
+
+    def ring(self, bottom, top):
+        """Close a guard ring between two tap bars of the same kind."""
+        for index in (bottom, top):
+            if not isinstance(self.items[index], TapBar):
+                raise ValueError("a ring joins two tap bars")
+        self.rings.append((bottom, top))
+
+    def well(self, first, last):
+        """One n-well over items first to last, the whole width, for p rows and their n taps."""
+        self.wells.append((first, last))
+
+    def draw(self):
+        r = self.rules
+        cell = self.cell
+        for index, item in enumerate(self.items):
+            if not isinstance(item, TapBar) and index in (0, len(self.items) - 1):
+                raise ValueError(f"{cell.name}: a row needs an item above and below for its wiring")
+        inner = max([item.width(r) for item in self.items] + [self.min_width])
+        margin = r.tap + 2 * r.implant + r.diff_space + r.well_n + 400
+        row_x = margin
+        right = row_x + inner + 400
+        tap_x0, tap_x1 = row_x - 400 - r.tap, right
+
+        # terminal positions across do not depend on height, so a dry run orders the tracks
+        dry = []
+        for item in self.items:
+            if isinstance(item, TapBar):
+                dry.append([])
+            else:
+                dry.append(item.draw(Cell(self.kit, "dry"), r, row_x, 0).terminals)
+        orders = [self._order([t for t in dry[index] if t.side == "up"],
+                              [t for t in dry[index + 1] if t.side == "down"])
+                  for index in range(len(self.items) - 1)]
+
+        y = 0
+        placed = []
+        channels = []
+        for index, item in enumerate(self.items):
+            if isinstance(item, TapBar):
+                item_placed = item.draw(cell, r, tap_x0, y, tap_x1)
+            else:
+                item_placed = item.draw(cell, r, row_x, y)
+            placed.append(item_placed)
+            if index < len(orders):
+                tracks = orders[index]
+                base = item_placed.top + r.clear
+                channels.append({net: base + k * r.track_pitch for k, net in enumerate(tracks)})
+                y = base + max(len(tracks) - 1, 0) * r.track_pitch + r.clear
+        self.placed = placed
+        self.channels = channels
+        for first, last in self.wells:
+            low = placed[first].bottom - r.well_n
+            high = placed[last].top
+            cell.rect("nwell", tap_x0 - r.well_n, low, tap_x1 + r.well_n, high)
+        self._wire(placed, channels, tap_x0, tap_x1, right)
+        return cell
+
+    def _order(self, below, above):
+        """Tracks bottom to top: nets of the lower item only, shared nets, upper item only.
+        A shared net whose rising stub passes near another shared net's falling stub must lie
+        below it. Where those constraints form a loop, a net's falling stubs get a track of
+        their own at the top, keyed (net, "upper"), and the spine joins the two."""
+        below_nets = list(dict.fromkeys(t.net for t in below))
+        above_nets = list(dict.fromkeys(t.net for t in above))
+        split = []
+        while True:
+            shared = [net for net in below_nets if net in above_nets and net not in split]
+            after = {net: set() for net in shared}
+            for rising in below:
+                for falling in above:
+                    if (rising.net in shared and falling.net in shared and rising.net != falling.net
+                            and abs(rising.x - falling.x) < self.rules.stub_pitch):
+                        after[rising.net].add(falling.net)
+            ordered = []
+            waiting = {net: sum(net in later for later in after.values()) for net in shared}
+            ready = [net for net in shared if waiting[net] == 0]
+            while ready:
+                net = ready.pop(0)
+                ordered.append(net)
+                for later in sorted(after[net], key=shared.index):
+                    waiting[later] -= 1
+                    if waiting[later] == 0:
+                        ready.append(later)
+            if len(ordered) == len(shared):
+                break
+            split.append(next(net for net in shared if net not in ordered))
+        return ([net for net in below_nets if net not in shared and net not in split] + split + ordered
+                + [net for net in above_nets if net not in shared and net not in split]
+                + [(net, "upper") for net in split])
+
+    def _wire(self, placed, channels, tap_x0, tap_x1, right):
+        r = self.rules
+        cell = self.cell
+        tracks = {}          # net -> list of (y, x_low, x_high)
+        for index, ys in enumerate(channels):
+            lower, upper = placed[index], placed[index + 1]
+            stubs = {}
+            for terminal in lower.terminals:
+                if terminal.side == "up":
+                    stubs.setdefault(terminal.net, []).append(terminal)
+            for terminal in upper.terminals:
+                if terminal.side == "down":
+                    key = (terminal.net, "upper") if (terminal.net, "upper") in ys else terminal.net
+                    stubs.setdefault(key, []).append(terminal)
+            for key, terminals in stubs.items():
+                net = key[0] if isinstance(key, tuple) else key
+                if len(self._terminals(net)) == 1 and net not in self.ports:
+                    continue     # a node inside one island, such as a series stack's middle
+                if key not in ys:
+                    raise ValueError(f"{cell.name}: net {key} has no track in channel {index}")
+                ty = ys[key]
+                net = key[0] if isinstance(key, tuple) else key
+                for terminal in terminals:
+                    low, high = sorted((terminal.y, ty))
+                    cell.rect("met2", terminal.x - r.stub // 2, low, terminal.x + r.stub // 2, high)
+                # stubs of one net closer than a pitch share a second-metal bar and one via2
+                xs = sorted(t.x for t in terminals)
+                groups = [[xs[0]]]
+                for x in xs[1:]:
+                    if x - groups[-1][-1] < r.stub_pitch:
+                        groups[-1].append(x)
+                    else:
+                        groups.append([x])
+                for group in groups:
+                    _via2(cell, r, group[0], ty)
+                    if len(group) > 1:
+                        w, h = r.pad2
+                        cell.rect("met2", group[0] - w // 2, ty - h // 2, group[-1] + w // 2, ty + h // 2)
+                xs = [t.x for t in terminals]
+                tracks.setdefault(net, []).append((ty, min(xs), max(xs)))
+        bars = {}
+        for item, item_placed in zip(self.items, placed):
+            if isinstance(item, TapBar):
+                bars.setdefault(item.net, []).append(item_placed.bar)
+        for bottom, top in self.rings:
+            low, high = placed[bottom].bar, placed[top].bar
+            if self.items[bottom].kind != self.items[top].kind:
+                raise ValueError("a ring joins tap bars of one kind")
+            kind = self.items[bottom].kind
+            for x0, x1 in ((low[0], low[0] + r.tap), (low[2] - r.tap, low[2])):
+                cell.rect("tap", x0, low[1], x1, high[3])
+                cell.rect("psdm" if kind == "p" else "nsdm", x0 - r.implant, low[1] - r.implant,
+                          x1 + r.implant, high[3] + r.implant)
+                if kind == "n":
+                    cell.rect("nwell", x0 - r.well_n, low[1] - r.well_n, x1 + r.well_n, high[3] + r.well_n)
+                _contacts_along(cell, r, x0, low[3] + r.licon_space, x1, high[1] - r.licon_space)
+                half = r.mcon // 2 + r.m1_side
+                middle = (x0 + x1) // 2
+                cell.rect("met1", middle - half, (low[1] + low[3]) // 2, middle + half, (high[1] + high[3]) // 2)
+        # spine columns for nets with more than one track or a bar
+        spine = {}
+        x = right + r.tap + 2 * r.implant + 800
+        for net in list(dict.fromkeys(list(tracks) + list(bars))):
+            if len(tracks.get(net, [])) + len(bars.get(net, [])) > 1:
+                spine[net] = x
+                x += r.stub_pitch
+        self.width = x
+        for net, runs in tracks.items():
+            for ty, x0, x1 in runs:
+                x1 = max(x1, spine.get(net, x1))
+                if x1 - x0 < 1000:
+                    x1 = x0 + 1000
+                cell.rect("met3", x0 - r.track // 2, ty - r.track // 2, x1 + r.track // 2, ty + r.track // 2)
+        for net, x in spine.items():
+            ys = [ty for ty, _, _ in tracks.get(net, [])]
+            for bar in bars.get(net, []):
+                bar_y = (bar[1] + bar[3]) // 2
+                half = r.mcon // 2 + r.m1_side
+                cell.rect("met1", bar[2] - 100, bar_y - half, x + r.pad1[0] // 2, bar_y + half)
+                _via1(cell, r, x, bar_y)
+                ys.append(bar_y)
+            for ty in ys:
+                if any(ty == t for t, _, _ in tracks.get(net, [])):
+                    _via2(cell, r, x, ty)
+            cell.rect("met2", x - r.stub // 2, min(ys), x + r.stub // 2, max(ys))
+        # ports
+        for net in self.ports:
+            if net in tracks:
+                ty, x0, x1 = tracks[net][0]
+                x1 = max(x1, spine.get(net, x1))
+                if x1 - x0 < 1000:
+                    x1 = x0 + 1000
+                cell.pin("met3", net, x0 - r.track // 2, ty - r.track // 2, x1 + r.track // 2, ty + r.track // 2)
+            elif net in bars:
+                bar = bars[net][0]
+                bar_y = (bar[1] + bar[3]) // 2
+                half = r.mcon // 2 + r.m1_side
+                cell.pin("met1", net, bar[0], bar_y - half, bar[2], bar_y + half)
+            else:
+                raise ValueError(f"{cell.name}: port {net} is on no track and no tap bar")
+
+    def _terminals(self, net):
+        return [t for item in self.placed for t in item.terminals if t.net == net]
+
+    def _check_crossings(self, terminals, ys, net, lower, upper):
+        """A stub must not run past another net's stub end at the same x."""
+        r = self.rules
+        ty = ys[net]
+        for terminal in terminals:
+            others = lower.terminals + upper.terminals
+            for other in others:
+                if other.net == net or abs(other.x - terminal.x) >= r.stub_pitch:
+                    continue
+                if other.side == terminal.side:
+                    continue
+                other_y = ys.get(other.net)
+                if other_y is None:
+                    continue
+                if terminal.side == "up" and other.side == "down" and ty >= other_y - r.track_pitch // 2:
+                    raise ValueError(f"{self.cell.name}: stubs of {net} and {other.net} cross at x={terminal.x}")
+                if terminal.side == "down" and other.side == "up" and ty <= other_y + r.track_pitch // 2:
+                    raise ValueError(f"{self.cell.name}: stubs of {net} and {other.net} cross at x={terminal.x}")

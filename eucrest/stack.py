@@ -431,8 +431,13 @@ class Stack:
                 dry.append([])
             else:
                 dry.append(item.draw(Cell(self.kit, "dry"), r, row_x, 0).terminals)
-        orders = [self._order([t for t in dry[index] if t.side == "up"],
-                              [t for t in dry[index + 1] if t.side == "down"])
+        counts = {}
+        for terminal in (t for terminals in dry for t in terminals):
+            counts[terminal.net] = counts.get(terminal.net, 0) + 1
+        self.inner_nets = {net for net, count in counts.items() if count == 1 and net not in self.ports}
+        wired = [[t for t in terminals if t.net not in self.inner_nets] for terminals in dry]
+        orders = [self._order([t for t in wired[index] if t.side == "up"],
+                              [t for t in wired[index + 1] if t.side == "down"])
                   for index in range(len(self.items) - 1)]
 
         y = 0
@@ -507,7 +512,7 @@ class Stack:
                     stubs.setdefault(key, []).append(terminal)
             for key, terminals in stubs.items():
                 net = key[0] if isinstance(key, tuple) else key
-                if len(self._terminals(net)) == 1 and net not in self.ports:
+                if net in self.inner_nets:
                     continue     # a node inside one island, such as a series stack's middle
                 if key not in ys:
                     raise ValueError(f"{cell.name}: net {key} has no track in channel {index}")

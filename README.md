@@ -1,0 +1,45 @@
+# Eucrest
+
+Eucrest draws the front end of a 5-bit flash ADC from each kit's own design rules. The front end has 31 comparators on a resistor ladder, and each comparator is a resistor-loaded preamp followed by a StrongARM latch and an SR latch. Every cell is built from the `eucrest` library of layout primitives (fingered transistors, differential pairs, resistors, guard rings, tap and well strips), which draws with gdstk and checks geometry with klayout.db. The schematic of each cell is written from its device list, never from the layout, so LVS compares two independent descriptions.
+
+The kit is sky130A today. ihp-sg13g2 follows once its rule file is in `eucrest/kits/`. The plan is in the Eucrest architecture, sections "Primitives" and "Build".
+
+## Getting started
+
+On a fresh machine, install the project and then build and check it:
+
+```
+pip install -e '.[test]'
+make
+make check
+```
+
+`make` builds every cell of every kit that has a rule file, which is only sky130A so far. `make check` runs the tests, the build and sign-off. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
+
+## Tools
+
+The Python packages come from `pyproject.toml`. Sign-off needs `signoff`, which is installed on the machine with the EDA tools it calls (Magic, Netgen, KLayout, ngspice) and the kits under `$PDK_ROOT` (`/opt/pdk`). None of these is a Debian package, so `.ci/run` does not install them.
+
+A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, and `make check` accepts it while those rows are open.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make`, `make all` | `eucrest build` for every kit in `eucrest/kits/` into `build/KIT/` |
+| `make KIT=sky130A` | builds one kit |
+| `make test` | pytest; a run that collects no test fails |
+| `make signoff` | the build, then `signoff run signoff/flash5_sky130.toml` |
+| `make check` | test, build and sign-off, then prints `signoff/pending`; fails if any stage fails |
+| `make clean` | removes `build/` |
+
+## Command line
+
+```
+eucrest build --kit sky130A --spec specs/flash5.yaml [--out DIR] [--cell NAME ...]
+eucrest prim tapstrip --kit sky130A [--out DIR] length=5
+```
+
+Each cell is written as `gds/CELL.gds` and `spice/CELL.spice` under the output folder, which is `build/KIT` by default. `--cell` builds only the named cells. `prim` draws one primitive with `key=value` parameters, where a value is read as an integer, a number or else a word.
+
+Bad input (an unknown kit, a spec with a missing or garbled key, an unknown primitive or cell, a parameter without `=` or with a bad value) prints one line to stderr and exits with status 2. Every cell is drawn before anything is written, so a failed run leaves the output folder as it was.

@@ -1,5 +1,6 @@
 """The configuration's cells, the converter specification, and writing cells out."""
 from importlib import import_module
+import re
 from pathlib import Path
 
 import yaml
@@ -75,10 +76,20 @@ def load_spec(path, kitname):
     return data
 
 
-def _write(cells, out_dir):
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def _write(cells, out_dir, fresh=False):
     out_dir = Path(out_dir)
+    for cell in cells:
+        if not NAME.fullmatch(cell.name):
+            raise ValueError(f"cell name {cell.name!r} must be a letter followed by letters, digits or _")
     (out_dir / "gds").mkdir(parents=True, exist_ok=True)
     (out_dir / "spice").mkdir(parents=True, exist_ok=True)
+    if fresh:
+        # a whole build leaves no cell of an earlier one behind for sign-off to read
+        for old in [*(out_dir / "gds").glob("*.gds"), *(out_dir / "spice").glob("*.spice")]:
+            old.unlink()
     written = []
     for cell in cells:
         gds = out_dir / "gds" / f"{cell.name}.gds"
@@ -107,7 +118,7 @@ def build(kitname, spec_path, out_dir, cells=None):
         if cell.schematic is None:
             raise ValueError(f"{name}: the cell has no schematic")
         drawn.append(cell)
-    return _write(drawn, out_dir)
+    return _write(drawn, out_dir, fresh=not cells)
 
 
 def value(text):

@@ -1,0 +1,94 @@
+Design review findings
+======================
+
+This table follows findings R1 to R11 of the design review of the first plan into the project as it stands after the first landing. That landing contains the skeleton, the sky130A kit rules, the primitives (mos, the diffpair with its ABBA common centroid, dummies tied to the rail and p+ guard ring, the resistor unit strip, guardring, tapstrip and wellstrip) and the preamp and latch cells, which pass DRC, LVS and parasitic extraction in ``signoff run signoff/flash5_sky130.toml`` (the run as a whole stays open while specification rows have no bench). Where the test or run for a finding is not built yet, the row names the later piece of work that will add it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - R1
+     - high
+     - An extracted block of 31 comparators takes 4 to 6 s a clock cycle, so 49 block trip runs a kit last for hours, and the fault check adds about 9 minutes a kit.
+     - Mismatch has its own ``mc`` bench, in which each of the 31 extracted comparators has its own input and about 10 cycles make a sample. The block trip bench runs at the 3 binding corners within 128 cycles. The two spec faults fail single-corner rows (``dnl_tt``, ``missing_codes_tt``). The two configurations run side by side with ``-j 4`` each, and the build folder stays under 3 GB.
+     - Not built yet. The timed extracted runs come with the comparator and noise bench and with the ihp-sg13g2 port. The ``mc`` and trip benches and the two spec faults come with the flash5 block and its benches.
+   * - R2
+     - high
+     - With 1 to 3 kOhm ladder units, the 31 input pairs pull charge through the taps after a full-scale step of ``vin``, and tap 16 is still 1.2 to 7 LSB off one period later.
+     - Every ladder segment is at most 150 Ohm and is made of several unit strips in parallel. The trip search moves ``vin`` by about 1 LSB a cycle, up and then down, and the speed bench steps both ways.
+     - Not built yet. The ladder comes with the mirror and ladder work and the structure check. The trip search order and the speed bench come with the flash5 block and its benches.
+   * - R3
+     - high
+     - A minimum StrongARM pair behind a preamp gain of 4 gives 7.7 mV (sky130A) and 4.1 mV (ihp-sg13g2) of offset against budgets of 1.8 and 1.1 mV. A diode PMOS load gives a gain of 0.57 on ihp-sg13g2 and leaves no headroom on sky130A.
+     - The offset budget is written per kit as pair, load and latch-over-gain terms from the kit mismatch parameters. The preamp has resistor loads and a gain of at least 8, and the latch input devices are sized to fit. The ihp-sg13g2 reference range is widened to 0.55 to 0.95 V.
+     - The budget for each kit is written in the design document, section "Offset budget", and the extracted sky130A preamp gain at tt, ss_hot_low and ff_cold_high is recorded there. The ihp-sg13g2 gain is not built yet and comes with the ihp-sg13g2 port. The DNL yield row is not built yet and comes with the flash5 block and its benches.
+   * - R4
+     - high
+     - At ss_hot_low with a gain of about 4, the preamp output crosses zero 11.6 ns (sky130A) and 14.2 ns (ihp-sg13g2) after a full-scale step at 1/4 LSB overdrive, which is longer than half a period.
+     - The speed test changes ``vin`` 1 ns after a sampling edge, and the next decision must be right at 1/4 LSB overdrive after a full-scale step in either direction. The preamp time constant is budgeted at 2.5 ns or less at ss_hot_low, and power is split again and checked at ff_cold_high.
+     - Not built yet. The speed and power benches come with the flash5 block and its benches.
+   * - R5
+     - high
+     - Dropping the width terms in the alpha-first solution makes a code of width 1.2 LSB read as +1.67 LSB DNL at a 10 LSB shift, with INL errors of 3.9 to 12.7 LSB on 5 bits.
+     - We use the exact per-code form W(i-1)(1 - gamma(i)) = alpha, with both counts of gamma taken from code i-1, which gives alpha = (M-2) / sum of 1/(1 - gamma(i)) and the recursion for Psi.
+     - Not built yet. It comes with the estimator study.
+   * - R6
+     - high
+     - The paper's equation 4 gives M-2 equations for M-2 unknowns, so least squares averages nothing, and the planned width index needs Psi(32), which 5 bits lack (the 29 by 30 matrix has rank 29).
+     - The L2 system is made truly overdetermined, and the estimator derivation states its equation count, unknowns and rank. The 5-bit shift is fixed between 2 and 10 LSB with a stimulus margin at both ends, and ``paper_l2`` runs on a seed fixed in advance.
+     - Not built yet. The rank test and the paper study come with the estimator study.
+   * - R7
+     - high
+     - A transient carries no device noise, so a ``trnoise`` source sized from ``.noise`` only measures itself again, and one share of high decisions cannot tell sigma from 2 sigma.
+     - The ``.noise`` figure is compared with a hand calculation from the operating point. A tt noise bench on one extracted comparator drives two input levels a known distance apart with at least 200 decisions each and takes sigma from the two shares. Nothing random goes into the trip bench.
+     - Not built yet. It comes with the comparator and noise bench.
+   * - R8
+     - medium
+     - Shorting the inputs of comparator 16 removes every transition, and a post script that raises or an unlisted failed measure voids the run instead of failing it.
+     - Missing codes are counted from the brackets first. Figures that cannot be formed are printed as non-finite values, which signoff judges as a fail. The measures that can fail are listed in ``may_fail``, and the post script has a test with no transitions.
+     - Not built yet. The post script test and the ``comparator_input_short`` fault come with the flash5 block and its benches.
+   * - R9
+     - medium
+     - A half-width unit at either end of the ladder leaves the taps evenly spaced, so DNL stays 0. An open p+ ring breaks no rule of either deck and passes LVS as a tap wire.
+     - The ladder fault halves interior unit 16. The ``guard_ring_cut`` fault is judged by the structure check alone.
+     - Not built yet. The ``guard_ring_cut`` fault comes with the mirror and ladder work and the structure check. The two half-width ladder faults come with the flash5 block and its benches.
+   * - R10
+     - medium
+     - Exchanging the counts C' and C'' only turns alpha into -alpha, so the INL moves by at most 0.011 LSB and the fault goes unseen.
+     - The estimator check compares the signed alpha with the shift of the generator, with the sign fixed by equation 3, and the fault patch swaps the running sums.
+     - Not built yet. The estimator check and the ``gamma_counts_swapped`` fault come with the estimator study.
+   * - R11
+     - medium
+     - The primitive table let the dummies of a pair tie to the common source, which is the tail net, and the structure check then fails a correct pair because its dummies sit on a signal net.
+     - Dummies tie to the rail only. The diffpair primitive meets this by construction.
+     - ``pytest tests/test_diffpair.py`` checks the centroid and the dummies, which tests this finding in part. The structure check that judges it is not built yet and comes with the mirror and ladder work.
+
+Second review
+-------------
+
+Two cases of the second review of the plan were read against the plan and the locked limits, and both hold for the plan as first written. Neither can be simulated yet, because the speed and mismatch benches and the flash5 block do not exist. Each stands as a ``review:`` row in ``signoff/pending`` until its bench covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - R12
+     - high
+     - A step from ``refn`` to 1/4 LSB above transition 31 puts only comparator 31 at 1/4 LSB, while comparator 16 sees more than 15 LSB. The ladder settles slowest in its middle (a half-sine mode), so a ladder whose tap 16 is 1.2 LSB off after one period leaves tap 31 only about 0.12 LSB off, and every tested decision is right although comparator 16 would decide wrongly.
+     - The speed bench finds all 31 transitions first, then tests every comparator at 1/4 LSB above and below its own transition, each after a step from ``refn`` and from ``refp`` (248 cycles a rate). ``rate_msps`` counts a rate only when all of these decisions are right.
+     - Not built yet. The speed bench comes with the flash5 block and its benches. Pending row ``review:speed_every_comparator``.
+   * - R13
+     - high
+     - Mismatch sampled at tt alone passes while the preamp gain falls at the slow corners. On ihp-sg13g2 an 8 mV latch offset adds 1 mV at a gain of 8 but about 2.7 mV at a gain of 3, so the total offset reaches 0.23 LSB and about half the samples exceed 0.75 LSB of DNL, yet every row passes.
+     - The ``dnl_yield`` row binds at tt, ss_hot_low, ff_cold_high and ss_passives_low in both limits files, so the mismatch bench runs 40 samples at each. The offset budget is worked at ss_passives_low, where the gain is lowest.
+     - The budget at ss_passives_low is in the design document, section "Offset budget". The mismatch bench is not built yet and comes with the flash5 block and its benches. Pending row ``review:mismatch_every_corner``.

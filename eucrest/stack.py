@@ -109,7 +109,14 @@ class Rules:
         self.head_poly = (self.licon + 2 * self.poly_licon_side, self.licon + 2 * self.poly_licon_end)
         self.min_pitch = up(max(self.head_poly[0] + self.poly_space, self.stub_pitch, 500))
         self.tap = self.licon + 2 * self.tap_licon
-        self.clear = 600       # item edge to the first or last track centre
+        self.clear = 400       # item edge to the first or last track centre
+        self.via3 = nm("via3.1")
+        self.via3_m3_end = nm("via3.5")
+        self.column = up(max(nm("m4.1"), self.via3 + 2 * nm("m4.3")))
+        self.column_pitch = up(self.column + nm("m4.2")) + 10
+        self.track_end = up(max(self.pad2[0], self.via3 + 2 * self.via3_m3_end) // 2 + 100)
+        self.track_min = up(int(kit.rule("m3.6") * 1e6 / self.track) + 100)
+        self.bar_pad = up(int((kit.rule("m3.6") * 1e6) ** 0.5) + 20)
 
 
 def _column(cell, rules, x, y0, y1):
@@ -152,6 +159,14 @@ def _via2(cell, rules, x, y):
     w, h = r.pad2
     cell.rect("met2", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
     cell.rect("met3", x - r.track // 2, y - r.track // 2, x + r.track // 2, y + r.track // 2)
+
+
+def _via3(cell, rules, x, y):
+    r = rules
+    half = r.via3 // 2
+    cell.rect("via3", x - half, y - half, x + half, y + half)
+    cell.rect("met3", x - half - r.via3_m3_end, y - r.track // 2, x + half + r.via3_m3_end, y + r.track // 2)
+    cell.rect("met4", x - r.column // 2, y - r.column // 2, x + r.column // 2, y + r.column // 2)
 
 
 class DeviceRow:
@@ -424,7 +439,7 @@ class Stack:
         right = row_x + inner + 400
         tap_x0, tap_x1 = row_x - 400 - r.tap, right
 
-        # terminal positions across do not depend on height, so a dry run orders the tracks
+        # terminal positions across do not depend on height, so a dry run plans the wiring
         dry = []
         for item in self.items:
             if isinstance(item, TapBar):
@@ -436,9 +451,32 @@ class Stack:
             counts[terminal.net] = counts.get(terminal.net, 0) + 1
         self.inner_nets = {net for net, count in counts.items() if count == 1 and net not in self.ports}
         wired = [[t for t in terminals if t.net not in self.inner_nets] for terminals in dry]
-        orders = [self._order([t for t in wired[index] if t.side == "up"],
-                              [t for t in wired[index + 1] if t.side == "down"])
-                  for index in range(len(self.items) - 1)]
+
+        plans = []
+        for index in range(len(self.items) - 1):
+            rising = [t for t in wired[index] if t.side == "up"]
+            falling = [t for t in wired[index + 1] if t.side == "down"]
+            zones = self._order(rising, falling)
+            split = {key[0] for key in zones[-1]}
+            stubs = {}
+            for terminal in rising:
+                stubs.setdefault(terminal.net, []).append(terminal)
+            for terminal in falling:
+                key = (terminal.net, "upper") if terminal.net in split else terminal.net
+                stubs.setdefault(key, []).append(terminal)
+            plans.append((zones, stubs))
+
+        bars = {}
+        for item in self.items:
+            if isinstance(item, TapBar):
+                bars[item.net] = bars.get(item.net, 0) + 1
+        pieces = {}
+        for _, stubs in plans:
+            for key, terminals in stubs.items():
+                net = key[0] if isinstance(key, tuple) else key
+                pieces.setdefault(net, []).extend(t.x for t in terminals)
+        self._plans = plans
+        columns = self._columns(pieces, bars, tap_x0, tap_x1)
 
         y = 0
         placed = []
@@ -449,25 +487,28 @@ class Stack:
             else:
                 item_placed = item.draw(cell, r, row_x, y)
             placed.append(item_placed)
-            if index < len(orders):
-                tracks = orders[index]
+            if index < len(plans):
+                zones, stubs = plans[index]
                 base = item_placed.top + r.clear
-                channels.append({net: base + k * r.track_pitch for k, net in enumerate(tracks)})
-                y = base + max(len(tracks) - 1, 0) * r.track_pitch + r.clear
+                tracks = self._pack(zones, stubs, columns)
+                channels.append({key: (base + slot * r.track_pitch, x0, x1)
+                                 for key, (slot, x0, x1) in tracks.items()})
+                slots = max([slot for slot, _, _ in tracks.values()] + [0])
+                y = base + slots * r.track_pitch + r.clear
         self.placed = placed
         self.channels = channels
         for first, last in self.wells:
             low = placed[first].bottom - r.well_n
             high = placed[last].top
             cell.rect("nwell", tap_x0 - r.well_n, low, tap_x1 + r.well_n, high)
-        self._wire(placed, channels, tap_x0, tap_x1, right)
+        self._wire(placed, channels, plans, columns)
         return cell
 
     def _order(self, below, above):
-        """Tracks bottom to top: nets of the lower item only, shared nets, upper item only.
-        A shared net whose rising stub passes near another shared net's falling stub must lie
-        below it. Where those constraints form a loop, a net's falling stubs get a track of
-        their own at the top, keyed (net, "upper"), and the spine joins the two."""
+        """Track zones bottom to top: nets of the lower item only, shared nets, nets of the
+        upper item only. A shared net whose rising stub passes near another shared net's falling
+        stub must lie below it. Where those constraints form a loop, a net's falling stubs get a
+        track of their own in the top zone, keyed (net, "upper"), and its column joins the two."""
         below_nets = list(dict.fromkeys(t.net for t in below))
         above_nets = list(dict.fromkeys(t.net for t in above))
         split = []
@@ -492,37 +533,89 @@ class Stack:
             if len(ordered) == len(shared):
                 break
             split.append(next(net for net in shared if net not in ordered))
-        return ([net for net in below_nets if net not in shared and net not in split] + split + ordered
-                + [net for net in above_nets if net not in shared and net not in split]
-                + [(net, "upper") for net in split])
+        lower = [net for net in below_nets if net not in shared]
+        upper = [net for net in above_nets if net not in shared and net not in split]
+        return lower, ordered, upper, [(net, "upper") for net in split]
 
-    def _wire(self, placed, channels, tap_x0, tap_x1, right):
+    def _columns(self, pieces, bars, x0, x1):
+        """A fourth-metal column for every net in more than one piece, near its stubs."""
+        r = self.rules
+        wanted = []
+        for net in dict.fromkeys(list(pieces) + list(bars)):
+            count = len(self._keys_of(net)) + bars.get(net, 0)
+            if count > 1:
+                xs = pieces.get(net) or [x0]
+                wanted.append((sum(xs) / len(xs), net))
+        slots = list(range(x0 + r.column, x1 - r.column + 1, r.column_pitch))
+        columns = {}
+        for desired, net in sorted(wanted):
+            if not slots:
+                # past the rows: the tracks reach out to it
+                slots.append(max(list(columns.values()) + [x1]) + r.column_pitch)
+            best = min(slots, key=lambda x: abs(x - desired))
+            slots.remove(best)
+            columns[net] = best
+        return columns
+
+    def _keys_of(self, net):
+        return [key for _, stubs in self._plans for key in stubs
+                if key == net or (isinstance(key, tuple) and key[0] == net)]
+
+    def _pack(self, zones, stubs, columns):
+        """Slots for the channel's tracks: {key: (slot, x0, x1)}. Nets of one item side share
+        slots where their spans leave room; shared nets keep a slot each, in order."""
+        r = self.rules
+        spans = {}
+        for key, terminals in stubs.items():
+            net = key[0] if isinstance(key, tuple) else key
+            if net in self.inner_nets:
+                continue
+            xs = [t.x for t in terminals] + ([columns[net]] if net in columns else [])
+            low, high = min(xs) - r.track_end, max(xs) + r.track_end
+            if high - low < r.track_min:
+                high = low + r.track_min
+            spans[key] = (low, high)
+        tracks = {}
+        slot = 0
+        lower, shared, upper, split = zones
+        for zone, packed in ((lower, True), (shared, False), (upper + split, True)):
+            ends = []
+            keys = [k for k in zone if k in spans]
+            for key in sorted(keys, key=lambda k: spans[k][0]) if packed else keys:
+                low, high = spans[key]
+                choice = None
+                if packed:
+                    choice = next((index for index, end in enumerate(ends) if end + r.m3_space + 100 <= low), None)
+                if choice is None:
+                    ends.append(high)
+                    choice = len(ends) - 1
+                else:
+                    ends[choice] = high
+                tracks[key] = (slot + choice, low, high)
+            slot += len(ends)
+        return tracks
+
+    def _wire(self, placed, channels, plans, columns):
         r = self.rules
         cell = self.cell
-        tracks = {}          # net -> list of (y, x_low, x_high)
-        for index, ys in enumerate(channels):
+        first_track = {}
+        for index, (tracks, (_, stubs)) in enumerate(zip(channels, plans)):
             lower, upper = placed[index], placed[index + 1]
-            stubs = {}
-            for terminal in lower.terminals:
-                if terminal.side == "up":
-                    stubs.setdefault(terminal.net, []).append(terminal)
-            for terminal in upper.terminals:
-                if terminal.side == "down":
-                    key = (terminal.net, "upper") if (terminal.net, "upper") in ys else terminal.net
-                    stubs.setdefault(key, []).append(terminal)
             for key, terminals in stubs.items():
                 net = key[0] if isinstance(key, tuple) else key
                 if net in self.inner_nets:
                     continue     # a node inside one island, such as a series stack's middle
-                if key not in ys:
-                    raise ValueError(f"{cell.name}: net {key} has no track in channel {index}")
-                ty = ys[key]
-                net = key[0] if isinstance(key, tuple) else key
-                for terminal in terminals:
+                ty, x0, x1 = tracks[key]
+                # the real terminals, at their drawn heights
+                candidates = ([t for t in lower.terminals if t.side == "up"]
+                              + [t for t in upper.terminals if t.side == "down"])
+                drawn = [t for t in candidates
+                         if t.net == net and any(t.x == s.x and t.side == s.side for s in terminals)]
+                for terminal in drawn:
                     low, high = sorted((terminal.y, ty))
                     cell.rect("met2", terminal.x - r.stub // 2, low, terminal.x + r.stub // 2, high)
                 # stubs of one net closer than a pitch share a second-metal bar and one via2
-                xs = sorted(t.x for t in terminals)
+                xs = sorted(t.x for t in drawn)
                 groups = [[xs[0]]]
                 for x in xs[1:]:
                     if x - groups[-1][-1] < r.stub_pitch:
@@ -534,17 +627,19 @@ class Stack:
                     if len(group) > 1:
                         w, h = r.pad2
                         cell.rect("met2", group[0] - w // 2, ty - h // 2, group[-1] + w // 2, ty + h // 2)
-                xs = [t.x for t in terminals]
-                tracks.setdefault(net, []).append((ty, min(xs), max(xs)))
+                box = cell.rect("met3", x0, ty - r.track // 2, x1, ty + r.track // 2)
+                first_track.setdefault(net, box)
+                if net in columns:
+                    _via3(cell, r, columns[net], ty)
         bars = {}
         for item, item_placed in zip(self.items, placed):
             if isinstance(item, TapBar):
                 bars.setdefault(item.net, []).append(item_placed.bar)
         for bottom, top in self.rings:
             low, high = placed[bottom].bar, placed[top].bar
-            if self.items[bottom].kind != self.items[top].kind:
-                raise ValueError("a ring joins tap bars of one kind")
             kind = self.items[bottom].kind
+            if self.items[top].kind != kind:
+                raise ValueError("a ring joins tap bars of one kind")
             for x0, x1 in ((low[0], low[0] + r.tap), (low[2] - r.tap, low[2])):
                 cell.rect("tap", x0, low[1], x1, high[3])
                 cell.rect("psdm" if kind == "p" else "nsdm", x0 - r.implant, low[1] - r.implant,
@@ -555,40 +650,22 @@ class Stack:
                 half = r.mcon // 2 + r.m1_side
                 middle = (x0 + x1) // 2
                 cell.rect("met1", middle - half, (low[1] + low[3]) // 2, middle + half, (high[1] + high[3]) // 2)
-        # spine columns for nets with more than one track or a bar
-        spine = {}
-        x = right + r.tap + 2 * r.implant + 800
-        for net in list(dict.fromkeys(list(tracks) + list(bars))):
-            if len(tracks.get(net, [])) + len(bars.get(net, [])) > 1:
-                spine[net] = x
-                x += r.stub_pitch
-        self.width = x
-        for net, runs in tracks.items():
-            for ty, x0, x1 in runs:
-                x1 = max(x1, spine.get(net, x1))
-                if x1 - x0 < 1000:
-                    x1 = x0 + 1000
-                cell.rect("met3", x0 - r.track // 2, ty - r.track // 2, x1 + r.track // 2, ty + r.track // 2)
-        for net, x in spine.items():
-            ys = [ty for ty, _, _ in tracks.get(net, [])]
+        for net, x in columns.items():
+            ys = [tracks[key][0] for tracks in channels for key in tracks
+                  if key == net or (isinstance(key, tuple) and key[0] == net)]
             for bar in bars.get(net, []):
                 bar_y = (bar[1] + bar[3]) // 2
-                half = r.mcon // 2 + r.m1_side
-                cell.rect("met1", bar[2] - 100, bar_y - half, x + r.pad1[0] // 2, bar_y + half)
                 _via1(cell, r, x, bar_y)
+                _via2(cell, r, x, bar_y)
+                half = r.bar_pad // 2
+                cell.rect("met3", x - half, bar_y - half, x + half, bar_y + half)
+                _via3(cell, r, x, bar_y)
                 ys.append(bar_y)
-            for ty in ys:
-                if any(ty == t for t, _, _ in tracks.get(net, [])):
-                    _via2(cell, r, x, ty)
-            cell.rect("met2", x - r.stub // 2, min(ys), x + r.stub // 2, max(ys))
-        # ports
+            half = r.column // 2
+            cell.rect("met4", x - half, min(ys) - half, x + half, max(ys) + half)
         for net in self.ports:
-            if net in tracks:
-                ty, x0, x1 = tracks[net][0]
-                x1 = max(x1, spine.get(net, x1))
-                if x1 - x0 < 1000:
-                    x1 = x0 + 1000
-                cell.pin("met3", net, x0 - r.track // 2, ty - r.track // 2, x1 + r.track // 2, ty + r.track // 2)
+            if net in first_track:
+                cell.pin("met3", net, *first_track[net])
             elif net in bars:
                 bar = bars[net][0]
                 bar_y = (bar[1] + bar[3]) // 2
@@ -596,25 +673,3 @@ class Stack:
                 cell.pin("met1", net, bar[0], bar_y - half, bar[2], bar_y + half)
             else:
                 raise ValueError(f"{cell.name}: port {net} is on no track and no tap bar")
-
-    def _terminals(self, net):
-        return [t for item in self.placed for t in item.terminals if t.net == net]
-
-    def _check_crossings(self, terminals, ys, net, lower, upper):
-        """A stub must not run past another net's stub end at the same x."""
-        r = self.rules
-        ty = ys[net]
-        for terminal in terminals:
-            others = lower.terminals + upper.terminals
-            for other in others:
-                if other.net == net or abs(other.x - terminal.x) >= r.stub_pitch:
-                    continue
-                if other.side == terminal.side:
-                    continue
-                other_y = ys.get(other.net)
-                if other_y is None:
-                    continue
-                if terminal.side == "up" and other.side == "down" and ty >= other_y - r.track_pitch // 2:
-                    raise ValueError(f"{self.cell.name}: stubs of {net} and {other.net} cross at x={terminal.x}")
-                if terminal.side == "down" and other.side == "up" and ty <= other_y + r.track_pitch // 2:
-                    raise ValueError(f"{self.cell.name}: stubs of {net} and {other.net} cross at x={terminal.x}")

@@ -17,13 +17,14 @@ def gate_nets(path, kit):
     def layer(name):
         return l2n.make_layer(layout.layer(*kit.layer(name)), name)
 
-    names = ["poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
+    names = ["poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
     layers = {name: layer(name) for name in names}
     labels = l2n.make_text_layer(layout.layer(*kit.layer("met3_label")), "met3_label")
     for name in names:
         l2n.connect(layers[name])
     for lower, cut, upper in (("poly", "licon", "li1"), ("li1", "mcon", "met1"),
-                              ("met1", "via", "met2"), ("met2", "via2", "met3")):
+                              ("met1", "via", "met2"), ("met2", "via2", "met3"),
+                              ("met3", "via3", "met4")):
         l2n.connect(layers[lower], layers[cut])
         l2n.connect(layers[cut], layers[upper])
     l2n.connect(layers["met3"], labels)

@@ -26,8 +26,12 @@ CELLS = {
     "diffpair": _builder("eucrest.primitives.diffpair", "diffpair"),
     "preamp": _builder("eucrest.cells.preamp", "preamp"),
     "latch": _builder("eucrest.cells.latch", "latch"),
+    "comparator": _builder("eucrest.cells.comparator", "comparator"),
 }
 
+
+# cells drawn from the sizes of other cells
+USES = {"comparator": ("preamp", "latch")}
 
 PRIMITIVES = {
     "mos": _builder("eucrest.primitives.mos", "mos"),
@@ -113,7 +117,9 @@ def build(kitname, spec_path, out_dir, cells=None):
     # Draw everything before writing anything, so a failing cell leaves no partial build.
     drawn = []
     for name in names:
-        params = sizes.get(name) or {}
+        params = dict(sizes.get(name) or {})
+        for part in USES.get(name, ()):
+            params[part] = sizes.get(part) or {}
         cell = CELLS[name](kit, **params)
         if cell.schematic is None:
             raise ValueError(f"{name}: the cell has no schematic")

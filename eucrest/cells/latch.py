@@ -6,9 +6,12 @@ from eucrest.stack import DeviceRow, Island, Stack, TapBar
 PORTS = ["inp", "inn", "clk", "out", "outb", "vdd", "vss"]
 
 
-def latch(kit, input_w=2.0, input_l=0.3, input_fingers=2, tail_w=2.0, tail_l=0.15, tail_fingers=2,
-          cross_n_w=1.0, cross_p_w=1.0, reset_w=0.5, logic_n_w=0.65, logic_p_w=1.0, l=0.15,
-          name="latch"):
+def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_fingers=2, tail_w=2.0,
+              tail_l=0.15, tail_fingers=2, cross_n_w=1.0, cross_p_w=1.0, reset_w=0.5, logic_n_w=0.65,
+              logic_p_w=1.0, l=0.15, prefix=""):
+    """The n and p rows onto a stack and their devices onto a schematic. nets maps the ports
+    to the nets of the cell that holds it; inner nets get the prefix."""
+    name = stack.cell.name
     for w, length, fingers in ((input_w, input_l, input_fingers), (tail_w, tail_l, tail_fingers),
                                (cross_n_w, l, 1), (cross_p_w, l, 1), (reset_w, l, 1),
                                (logic_n_w, l, 1), (logic_p_w, l, 1)):
@@ -38,7 +41,14 @@ def latch(kit, input_w=2.0, input_l=0.3, input_fingers=2, tail_w=2.0, tail_l=0.1
         ("MP3", "p", "outb", "hi", "vdd", logic_p_w, l, 1),
         ("MP4", "p", "outb", "out", "vdd", logic_p_w, l, 1),
     ]
-    size = {name: (w, length, fingers) for name, _, _, _, _, w, length, fingers in devices}
+    net = {port: port for port in PORTS}
+    net.update(nets or {})
+    for inner in ("x", "p", "q", "lo", "hi", "s1", "s2"):
+        net[inner] = prefix + inner
+    devices = [(prefix + device, kind, net[drain], net[gate], net[source], w, length, fingers)
+               for device, kind, drain, gate, source, w, length, fingers in devices]
+    size = {name[len(prefix):]: (w, length, fingers) for name, _, _, _, _, w, length, fingers in devices}
+    n = net
 
     def one(name, drain, gate, source):
         w, length, fingers = size[name]
@@ -49,26 +59,33 @@ def latch(kit, input_w=2.0, input_l=0.3, input_fingers=2, tail_w=2.0, tail_l=0.1
         return Island([top, middle, bottom], [gate1, gate2], w, length, first + second)
 
     # mirror-symmetric rows about the tail
-    n_row = [stacked("MN1", "MN2", "out", "s1", "vss", "lo", "outb"), one("M3", "lo", "hi", "p"),
-             one("M1", "p", "inp", "x"), one("MT", "x", "clk", "vss"), one("M2", "q", "inn", "x"),
-             one("M4", "hi", "lo", "q"), stacked("MN3", "MN4", "outb", "s2", "vss", "hi", "out")]
+    n_row = [stacked("MN1", "MN2", n["out"], n["s1"], n["vss"], n["lo"], n["outb"]),
+             one("M3", n["lo"], n["hi"], n["p"]), one("M1", n["p"], n["inp"], n["x"]),
+             one("MT", n["x"], n["clk"], n["vss"]), one("M2", n["q"], n["inn"], n["x"]),
+             one("M4", n["hi"], n["lo"], n["q"]),
+             stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["hi"], n["out"])]
     w, length, _ = size["MP1"]
-    p_row = [Island(["vdd", "out", "vdd"], ["lo", "outb"], w, length, "MP1MP2"),
-             one("M5", "lo", "hi", "vdd"), one("MR1", "lo", "clk", "vdd"), one("MR3", "p", "clk", "vdd"),
-             one("MR4", "q", "clk", "vdd"), one("MR2", "hi", "clk", "vdd"), one("M6", "hi", "lo", "vdd"),
-             Island(["vdd", "outb", "vdd"], ["hi", "out"], w, length, "MP3MP4")]
+    p_row = [Island([n["vdd"], n["out"], n["vdd"]], [n["lo"], n["outb"]], w, length, "MP1MP2"),
+             one("M5", n["lo"], n["hi"], n["vdd"]), one("MR1", n["lo"], n["clk"], n["vdd"]),
+             one("MR3", n["p"], n["clk"], n["vdd"]), one("MR4", n["q"], n["clk"], n["vdd"]),
+             one("MR2", n["hi"], n["clk"], n["vdd"]), one("M6", n["hi"], n["lo"], n["vdd"]),
+             Island([n["vdd"], n["outb"], n["vdd"]], [n["hi"], n["out"]], w, length, "MP3MP4")]
 
-    stack = Stack(kit, name, PORTS)
-    stack.add(TapBar("p", "vss"))
     stack.add(DeviceRow("n", n_row))
-    stack.add(DeviceRow("p", p_row))
-    stack.add(TapBar("n", "vdd"))
-    stack.well(2, 3)
-    cell = stack.draw()
+    p_index = stack.add(DeviceRow("p", p_row))
+    top = stack.add(TapBar("n", n["vdd"]))
+    stack.well(p_index, top)
 
+    for device, kind, drain, gate, source, w, length, fingers in devices:
+        body = n["vss"] if kind == "n" else n["vdd"]
+        schematic.mos(device, model(kit, kind), drain, gate, source, body, w=w, l=length, fingers=fingers)
+
+
+def latch(kit, name="latch", **sizes):
+    stack = Stack(kit, name, PORTS)
     schematic = Subckt(name, PORTS)
-    for name_, kind, drain, gate, source, w, length, fingers in devices:
-        body = "vss" if kind == "n" else "vdd"
-        schematic.mos(name_, model(kit, kind), drain, gate, source, body, w=w, l=length, fingers=fingers)
+    stack.add(TapBar("p", "vss"))
+    add_latch(stack, schematic, kit, **sizes)
+    cell = stack.draw()
     cell.schematic = schematic
     return cell

@@ -8,44 +8,55 @@ from eucrest.stack import DeviceRow, ResistorRow, Stack, Strip, TapBar
 PORTS = ["inp", "inn", "outp", "outn", "bias", "vdd", "vss"]
 
 
-def preamp(kit, pair_w=2.0, pair_l=0.5, pair_fingers=2, dummies=1, load_l=12.0, load_strips=1,
-           tail_w=2.0, tail_l=1.0, tail_fingers=2, name="preamp"):
+def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fingers=2, dummies=1,
+               load_l=12.0, load_strips=1, tail_w=2.0, tail_l=1.0, tail_fingers=2, prefix=""):
+    """Tap bar, tail row, ringed pair and load row onto a stack, and their devices onto a
+    schematic. nets maps the ports to the nets of the cell that holds it."""
+    name = stack.cell.name
     check_size(kit, pair_w, pair_l, 1, name)
     check_size(kit, tail_w, tail_l, tail_fingers, name)
     check_length(kit, load_l)
     if load_strips < 1 or int(load_strips) != load_strips:
         raise ValueError(f"{name}: load_strips must be a whole number of at least 1, not {load_strips}")
-    load_strips = int(load_strips)
-    tail_fingers = int(tail_fingers)
+    load_strips, tail_fingers = int(load_strips), int(tail_fingers)
+    net = {port: port for port in PORTS}
+    net.update(nets or {})
+    net["tail"] = prefix + "tail"
+    vss, vdd = net["vss"], net["vdd"]
     # inp drives the drain outn, so outp - outn follows inp - inn
-    nets = {"da": "outn", "db": "outp", "ga": "inp", "gb": "inn", "s": "tail"}
+    pair = {"da": net["outn"], "db": net["outp"], "ga": net["inp"], "gb": net["inn"], "s": net["tail"]}
 
     # loads interleaved, a dummy strip at each end
-    plus = series("vdd", "outp", load_strips, load_l, "loadp")
-    minus = series("vdd", "outn", load_strips, load_l, "loadn")
-    strips = [Strip("vss", "vss", load_l)]
+    plus = series(vdd, net["outp"], load_strips, load_l, prefix + "loadp")
+    minus = series(vdd, net["outn"], load_strips, load_l, prefix + "loadn")
+    strips = [Strip(vss, vss, load_l)]
     for a, b in zip(plus, minus):
         strips += [a, b]
-    strips.append(Strip("vss", "vss", load_l))
+    strips.append(Strip(vss, vss, load_l))
 
-    stack = Stack(kit, name, PORTS)
-    stack.add(TapBar("p", "vss"))
-    stack.add(DeviceRow("n", [island("tail", "bias", "vss", tail_w, tail_l, tail_fingers, "tail")]))
-    ring_bottom = stack.add(TapBar("p", "vss"))
-    for row in pair_rows(pair_w, pair_l, pair_fingers, dummies, nets):
+    stack.add(TapBar("p", vss))
+    stack.add(DeviceRow("n", [island(net["tail"], net["bias"], vss, tail_w, tail_l, tail_fingers, "tail")]))
+    ring_bottom = stack.add(TapBar("p", vss))
+    for row in pair_rows(pair_w, pair_l, pair_fingers, dummies, pair, rail=vss):
         stack.add(row)
-    ring_top = stack.add(TapBar("p", "vss"))
+    ring_top = stack.add(TapBar("p", vss))
     stack.ring(ring_bottom, ring_top)
     stack.add(ResistorRow(strips, kit))
-    stack.add(TapBar("p", "vss"))
-    cell = stack.draw()
 
-    schematic = Subckt(name, PORTS)
-    add_pair(schematic, kit, pair_w, pair_l, pair_fingers, dummies, nets)
-    schematic.mos("M3", model(kit, "n"), "tail", "bias", "vss", "vss", w=tail_w, l=tail_l, fingers=tail_fingers)
+    add_pair(schematic, kit, pair_w, pair_l, pair_fingers, dummies, pair, prefix=prefix + "M", rail=vss)
+    schematic.mos(prefix + "M3", model(kit, "n"), net["tail"], net["bias"], vss, vss,
+                  w=tail_w, l=tail_l, fingers=tail_fingers)
     width = kit.rule("poly.res.width")
     device = kit.devices["resistor"]
     for index, strip in enumerate(strips):
-        schematic.resistor(f"R{index + 1}", device, strip.top, strip.bottom, "vss", w=width, l=strip.l)
+        schematic.resistor(f"{prefix}R{index + 1}", device, strip.top, strip.bottom, vss, w=width, l=strip.l)
+
+
+def preamp(kit, name="preamp", **sizes):
+    stack = Stack(kit, name, PORTS)
+    schematic = Subckt(name, PORTS)
+    add_preamp(stack, schematic, kit, **sizes)
+    stack.add(TapBar("p", "vss"))
+    cell = stack.draw()
     cell.schematic = schematic
     return cell

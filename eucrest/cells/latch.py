@@ -31,11 +31,12 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
         ("MR2", "p", "hi", "clk", "vdd", reset_w, l, 1),
         ("MR3", "p", "p", "clk", "vdd", reset_w, l, 1),
         ("MR4", "p", "q", "clk", "vdd", reset_w, l, 1),
-        # out = nand(lo, outb), outb = nand(hi, out)
-        ("MN1", "n", "out", "lo", "s1", logic_n_w, l, 1),
-        ("MN2", "n", "s1", "outb", "vss", logic_n_w, l, 1),
-        ("MN3", "n", "outb", "hi", "s2", logic_n_w, l, 1),
-        ("MN4", "n", "s2", "out", "vss", logic_n_w, l, 1),
+        # out = nand(lo, outb), outb = nand(hi, out); lo and hi drive the devices at the rail,
+        # because on the output side they left a few mV of hysteresis at the latch input
+        ("MN1", "n", "out", "outb", "s1", logic_n_w, l, 1),
+        ("MN2", "n", "s1", "lo", "vss", logic_n_w, l, 1),
+        ("MN3", "n", "outb", "out", "s2", logic_n_w, l, 1),
+        ("MN4", "n", "s2", "hi", "vss", logic_n_w, l, 1),
         ("MP1", "p", "out", "lo", "vdd", logic_p_w, l, 1),
         ("MP2", "p", "out", "outb", "vdd", logic_p_w, l, 1),
         ("MP3", "p", "outb", "hi", "vdd", logic_p_w, l, 1),
@@ -59,11 +60,11 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
         return Island([top, middle, bottom], [gate1, gate2], w, length, first + second)
 
     # mirror-symmetric rows about the tail
-    n_row = [stacked("MN1", "MN2", n["out"], n["s1"], n["vss"], n["lo"], n["outb"]),
+    n_row = [stacked("MN1", "MN2", n["out"], n["s1"], n["vss"], n["outb"], n["lo"]),
              one("M3", n["lo"], n["hi"], n["p"]), one("M1", n["p"], n["inp"], n["x"]),
              one("MT", n["x"], n["clk"], n["vss"]), one("M2", n["q"], n["inn"], n["x"]),
              one("M4", n["hi"], n["lo"], n["q"]),
-             stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["hi"], n["out"])]
+             stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["out"], n["hi"])]
     w, length, _ = size["MP1"]
     p_row = [Island([n["vdd"], n["out"], n["vdd"]], [n["lo"], n["outb"]], w, length, "MP1MP2"),
              one("M5", n["lo"], n["hi"], n["vdd"]), one("MR1", n["lo"], n["clk"], n["vdd"]),

@@ -1,0 +1,258 @@
+Comparator design
+=================
+
+Each of the 31 comparators of ``flash5`` is a resistor-loaded preamplifier followed by a StrongARM latch and a NAND set-reset latch. The preamp compares ``vin`` with its ladder tap and amplifies the difference by at least 8, so the latch offset shrinks by that factor when referred to the input. The StrongARM decides on the rising edge of ``clk``, and the set-reset latch holds ``out`` while ``clk`` is low and the StrongARM is in reset. With ``inp`` above ``inn``, ``lo`` falls and ``out`` goes high.
+
+The preamp is an nfet pair (M1, M2) on a tail nfet (M3) with two ``res_high_po_0p35`` loads to ``vdd``. The tail is mirrored from a diode-connected nfet of the same size that takes ``ibias``. Resistor loads are used instead of diode-connected pfets because a pfet diode leaves no headroom on sky130A, where the pfet threshold reaches 1.09 V at ss and -40 C.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Cell
+     - Ports, in order
+   * - ``preamp``
+     - ``inp inn outp outn bias vdd vss``
+   * - ``latch``
+     - ``inp inn clk out outb vdd vss``
+
+In the comparator, ``outp`` of the preamp drives ``inp`` of the latch and ``outn`` drives ``inn``.
+
+The two n stacks of the set-reset latch must take ``lo`` and ``hi`` on the device next to ``vss``, with ``outb`` and ``out`` on the device at the output. The input capacitance of a NAND gate depends on the state it holds, and with ``lo`` on the top device that difference feeds the previous decision back into the next one. At ss_passives_low we saw a hysteresis of plus and minus 5.8 mV at the latch input with ``lo`` on top (0.6 mV at the preamp input) and none that a 0.5 mV step could resolve with ``lo`` at the bottom.
+
+Offset budget
+-------------
+
+DNL must stay within 0.75 LSB in 38 of 40 mismatch samples, so the input-referred offset sigma may be at most about 0.12 LSB. That is 1.8 mV on sky130A (15 mV LSB) and 1.5 mV on ihp-sg13g2 (12.5 mV LSB). The budget is the root sum of squares of three terms: the input pair, the two loads referred to the input, and the latch offset divided by the preamp gain. We work it at ss_passives_low because ``ibias`` is fixed and the gain, gm times R, is lowest where the load resistors are lowest and the transconductance is hot.
+
+Mismatch parameters
+~~~~~~~~~~~~~~~~~~~
+
+Sign-off loads the sky130A models from ``libs.tech/combined`` (the continuous models). Their mismatch is a threshold shift alone, given in ``continuous/models_global.spice`` and applied in ``models_fet.spice`` and ``models_resistors.spice``. The legacy binned models under ``libs.tech/ngspice`` use ``sky130_fd_pr__nfet_01v8__vth0_slope`` (3.356 mV um, 7.356 mV um in some bins), ``voff_slope`` and ``toxe_slope`` instead, and are not what the benches simulate.
+
+.. list-table:: Mismatch parameters used in the budget
+   :header-rows: 1
+
+   * - Kit
+     - Parameter
+     - Value
+     - Applies as
+   * - sky130A
+     - ``sw_mm_vth0_sky130_fd_pr__nfet_01v8``
+     - 3.356 mV um
+     - sigma of Vth per device, over sqrt(W L) with W the total width, times a geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999)
+   * - sky130A
+     - ``sw_mm_vth0_sky130_fd_pr__pfet_01v8``
+     - 5.856 mV um
+     - as for the nfet
+   * - sky130A
+     - ``sw_mm_sky130_fd_pr__res_high_po``
+     - 2.06 % um
+     - relative sigma of the body sheet resistance, over sqrt(w l) of each strip
+   * - sky130A
+     - ``sw_mm_sky130_fd_pr__res_generic_po_head``
+     - 6.3 % um^0.5
+     - relative sigma of the head resistance, over sqrt(w) of each strip
+   * - ihp-sg13g2
+     - ``sg13g2_lv_nmos_delvto_mm``
+     - 3.9 mV um
+     - sigma of Vth per device, over sqrt(W L)
+   * - ihp-sg13g2
+     - ``sg13g2_lv_nmos_factuo_mm``
+     - 0.5 % um
+     - relative sigma of mobility, over sqrt(W L)
+   * - ihp-sg13g2
+     - ``sg13g2_lv_nmos_dw_mm``, ``sg13g2_lv_nmos_dl_mm``
+     - 4 nm, 2 nm
+     - absolute sigma of W and L per device, not scaled by area
+   * - ihp-sg13g2
+     - ``sg13g2_lv_pmos_delvto_mm``, ``sg13g2_lv_pmos_factuo_mm``
+     - 2.2 mV um, 0.33 % um
+     - as for the nmos
+   * - ihp-sg13g2
+     - ``smm_rsh`` of ``rppd`` (r3_cmc)
+     - 1.5 % um
+     - relative sigma of the sheet resistance, over sqrt(W L) as we read the r3_cmc model; ``smm_w`` and ``smm_l`` are 0.01 um
+
+The pair term is sqrt(2) times the per-device Vth sigma. The preamp pair runs in weak inversion, so a relative load mismatch dR/R appears at the input as dR/R times Id/gm of one side. The latch term is the latch's own input-referred sigma from a mismatch run, divided by the smallest preamp gain at the budget corner.
+
+sky130A
+~~~~~~~
+
+.. list-table:: sky130A budget at ss_passives_low (1.62 V, 125 C, res and cap low)
+   :header-rows: 1
+
+   * - Term
+     - How it is formed
+     - Sigma
+   * - Pair
+     - sqrt(2) x 3.356 mV um x 1.038 / sqrt(16 um x 1 um)
+     - 1.23 mV
+   * - Loads
+     - sqrt(2) x 0.39 % x 61 mV, where 0.39 % is one load of four 23 um strips (body 147 Ohm and head 66 Ohm sigma per strip, 83.4 kOhm in all) and 61 mV is Id/gm of one side at refn
+     - 0.34 mV
+   * - Latch over gain
+     - 5.2 mV / 9.18
+     - 0.57 mV
+   * - Total
+     - root sum of squares
+     - 1.40 mV, against 1.8 mV
+
+The latch figure comes from 400 mismatch samples of the StrongARM and set-reset latch alone at ss_passives_low with its inputs at 1.01 V, the preamp output level there, found by bisection to 0.05 mV. Most of it comes from the cross-coupled devices, which is why they are 3 um wide although the input pair alone would give 4.0 mV. As a check on the first two terms, 1600 mismatch samples of the preamp at the same corner gave 1.28 mV at each of refn, mid-scale and refp, where the two terms give 1.27 mV.
+
+The geometry factor depends on how the pair reaches the simulator. An extracted netlist that keeps each 4 um finger as its own device gives a factor of 1.098 instead of 1.038, which raises the pair term to 1.30 mV and the total to 1.46 mV. Both are within the budget.
+
+ihp-sg13g2
+~~~~~~~~~~
+
+The ihp-sg13g2 sizes come with its port. The budget of 1.5 mV is split ahead of them as follows.
+
+.. list-table:: ihp-sg13g2 budget at ss_passives_low (1.08 V, 125 C, res bcs)
+   :header-rows: 1
+
+   * - Term
+     - How it is formed
+     - Sigma
+   * - Pair
+     - sqrt(2) x 3.9 mV um / sqrt(W L), which needs W L of at least 25 um2 a side
+     - 1.1 mV
+   * - Loads
+     - sqrt(2) x dR/R x Id/gm, with dR/R from ``smm_rsh`` over the load area
+     - 0.3 mV
+   * - Latch over gain
+     - latch sigma of at most 6.4 mV over a gain of 8
+     - 0.8 mV
+   * - Total
+     - root sum of squares
+     - 1.39 mV, against 1.5 mV
+
+The mobility term adds sqrt(2) x 0.5 % um / sqrt(W L) times Id/gm, which is about 0.06 mV at that pair area. The 2 nm length sigma does not shrink with area and adds about 0.25 mV at L = 0.5 um, which the port must count. The gain must hold 8 at this corner, since the latch share grows fast as the gain falls at 1.08 V and 125 C (review finding R13).
+
+Sizes
+-----
+
+These are the sky130A sizes in ``specs/flash5.yaml``. Widths are per finger in um, lengths in um, and finger counts are per device. Lengths not listed are 0.15 um.
+
+.. list-table:: sky130A preamp
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Note
+   * - ``pair_w``, ``pair_l``, ``pair_fingers``
+     - 4.0, 1.0, 4
+     - 16 um x 1 um a side
+   * - ``load_l``, ``load_strips``
+     - 23.0, 4
+     - 4 strips in series a side, 83.4 kOhm at ss_passives_low and 111 kOhm at ss_hot_low
+   * - ``tail_w``, ``tail_l``, ``tail_fingers``
+     - 4.0, 1.5, 6
+     - 24 um x 1.5 um; the bias diode has the same size
+   * - ``ibias_ua``
+     - 15
+     - into the diode; the tail carries 13.3 to 15.1 uA
+   * - ``diffpair``
+     - w 4.0, l 1.0, fingers 4, dummies 1
+     - the preamp pair
+
+.. list-table:: sky130A latch
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - ``input_w``, ``input_l``, ``input_fingers``
+     - 2.0, 0.5, 2
+   * - ``tail_w``, ``tail_l``, ``tail_fingers``
+     - 2.0, 0.15, 2
+   * - ``cross_n_w``, ``cross_p_w``
+     - 3.0, 3.0
+   * - ``reset_w``
+     - 0.5
+   * - ``logic_n_w``, ``logic_p_w``
+     - 0.42, 0.42
+
+The pair length of 1 um keeps the drain capacitance low for its area, and the pair stays in weak inversion, where gm/Id is close to its limit (16.3 V^-1 at 125 C). More pair width would therefore add capacitance without adding gain. Because Id R equals the gain over gm/Id, the load drop for a given gain does not depend on the current. The load length is about the longest that keeps the pair saturated at refp at ss_hot_low, where the loads are highest. The logic devices are at minimum width, so the set-reset latch loads ``lo`` and ``hi`` as little as possible.
+
+Operating point
+---------------
+
+All figures in this section are schematic-level. They come from ngspice runs of our own preamp and latch netlists with the topology above, using the models and corners that sign-off uses. Gain and tail current come from ``benches/preamp.sp``, which gives the same figures on the schematic that ``eucrest`` writes for the preamp. The other figures come from scratch decks that are not in the repository.
+
+.. list-table:: DC differential gain and tail current, ``benches/preamp.sp``
+   :header-rows: 1
+
+   * - Corner
+     - Gain at refn
+     - Gain at mid-scale
+     - Gain at refp
+     - Tail current (refn, mid, refp)
+   * - tt
+     - 12.51
+     - 13.04
+     - 13.28
+     - 13.9, 14.5, 14.9 uA
+   * - ss_hot_low
+     - 11.98
+     - 12.29
+     - 10.96
+     - 14.1, 14.7, 15.0 uA
+   * - ff_cold_high
+     - 12.25
+     - 12.85
+     - 13.19
+     - 13.7, 14.4, 14.8 uA
+   * - ss_passives_low
+     - 9.18
+     - 9.55
+     - 9.66
+     - 14.1, 14.7, 15.0 uA
+   * - ss_cold_low
+     - 14.63
+     - 15.45
+     - 15.60
+     - 13.3, 14.3, 14.7 uA
+
+The other three crossing corners gave gains of 9.9 to 17.1 and tail currents of 13.7 to 15.1 uA. The gain at refp at ss_hot_low is lower than at mid-scale because the pair there has 206 mV across it against a saturation voltage of 101 mV.
+
+Headroom is tightest for comparator 1 at ss_cold_low, where the pair needs the most gate-source voltage. With the input at 0.80 V the pair's gate-source voltage is 0.69 V, which leaves the tail 107 mV, while its saturation voltage is 73 mV (a DC operating point of the preamp with its bias diode).
+
+The preamp time constant at ss_hot_low is 1.80 to 1.89 ns over the three input levels, taken from the -3 dB frequency of an .ac run in which each output carries the latch input in reset (``clk`` low) and 5 fF for wiring. That is the load in the half period before each decision. While ``clk`` is high the latch has decided, its input devices are fully on, and the time constant is 2.95 to 3.07 ns. That load lasts for the first 9 ns after ``vin`` moves.
+
+A transient of the preamp and latch at 50 MS/s checks the two phases together. ``vin`` steps 1 ns after each rising edge between refp, refn and 1/4 LSB on either side of the tap, with taps at 0.815, 1.04 and 1.265 V. Every decision was right at tt, ss_hot_low, ff_cold_high, ss_passives_low and ss_cold_low. At ss_hot_low the preamp output was at least 40.6 mV at each sampling edge, close to 1/4 LSB times the gain.
+
+The latch alone resolves 30 mV, which is 1/4 LSB times a gain of 8, with ``out`` crossing half supply 0.59 ns after the clock edge at ss_hot_low with its inputs at 0.83 V. With 0.1 mV at the input it takes 0.78 ns, well within the 10 ns half period.
+
+Extracted preamp gain
+---------------------
+
+The row ``preamp_gain`` of ``signoff/flash5_sky130.toml`` runs ``benches/preamp.sp`` on the preamp that Magic extracts from our layout (capacitance only, the configuration's default), with the sizes above. The figures below are from ``signoff run signoff/flash5_sky130.toml`` at commit 1f866f0, read from ``spec/values.csv`` and each corner's ``run.log``. Every value is at least 8.
+
+.. list-table:: Extracted preamp, DC differential gain and tail current
+   :header-rows: 1
+
+   * - Corner
+     - Gain at refn
+     - Gain at mid-scale
+     - Gain at refp
+     - Tail current (refn, mid, refp)
+   * - tt
+     - 12.19
+     - 12.67
+     - 12.86
+     - 13.9, 14.5, 14.9 uA
+   * - ss_hot_low
+     - 11.65
+     - 11.89
+     - 10.72
+     - 13.9, 14.5, 14.8 uA
+   * - ff_cold_high
+     - 12.01
+     - 12.59
+     - 12.92
+     - 13.9, 14.6, 15.0 uA
+   * - ss_passives_low
+     - 8.96
+     - 9.29
+     - 9.35
+     - 13.9, 14.5, 14.8 uA
+
+The extracted gain is 0.2 to 0.4 below the schematic figures, and the smallest, 8.96 at ss_passives_low and refn, leaves the latch term of the budget at 5.2 mV / 8.96 = 0.58 mV and the total at 1.41 mV.

@@ -187,7 +187,8 @@ class DeviceRow:
         for island in self.islands:
             l = round(island.l * 1000)
             end = rules.diff_licon + rules.licon // 2
-            total += 2 * end + len(island.gates) * self.pitch(rules, l) + rules.diff_space + 2 * rules.implant
+            total += 2 * end + len(island.gates) * self.pitch(rules, l) + rules.diff_space
+        total += 2 * rules.implant - rules.diff_space
         return total
 
     def draw(self, cell, rules, x0, y0):
@@ -239,13 +240,14 @@ class DeviceRow:
             # npc over every poly licon of the island
             cell.rect("npc", strip_x[0], licon_low - r.npc_over, strip_x[-1],
                       licon_low + r.licon + r.npc_over)
-            x += length + r.diff_space + 2 * r.implant
-        placed.right = x
+            # islands share the row's implant, so only the diffusion space parts them
+            x += length + r.diff_space
+        placed.right = x - r.diff_space + 2 * r.implant
         placed.top = max(tops)
         placed.diff = (diff_bottom, diff_bottom + max(round(i.w * 1000) for i in self.islands))
         # one implant and one well over the whole row, so islands never leave a narrow gap
         first = x0 + r.implant
-        last = x - r.diff_space - r.implant
+        last = x - r.diff_space
         cell.rect(implant, first - r.implant, diff_bottom - r.implant, last + r.implant,
                   placed.diff[1] + r.implant)
         if self.kind == "p":
@@ -437,7 +439,7 @@ class Stack:
         margin = r.tap + 2 * r.implant + r.diff_space + r.well_n + 400
         row_x = margin
         right = row_x + inner + 400
-        tap_x0, tap_x1 = row_x - 400 - r.tap, right
+        tap_x0, tap_x1 = row_x - 400 - r.tap, right + r.tap
 
         # terminal positions across do not depend on height, so a dry run plans the wiring
         dry = []

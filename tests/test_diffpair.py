@@ -46,10 +46,10 @@ def centroid(gates):
     return (sum(a * p.x for a, p in gates) / area, sum(a * p.y for a, p in gates) / area)
 
 
-@pytest.mark.parametrize("fingers", [2, 4])
-def test_centroids_coincide(tmp_path, fingers):
+@pytest.mark.parametrize("fingers, rows", [(2, 2), (4, 2), (4, 4)])
+def test_centroids_coincide(tmp_path, fingers, rows):
     kit = kits.load("sky130A")
-    cell = diffpair(kit, w=1.0, l=0.5, fingers=fingers, dummies=1)
+    cell = diffpair(kit, w=1.0, l=0.5, fingers=fingers, dummies=1, rows=rows)
     path = tmp_path / "diffpair.gds"
     cell.write(path)
     gates = gate_nets(path, kit)
@@ -89,3 +89,10 @@ def test_odd_fingers_fail(fingers):
     kit = kits.load("sky130A")
     with pytest.raises(ValueError, match="fingers"):
         diffpair(kit, fingers=fingers)
+
+
+@pytest.mark.parametrize("fingers, rows", [(4, 3), (2, 4), (6, 4)])
+def test_rows_that_cannot_balance_fail(fingers, rows):
+    kit = kits.load("sky130A")
+    with pytest.raises(ValueError, match="rows"):
+        diffpair(kit, fingers=fingers, rows=rows)

@@ -59,21 +59,23 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
         w, length, _ = size[first]
         return Island([top, middle, bottom], [gate1, gate2], w, length, first + second)
 
-    # mirror-symmetric rows about the tail
-    n_row = [stacked("MN1", "MN2", n["out"], n["s1"], n["vss"], n["outb"], n["lo"]),
-             one("M3", n["lo"], n["hi"], n["p"]), one("M1", n["p"], n["inp"], n["x"]),
+    # mirror-symmetric rows about the tail; the set-reset latch in rows of its own
+    n_row = [one("M3", n["lo"], n["hi"], n["p"]), one("M1", n["p"], n["inp"], n["x"]),
              one("MT", n["x"], n["clk"], n["vss"]), one("M2", n["q"], n["inn"], n["x"]),
-             one("M4", n["hi"], n["lo"], n["q"]),
-             stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["out"], n["hi"])]
+             one("M4", n["hi"], n["lo"], n["q"])]
+    n_logic = [stacked("MN1", "MN2", n["out"], n["s1"], n["vss"], n["outb"], n["lo"]),
+               stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["out"], n["hi"])]
     w, length, _ = size["MP1"]
-    p_row = [Island([n["vdd"], n["out"], n["vdd"]], [n["lo"], n["outb"]], w, length, "MP1MP2"),
-             one("M5", n["lo"], n["hi"], n["vdd"]), one("MR1", n["lo"], n["clk"], n["vdd"]),
+    p_logic = [Island([n["vdd"], n["out"], n["vdd"]], [n["lo"], n["outb"]], w, length, "MP1MP2"),
+               Island([n["vdd"], n["outb"], n["vdd"]], [n["hi"], n["out"]], w, length, "MP3MP4")]
+    p_row = [one("MR1", n["lo"], n["clk"], n["vdd"]), one("M5", n["lo"], n["hi"], n["vdd"]),
              one("MR3", n["p"], n["clk"], n["vdd"]), one("MR4", n["q"], n["clk"], n["vdd"]),
-             one("MR2", n["hi"], n["clk"], n["vdd"]), one("M6", n["hi"], n["lo"], n["vdd"]),
-             Island([n["vdd"], n["outb"], n["vdd"]], [n["hi"], n["out"]], w, length, "MP3MP4")]
+             one("M6", n["hi"], n["lo"], n["vdd"]), one("MR2", n["hi"], n["clk"], n["vdd"])]
 
     stack.add(DeviceRow("n", n_row))
+    stack.add(DeviceRow("n", n_logic))
     p_index = stack.add(DeviceRow("p", p_row))
+    stack.add(DeviceRow("p", p_logic))
     top = stack.add(TapBar("n", n["vdd"]))
     stack.well(p_index, top)
 

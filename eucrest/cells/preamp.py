@@ -1,6 +1,6 @@
 """Preamplifier: n input pair in a p+ guard ring, resistor loads, tail device on the bias line."""
 from eucrest.netlist import Subckt
-from eucrest.primitives.diffpair import add_pair, pair_rows
+from eucrest.primitives.diffpair import add_pair, pair_rows as pair_items
 from eucrest.primitives.mos import check_size, island, model
 from eucrest.primitives.resistor import check_length, series
 from eucrest.stack import DeviceRow, ResistorRow, Stack, Strip, TapBar
@@ -9,7 +9,8 @@ PORTS = ["inp", "inn", "outp", "outn", "bias", "vdd", "vss"]
 
 
 def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fingers=2, dummies=1,
-               load_l=12.0, load_strips=1, tail_w=2.0, tail_l=1.0, tail_fingers=2, prefix=""):
+               load_l=12.0, load_strips=1, tail_w=2.0, tail_l=1.0, tail_fingers=2, pair_rows=2,
+               tail_rows=1, prefix=""):
     """Tap bar, tail row, ringed pair and load row onto a stack, and their devices onto a
     schematic. nets maps the ports to the nets of the cell that holds it."""
     name = stack.cell.name
@@ -18,7 +19,11 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
     check_length(kit, load_l)
     if load_strips < 1 or int(load_strips) != load_strips:
         raise ValueError(f"{name}: load_strips must be a whole number of at least 1, not {load_strips}")
+    pair_rows_count = pair_rows
     load_strips, tail_fingers = int(load_strips), int(tail_fingers)
+    if tail_rows < 1 or int(tail_rows) != tail_rows or tail_fingers % tail_rows:
+        raise ValueError(f"{name}: tail_fingers ({tail_fingers}) must split evenly over tail_rows ({tail_rows})")
+    tail_rows = int(tail_rows)
     net = {port: port for port in PORTS}
     net.update(nets or {})
     net["tail"] = prefix + "tail"
@@ -35,15 +40,18 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
     strips.append(Strip(vss, vss, load_l))
 
     stack.add(TapBar("p", vss))
-    stack.add(DeviceRow("n", [island(net["tail"], net["bias"], vss, tail_w, tail_l, tail_fingers, "tail")]))
+    for _ in range(tail_rows):
+        stack.add(DeviceRow("n", [island(net["tail"], net["bias"], vss, tail_w, tail_l,
+                                         tail_fingers // tail_rows, "tail")]))
     ring_bottom = stack.add(TapBar("p", vss))
-    for row in pair_rows(pair_w, pair_l, pair_fingers, dummies, pair, rail=vss):
+    for row in pair_items(pair_w, pair_l, pair_fingers, dummies, pair, rail=vss, rows=pair_rows_count):
         stack.add(row)
     ring_top = stack.add(TapBar("p", vss))
     stack.ring(ring_bottom, ring_top)
     stack.add(ResistorRow(strips, kit))
 
-    add_pair(schematic, kit, pair_w, pair_l, pair_fingers, dummies, pair, prefix=prefix + "M", rail=vss)
+    add_pair(schematic, kit, pair_w, pair_l, pair_fingers, dummies, pair, prefix=prefix + "M", rail=vss,
+             rows=pair_rows_count)
     schematic.mos(prefix + "M3", model(kit, "n"), net["tail"], net["bias"], vss, vss,
                   w=tail_w, l=tail_l, fingers=tail_fingers)
     width = kit.rule("poly.res.width")

@@ -99,7 +99,7 @@ sky130A
 
 The latch figure comes from 400 mismatch samples of the StrongARM and set-reset latch alone at ss_passives_low with its inputs at 1.01 V, the preamp output level there, found by bisection to 0.05 mV. Most of it comes from the cross-coupled devices, which is why they are 3 um wide although the input pair alone would give 4.0 mV. As a check on the first two terms, 1600 mismatch samples of the preamp at the same corner gave 1.28 mV at each of refn, mid-scale and refp, where the two terms give 1.27 mV.
 
-The geometry factor depends on how the pair reaches the simulator. An extracted netlist that keeps each 4 um finger as its own device gives a factor of 1.098 instead of 1.038, which raises the pair term to 1.30 mV and the total to 1.46 mV. Both are within the budget.
+The geometry factor depends on how the pair reaches the simulator. The budget was first worked with 4 um fingers. The layout now draws each side as two 8 um fingers, one in each row, and an extracted netlist that keeps each finger as its own device gives a factor of 1.058 instead of 1.038. That raises the pair term to 1.25 mV and the total to 1.42 mV, still within the budget.
 
 ihp-sg13g2
 ~~~~~~~~~~
@@ -138,20 +138,20 @@ These are the sky130A sizes in ``specs/flash5.yaml``. Widths are per finger in u
    * - Parameter
      - Value
      - Note
-   * - ``pair_w``, ``pair_l``, ``pair_fingers``
-     - 4.0, 1.0, 4
-     - 16 um x 1 um a side
+   * - ``pair_w``, ``pair_l``, ``pair_fingers``, ``pair_rows``
+     - 8.0, 1.0, 2, 2
+     - 16 um x 1 um a side, one finger a side in each of two rows
    * - ``load_l``, ``load_strips``
      - 23.0, 4
      - 4 strips in series a side, 83.4 kOhm at ss_passives_low and 111 kOhm at ss_hot_low
-   * - ``tail_w``, ``tail_l``, ``tail_fingers``
-     - 4.0, 1.5, 6
-     - 24 um x 1.5 um; the bias diode has the same size
+   * - ``tail_w``, ``tail_l``, ``tail_fingers``, ``tail_rows``
+     - 8.0, 1.5, 3, 1
+     - 24 um x 1.5 um, and the bias diode has the same size
    * - ``ibias_ua``
      - 15
      - into the diode; the tail carries 13.3 to 15.1 uA
    * - ``diffpair``
-     - w 4.0, l 1.0, fingers 4, dummies 1
+     - w 8.0, l 1.0, fingers 2, dummies 1, rows 2
      - the preamp pair
 
 .. list-table:: sky130A latch
@@ -171,6 +171,31 @@ These are the sky130A sizes in ``specs/flash5.yaml``. Widths are per finger in u
      - 0.42, 0.42
 
 The pair length of 1 um keeps the drain capacitance low for its area, and the pair stays in weak inversion, where gm/Id is close to its limit (16.3 V^-1 at 125 C). More pair width would therefore add capacitance without adding gain. Because Id R equals the gain over gm/Id, the load drop for a given gain does not depend on the current. The load length is about the longest that keeps the pair saturated at refp at ss_hot_low, where the loads are highest. The logic devices are at minimum width, so the set-reset latch loads ``lo`` and ``hi`` as little as possible.
+
+Layout
+------
+
+Every cell is drawn by ``eucrest.stack`` as a column of rows. A row holds transistor islands side by side (each island a run of diffusion strips and gate fingers), or resistor strips, or a tap bar. Between two rows lies a channel of horizontal third-metal tracks, one track for each net that the channel serves. Diffusion strips and the upper heads of resistors are brought up to the channel above on second-metal stubs, and gates and the lower resistor heads down to the channel below. A net that lies in more than one channel, or on a tap bar, gets a vertical fourth-metal column over the rows, with a via3 at each of its tracks. Nets of one side of a channel share a track where their spans leave room. A shared net whose rising stub passes a falling stub of another shared net is placed below it, and where those constraints form a loop one net's falling stubs get a track of their own. Every port is labelled on its first track, so LVS finds it in the top cell.
+
+The comparator stacks, from the bottom: a substrate tap bar, the tail row, the input pair in two rows inside its p+ guard ring, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the StrongARM n row, the set-reset n row, the StrongARM p row and the set-reset p row, and an n+ tap bar under one n-well with the p rows. The pair rows are A B over B A with a dummy finger tied to ``vss`` at each row end.
+
+.. list-table:: Cell sizes, sky130A, commit of this section's build
+   :header-rows: 1
+
+   * - Cell
+     - Width x height
+     - Area
+   * - ``preamp``
+     - 11.8 um x 71.8 um
+     - 850 um2
+   * - ``latch``
+     - 9.9 um x 29.2 um
+     - 288 um2
+   * - ``comparator``
+     - 12.0 um x 100.9 um
+     - 1206 um2
+
+The comparator meets the 12 um row pitch of the floorplan but is about 101 um long, not the planned 40 um. Thirty-one of them take 37,400 um2, which alone is over the 30,000 um2 of the ``area`` row. The loads take 27.6 um of the length, because the gain needs about 92 um of ``res_high_po_0p35`` strip a side at 15 uA, and the channels take most of the rest. The change we would try first is a higher-resistance load, which would shorten the load row several times over, followed by rows that face each other across a shared channel.
 
 Operating point
 ---------------

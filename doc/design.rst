@@ -179,7 +179,7 @@ Every cell is drawn by ``eucrest.stack`` as a column of rows. A row holds transi
 
 The comparator stacks, from the bottom: a substrate tap bar, the tail row, the input pair in two rows inside its p+ guard ring, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the StrongARM n row, the set-reset n row, the StrongARM p row and the set-reset p row, and an n+ tap bar under one n-well with the p rows. The pair rows are A B over B A with a dummy finger tied to ``vss`` at each row end.
 
-.. list-table:: Cell sizes, sky130A, commit of this section's build
+.. list-table:: Cell sizes, sky130A, from ``make build KIT=sky130A`` at commit 0568ca6
    :header-rows: 1
 
    * - Cell

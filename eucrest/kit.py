@@ -20,11 +20,24 @@ class Kit:
     layers: dict
     devices: dict
     rules: dict = field(default_factory=dict)
+    use: dict = field(default_factory=dict)       # drawing quantity -> the kit's rule name(s)
+    roles: dict = field(default_factory=dict)     # drawing layer -> the kit's layer name, or None
+    netlist: dict = field(default_factory=dict)
 
     def rule(self, name):
+        """A rule by the kit's own name, or a drawing quantity that the rule file maps to rules
+        (the largest of a list)."""
+        if name in self.use:
+            names = self.use[name]
+            names = names if isinstance(names, list) else [names]
+            return max(self.rule(item) for item in names)
         if name not in self.rules:
             raise KitError(f"{self.name}: rule {name} is not in the rule file")
         return self.rules[name]
+
+    def rule_name(self, name):
+        names = self.use.get(name, name)
+        return " / ".join(names) if isinstance(names, list) else names
 
     def nm(self, name):
         """A rule in database units (1 nm), rounded up to the grid."""
@@ -32,10 +45,17 @@ class Kit:
         value = self.rule(name) * 1000
         return int(math.ceil(round(value, 6) / step) * step)
 
+    def has(self, layer):
+        """True where the kit draws this layer; sg13g2, for one, has no local interconnect."""
+        return self.roles.get(layer, layer) is not None
+
     def layer(self, name):
-        if name not in self.layers:
-            raise KitError(f"{self.name}: layer {name} is not in the rule file")
-        return tuple(self.layers[name])
+        mapped = self.roles.get(name, name)
+        if mapped is None:
+            return None
+        if mapped not in self.layers:
+            raise KitError(f"{self.name}: layer {mapped} is not in the rule file")
+        return tuple(self.layers[mapped])
 
 
 def _number(kit, key, value):
@@ -65,7 +85,18 @@ def parse(name, text, required=()):
             raise KitError(f"{name}: layer {key} is not a [layer, datatype] pair")
         layers[key] = value
     grid = _number(name, "grid", data["grid"])
-    return Kit(name=name, grid=grid, layers=layers, devices=dict(data["devices"]), rules=checked)
+    use = data.get("use") or {}
+    roles = data.get("roles") or {}
+    if not isinstance(use, dict) or not isinstance(roles, dict):
+        raise KitError(f"{name}: use and roles must be mappings")
+    kit = Kit(name=name, grid=grid, layers=layers, devices=dict(data["devices"]), rules=checked,
+              use=use, roles=roles, netlist=dict(data.get("netlist") or {}))
+    for quantity in use:
+        kit.rule(quantity)
+    for role, layer in roles.items():
+        if layer is not None and layer not in layers:
+            raise KitError(f"{name}: role {role} names layer {layer}, which is not in the rule file")
+    return kit
 
 
 REQUIRED = {

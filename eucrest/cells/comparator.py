@@ -2,7 +2,7 @@
 from eucrest.cells.latch import add_latch
 from eucrest.cells.preamp import add_preamp
 from eucrest.netlist import Subckt
-from eucrest.stack import Stack, TapBar
+from eucrest.stack import Stack
 
 PORTS = ["vinp", "vinn", "clk", "out", "bias", "vdd", "vss"]
 
@@ -13,8 +13,6 @@ def comparator(kit, preamp=None, latch=None, name="comparator"):
     schematic = Subckt(name, PORTS)
     add_preamp(stack, schematic, kit, nets={"inp": "vinp", "inn": "vinn", "outp": "pre_p", "outn": "pre_n"},
                prefix="pre_", **(preamp or {}))
-    # a substrate tap row between the loads and the latch
-    stack.add(TapBar("p", "vss"))
     add_latch(stack, schematic, kit, nets={"inp": "pre_p", "inn": "pre_n", "outb": "outb"},
               prefix="latch_", **(latch or {}))
     cell = stack.draw()

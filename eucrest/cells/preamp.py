@@ -11,7 +11,7 @@ PORTS = ["inp", "inn", "outp", "outn", "bias", "vdd", "vss"]
 def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fingers=2, dummies=1,
                load_l=12.0, load_strips=1, tail_w=2.0, tail_l=1.0, tail_fingers=2, pair_rows=2,
                tail_rows=1, prefix=""):
-    """Tap bar, tail row, ringed pair and load row onto a stack, and their devices onto a
+    """Tap bar, load row, and tail and pair in a ring, onto a stack, and their devices onto a
     schematic. nets maps the ports to the nets of the cell that holds it."""
     name = stack.cell.name
     check_size(kit, pair_w, pair_l, 1, name)
@@ -39,16 +39,18 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
         strips += [a, b]
     strips.append(Strip(vss, vss, load_l))
 
+    # loads first, so the outputs run from the pair's drains to the latch above it
+    # without crossing the long load row
     stack.add(TapBar("p", vss))
+    stack.add(ResistorRow(strips, kit))
+    ring_bottom = stack.add(TapBar("p", vss))
     for _ in range(tail_rows):
         stack.add(DeviceRow("n", [island(net["tail"], net["bias"], vss, tail_w, tail_l,
                                          tail_fingers // tail_rows, "tail")]))
-    ring_bottom = stack.add(TapBar("p", vss))
     for row in pair_items(pair_w, pair_l, pair_fingers, dummies, pair, rail=vss, rows=pair_rows_count):
         stack.add(row)
     ring_top = stack.add(TapBar("p", vss))
     stack.ring(ring_bottom, ring_top)
-    stack.add(ResistorRow(strips, kit))
 
     add_pair(schematic, kit, pair_w, pair_l, pair_fingers, dummies, pair, prefix=prefix + "M", rail=vss,
              rows=pair_rows_count)
@@ -64,7 +66,6 @@ def preamp(kit, name="preamp", **sizes):
     stack = Stack(kit, name, PORTS)
     schematic = Subckt(name, PORTS)
     add_preamp(stack, schematic, kit, **sizes)
-    stack.add(TapBar("p", "vss"))
     cell = stack.draw()
     cell.schematic = schematic
     return cell

@@ -249,7 +249,7 @@ The latch alone resolves 30 mV, which is 1/4 LSB times a gain of 8, with ``out``
 Extracted preamp gain
 ---------------------
 
-The row ``preamp_gain`` of ``signoff/flash5_sky130.toml`` runs ``benches/preamp.sp`` on the preamp that Magic extracts from our layout (capacitance only, the configuration's default), with the sizes above. The figures below are from ``signoff run signoff/flash5_sky130.toml`` at commit 1f866f0, read from ``spec/values.csv`` and each corner's ``run.log``. Every value is at least 8.
+The row ``preamp_gain`` of ``signoff/flash5_sky130.toml`` runs ``benches/preamp.sp`` on the preamp that Magic extracts from our layout (capacitance only, the configuration's default). The figures below are from ``signoff run signoff/flash5_sky130.toml`` at commit 481bd9a, read from ``spec/values.csv`` and each corner's ``run.log``. Every value is at least 8.
 
 .. list-table:: Extracted preamp, DC differential gain and tail current
    :header-rows: 1
@@ -260,24 +260,171 @@ The row ``preamp_gain`` of ``signoff/flash5_sky130.toml`` runs ``benches/preamp.
      - Gain at refp
      - Tail current (refn, mid, refp)
    * - tt
-     - 12.19
-     - 12.67
-     - 12.86
+     - 12.52
+     - 13.05
+     - 13.29
      - 13.9, 14.5, 14.9 uA
    * - ss_hot_low
-     - 11.65
-     - 11.89
-     - 10.72
-     - 13.9, 14.5, 14.8 uA
+     - 11.96
+     - 12.27
+     - 11.01
+     - 14.1, 14.6, 14.9 uA
    * - ff_cold_high
-     - 12.01
-     - 12.59
-     - 12.92
-     - 13.9, 14.6, 15.0 uA
+     - 12.31
+     - 12.91
+     - 13.25
+     - 13.8, 14.5, 14.9 uA
    * - ss_passives_low
-     - 8.96
-     - 9.29
-     - 9.35
-     - 13.9, 14.5, 14.8 uA
+     - 9.16
+     - 9.53
+     - 9.64
+     - 14.1, 14.6, 14.9 uA
 
-The extracted gain is 0.2 to 0.4 below the schematic figures, and the smallest, 8.96 at ss_passives_low and refn, leaves the latch term of the budget at 5.2 mV / 8.96 = 0.58 mV and the total at 1.41 mV.
+The smallest gain, 9.16 at ss_passives_low and refn, leaves the latch term of the budget at 5.2 mV / 9.16 = 0.57 mV. The bias diode of every bench must have the tail's finger width (three 8 um fingers), because a diode of six 4 um fingers sets a tail current about 10 % higher in these models, and at ss_hot_low that pushes the pair out of saturation at refp (a gain of 7.5 in one run).
+
+Extracted comparator, offset and speed
+--------------------------------------
+
+Two testbenches run on the comparator that sign-off extracts from our layout (capacitance only). ``benches/offset.sp`` finds the trip point at mid-scale, and ``benches/speed_comparator.sp`` measures the decision time and the preamp time constant. Both bias the tail from 15 uA into a diode nfet of the tail's size and clock the comparator at 50 MS/s.
+
+The offset bench holds ``vinn`` at the mid-scale tap (1.04 V) and bisects ``vinp`` over 4 LSB either side of it until the bracket is 1/16 LSB (0.94 mV) wide. Every test is one decision. The operating point holds the previous test level, the edge at 1 ns decides it, ``vinp`` moves to the new level 1 ns later, and the edge at 21 ns decides the new level. ``offset_mv`` is the midpoint of the last bracket. A trip point outside the range, or an output that is not near a rail, prints no number, which fails the row. One run is one mismatch sample and takes 7 decisions.
+
+The speed bench first finds the trip points of comparators 1, 16 and 31 (taps 0.815, 1.04 and 1.265 V) in the same way. Each comparator then decides once at 1/4 LSB above its trip point after a decision at ``refn``, and once at 1/4 LSB below it after a decision at ``refp``. ``decision_ns`` is the slowest time from the clock edge to ``out`` crossing half supply. A wrong decision prints no number. ``preamp_tau_ns`` is the largest of 1/(2 pi f3dB) of ``pre_p - pre_n`` from an .ac at each tap with the latch in reset (``clk`` low), and ``preamp_tau_clk_high_ns`` is the same with ``clk`` high.
+
+The figures below are from ``signoff run signoff/flash5_sky130.toml`` at commit 481bd9a (rows ``offset_sigma``, ``preamp_tau`` and ``decision_time``, with each corner's ``run.log``). The extraction has 33 transistors and 10 resistor instances.
+
+.. list-table:: Extracted comparator figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Budget
+   * - Offset sigma, 40 samples at tt
+     - 1.50 mV
+     - 1.8 mV
+   * - Offset mean and range, same samples
+     - -2.72 mV, from -6.09 to 0.47 mV
+     -
+   * - Preamp time constant, ``clk`` low, tt / ss_hot_low / ff_cold_high
+     - 3.21 / 3.97 / 2.63 ns
+     - 2.5 ns at ss_hot_low
+   * - Preamp time constant, ``clk`` high, same corners
+     - 4.30 / 5.22 / 3.59 ns
+     -
+   * - Decision time at 1/4 LSB, tt / ss_hot_low / ff_cold_high
+     - 0.80 / 2.58 / 0.42 ns
+     - 2.5 ns (stretch row)
+
+The offset sigma meets its budget. It includes the quantisation of the 1/16 LSB bracket, about 0.27 mV rms, so the comparator's own sigma is about 1.39 mV. The extracted pair is now two 8 um devices a side, which gives a geometry factor of 1.058 and a pair term of 1.26 mV in the budget above.
+
+**The preamp time constant is over its budget.** At ss_hot_low it is 3.97 ns, against 2.5 ns (review finding R4), and ``preamp_tau`` is kept as a stretch row and a listed miss until the layout meets it. The same bench on the schematic gives 1.32 to 1.54 ns with ``clk`` low and 2.11 to 2.54 ns with ``clk`` high. The difference is wiring capacitance: the extraction puts 13.9 fF on ``pre_p`` and 17.3 fF on ``pre_n``, including 8.3 fF between the two, which counts twice for a differential signal. At 111 kOhm a side that adds about 2.5 to 2.8 ns. At tt the time constant is 3.22 to 3.27 ns and at ff_cold_high 2.65 to 2.68 ns, so it is over 2.5 ns at every binding corner.
+
+The decision time at ss_hot_low is 2.58 ns, just over 2.5 ns, for the slowest case after a full-scale step, because the preamp output has not fully recovered when the latch fires. An earlier run on the redraw gave 5.42 ns. Every test decision was right in both runs. A tight-step rerun of the ss_hot_low case in the earlier run (10 ps step, reltol 1e-4) gave the same decisions within 0.04 ns.
+
+In a run without mismatch on the redraw, the extracted comparator had a systematic offset of -1.4 to -2.3 mV, depending on the previous decision. The schematic gives less than one bracket (0.94 mV) in either direction. Removing the extracted capacitors brings the offset back within one bracket, and most of it goes with the capacitors on ``latch_lo`` and ``latch_hi`` (12.5 and 13.1 fF in all), so the latch wiring should be balanced when it is redrawn. A common offset of every comparator moves no DNL or INL, but the 0.94 mV that depends on the previous decision is a hysteresis the mismatch bench will see.
+
+Noise
+-----
+
+The comparator's input-referred noise is set by the preamp pair, which runs in weak inversion at about 7.4 uA a side, and by the two loads. The latch adds almost nothing while it is in reset, because its devices reach ``pre_p`` and ``pre_n`` only through their gate capacitance, and the tail and bias noise is common mode.
+
+Noise bench
+~~~~~~~~~~~
+
+``benches/noise.sp`` holds ``clk`` low, so the StrongARM is in reset with its input devices loading the preamp, and puts both inputs at mid-scale (1.04 V). An .ac run finds the -3 dB frequency of ``pre_p - pre_n``, and the noise bandwidth is pi/2 times that. A .noise run from the differential input to ``v(xdut.pre_p, xdut.pre_n)`` then gives the input-referred density, which the deck integrates from 100 kHz to the noise bandwidth. Flicker noise below 100 kHz is slower than a transition search and counts as offset. Both nets are labelled in the layout, so the same deck runs on the extracted netlist. The device operating point (``@m...[gm]``) is reached only on the schematic, so the bench prints the output levels and the test reads gm itself.
+
+.. list-table:: Noise bench at tt, runs during the comparator redraw (private copy of the configuration)
+   :header-rows: 1
+
+   * - Netlist
+     - -3 dB frequency
+     - Noise bandwidth
+     - Density at the band edge
+     - ``input_uv``
+   * - schematic (``--schematic``)
+     - 152.7 MHz
+     - 239.9 MHz
+     - 19.1 nV/rtHz
+     - 307.0 uV
+   * - extracted
+     - 48.9 MHz
+     - 76.8 MHz
+     - 19.9 nV/rtHz
+     - 179.5 uV
+
+The extracted preamp is about three times slower than the schematic. The extracted layout puts about 1 fF between each preamp output and the opposite input, which the gain of 14 multiplies, and about 10 fF from each output to ``vss``. The density is nearly the same, so the extracted figure is smaller only because the band is narrower. Both runs used the layout of the comparator as it stood during the redraw. The sign-off run at commit 481bd9a gives ``input_uv`` = 186.3 uV over a noise bandwidth of 78.2 MHz on the extracted comparator (row ``noise_input``, a stretch row whose 750 uV limit is the 0.05 LSB that the estimator study assumes).
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The pair is in weak inversion (Vgs - Vth = 17 mV at tt), so we take gamma = n/2, which makes the drain noise 2qId. The slope factor n comes from the operating point as Id / (gm Ut). The input-referred density is then 2 x 4kT gamma / gm for the pair plus 2 x 4kT / (gm^2 R) for the two loads, with R = (vdd - v(pre_p)) / Id. The test ``tests/test_noise.py`` runs the same deck on a comparator netlist written by ``eucrest.cells.comparator``, with the kit's ``combined/sky130.lib.spice`` section ``tt``, and compares the two figures.
+
+.. list-table:: Hand calculation at tt, schematic, ``pytest tests/test_noise.py``
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - gm and Id of one pair device
+     - 150.2 uS, 7.42 uA
+   * - n, gamma
+     - 1.91, 0.955
+   * - R of one load
+     - 95.4 kOhm
+   * - pair density, load density, total
+     - 14.5, 3.9 and 15.0 nV/rtHz
+   * - noise bandwidth
+     - 231.2 MHz
+   * - hand figure
+     - 228.7 uV
+   * - .noise figure
+     - 308.0 uV, 1.35 times the hand figure
+
+The test passes within its factor of 1.4 either way, but with little margin. Most of the gap is the model's thermal noise. The kit's nfet uses BSIM4's holistic thermal noise (``tnoimod = 1``), and in this run the pair's drain noise came out about 1.8 times 2qId, which is an effective gamma of about 1.7. Flicker noise from 100 kHz up adds about 50 uV in quadrature. Note that ``signoff sim`` on the same schematic gives a gain of 14.0 and outputs at 1.038 V, against 13.3 and 1.092 V in this run, so its load resistance reads about 8 % higher. We have not found the cause.
+
+Transition sigma
+~~~~~~~~~~~~~~~~
+
+``benches/noise_levels.sp`` checks the noise figure against the comparator's decisions at 50 MS/s. It first finds the transition without noise, with a rising ramp of 0.5 mV a cycle over plus and minus 8 mV and then one of 50 uV a cycle around the first high decision. It then alternates two levels, the transition plus and minus ``input_uv``, for 250 decisions each, with a ``trnoise`` source added to the differential input. The source has samples every 0.5 ns, and its rms is chosen so that its share inside the preamp's response (from the same deck's .ac run) equals ``input_uv``. That share is ``trnoise_sigma_uv``. The post script ``eucrest.benches.levels`` turns the two shares of high decisions into ``transition_sigma_uv`` = delta / (z_high - z_low). It prints a non-finite value when a share is 0 or 1, when the high level gives the smaller share, when either search found no transition, or with fewer than 200 decisions a level.
+
+.. list-table:: Two-level runs at tt
+   :header-rows: 1
+
+   * - Run
+     - Transition
+     - ``trnoise_sigma_uv``
+     - Shares (low, high)
+     - ``transition_sigma_uv``
+   * - ``signoff run signoff/flash5_sky130.toml`` at commit 481bd9a, extracted
+     - -2.7 mV
+     - 186.3 uV
+     - 0.104, 0.588
+     - 252 uV
+   * - ``signoff sim`` during the redraw, extracted
+     - -2.5 mV
+     - 179.5 uV
+     - 0.100, 0.832
+     - 160 uV
+   * - ngspice on ``build/extracted/comparator.spice``, ``tt`` section
+     - -2.6 mV
+     - 183.1 uV
+     - 0.120, 0.512
+     - 304 uV
+   * - ngspice on ``build/sky130A/spice/comparator.spice``, ``tt`` section
+     - -0.15 mV
+     - 308.0 uV
+     - 0.080, 0.640
+     - 349 uV
+   * - ``signoff sim ... noise_levels --corner tt --schematic``
+     - search failed
+     - 307.0 uV
+     - 0, 0.100
+     - none
+
+ngspice 45 draws new ``trnoise`` samples on every run, so each share has a standard error of about 0.02 at 250 decisions and the figure is a score, not a gate. The sign-off run on the extracted comparator took 23 s.
+
+The extracted comparator of the redraw does not behave like a clean threshold. Its transition sits at about -2.5 mV, and with a fixed input of -2 mV and no noise it decides high and low in turn, cycle after cycle. A ramp therefore finds a different transition from the alternating levels, and the two extracted runs above disagree by a factor of two. The schematic search failed in one sign-off run for the same kind of reason. The decision memory must be found and removed in the layout before this figure means much.
+
+Running the benches
+~~~~~~~~~~~~~~~~~~~
+
+Note that a ``trnoise`` sample that lands exactly on a clock edge stops ngspice 45 with "timestep too small". Every source edge in the two-level deck therefore sits a quarter of a nanosecond off the 0.5 ns sample grid (the clock rises at 10.25 ns plus multiples of 20 ns).

@@ -21,7 +21,7 @@ build:
 
 # pytest exits 5 when it collected no test, which must fail like any other error
 test:
-	@$(PYTHON) -m pytest tests; status=$$?; \
+	@$(PYTHON) -m pytest -rP tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest ran no test" >&2; fi; \
 	exit $$status
 
@@ -35,7 +35,11 @@ check:
 	@failed=""; \
 	$(MAKE) --no-print-directory test || failed="$$failed test"; \
 	if $(MAKE) --no-print-directory build; then \
-		for config in $(CONFIGS); do $(SIGNOFF) run $$config || failed="$$failed signoff:$$config"; done; \
+		for config in $(CONFIGS); do \
+			$(SIGNOFF) run $$config || failed="$$failed signoff:$$config"; \
+			table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+			if [ -f $$table ]; then echo; echo "== $$table"; grep -v "not measured" $$table; fi; \
+		done; \
 	else \
 		failed="$$failed build"; \
 		echo "make check: sign-off not run because the build failed" >&2; \

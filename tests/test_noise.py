@@ -81,6 +81,8 @@ def test_noise_matches_hand_calculation(tmp_path, comparator_netlist):
     assert devices[1][0] == pytest.approx(gm, rel=0.01)
     hand = hand_noise_uv(gm, current, load, figures["noise_bw_mhz"] * 1e6)
     ratio = figures["input_uv"] / hand
+    print(f"noise at tt, schematic: .noise {figures['input_uv']:.1f} uV, hand {hand:.1f} uV, "
+          f"ratio {ratio:.2f} (limit 1.4 either way)")
     assert 1 / 1.4 <= ratio <= 1.4, (
         f".noise {figures['input_uv']:.1f} uV against hand {hand:.1f} uV (ratio {ratio:.2f}; "
         f"gm {gm * 1e6:.1f} uS, Id {current * 1e6:.2f} uA, R {load / 1e3:.1f} kOhm)")

@@ -29,6 +29,8 @@ class Kit:
         (the largest of a list)."""
         if name in self.use:
             names = self.use[name]
+            if isinstance(names, (int, float)) and not isinstance(names, bool):
+                return float(names)
             names = names if isinstance(names, list) else [names]
             return max(self.rule(item) for item in names)
         if name not in self.rules:
@@ -47,7 +49,8 @@ class Kit:
 
     def has(self, layer):
         """True where the kit draws this layer; sg13g2, for one, has no local interconnect."""
-        return self.roles.get(layer, layer) is not None
+        mapped = self.roles.get(layer, layer)
+        return mapped is not None and mapped in self.layers
 
     def layer(self, name):
         mapped = self.roles.get(name, name)

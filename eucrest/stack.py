@@ -55,68 +55,75 @@ class Placed:
 
 
 class Rules:
-    """Derived dimensions in nm, all from the kit's rules."""
+    """Derived dimensions in nm, from the kit's rules by the names of the rule file's use map."""
 
     def __init__(self, kit):
         nm = kit.nm
-        self.licon = nm("licon.1")
-        self.licon_space = nm("licon.2")
-        self.diff_licon = nm("licon.5c")
-        self.licon_gate = nm("licon.11")
-        self.poly_licon_diff = up(nm("licon.14")) + 10
-        self.poly_licon_side = nm("licon.8")
-        self.poly_licon_end = nm("licon.8a")
-        self.npc_over = nm("npc.5")
-        self.li_end = nm("li.5")
-        self.li_area = kit.rule("li.6") * 1e6
-        self.mcon = nm("ct.1")
-        self.mcon_space = nm("ct.2")
-        self.m1_side = nm("m1.4")
-        self.m1_end = nm("m1.5")
-        self.m1_space = nm("m1.2")
-        self.m1_area = kit.rule("m1.6") * 1e6
-        self.via = nm("via.1a")
-        self.via_m1_side = nm("via.4a")
-        self.via_m1_end = nm("via.5a")
-        self.via_m2_side = nm("m2.4")
-        self.via_m2_end = nm("m2.5")
-        self.m2_width = nm("m2.1")
-        self.m2_space = nm("m2.2")
-        self.via2 = nm("via2.1a")
-        self.via2_m2_side = nm("via2.4")
-        self.via2_m2_end = nm("via2.5")
-        self.via2_m3 = nm("m3.4")
-        self.m3_width = nm("m3.1")
-        self.m3_space = nm("m3.2")
-        self.poly_space = nm("poly.2")
-        self.endcap = nm("poly.8")
-        self.diff_space = nm("difftap.3")
-        self.tap_licon = nm("licon.7")
-        self.implant = max(nm("nsd.5a"), nm("psd.5a"), nm("psd.5b"))
-        self.well_p = nm("difftap.8")
-        self.well_n = nm("difftap.10")
+        self.kit = kit
+        self.local = kit.has("li1")        # sg13g2 has no local interconnect: Cont lands on Metal1
+        self.licon = nm("contact")
+        self.licon_space = nm("contact_space")
+        self.diff_licon = nm("diff_contact")
+        self.licon_gate = nm("contact_gate")
+        self.poly_licon_diff = up(nm("poly_contact_diff")) + 10
+        self.poly_licon_side = nm("poly_contact_side")
+        self.poly_licon_end = nm("poly_contact_end")
+        self.npc_over = nm("npc_contact") if kit.has("npc") else 0
+        if self.local:
+            self.li_end = nm("li_contact_end")
+            self.li_area = kit.rule("li_area") * 1e6
+            self.mcon = nm("mcon")
+            self.mcon_space = nm("mcon_space")
+        else:
+            self.li_end, self.li_area = 0, 0
+            self.mcon, self.mcon_space = self.licon, self.licon_space
+        self.m1_side = nm("m1_contact_side")
+        self.m1_end = nm("m1_contact_end")
+        self.m1_space = nm("m1_space")
+        self.m1_area = kit.rule("m1_area") * 1e6
+        self.via = nm("via1")
+        self.via_m1_side = nm("via1_m1_side")
+        self.via_m1_end = nm("via1_m1_end")
+        self.via_m2_side = nm("via1_m2_side")
+        self.via_m2_end = nm("via1_m2_end")
+        self.m2_width = nm("m2_width")
+        self.m2_space = nm("m2_space")
+        self.via2 = nm("via2")
+        self.via2_m2_side = nm("via2_m2_side")
+        self.via2_m2_end = nm("via2_m2_end")
+        self.via2_m3 = nm("via2_m3")
+        self.m3_width = nm("m3_width")
+        self.m3_space = nm("m3_space")
+        self.poly_space = nm("poly_space")
+        self.endcap = nm("gate_endcap")
+        self.diff_space = nm("diff_space")
+        self.tap_licon = nm("tap_contact")
+        self.implant = nm("implant")
+        self.well_p = nm("well_p")
+        self.well_n = nm("well_n")
 
         # pads: a via1 pad is 2 x side by 2 x end around the cut, ends along the stub
-        self.pad1 = (self.via + 2 * max(self.via_m1_side, self.via_m2_side),
-                     self.via + 2 * max(self.via_m1_end, self.via_m2_end))
+        width = self.via + 2 * max(self.via_m1_side, self.via_m2_side)
+        height = self.via + 2 * max(self.via_m1_end, self.via_m2_end)
+        self.pad1 = (width, max(height, up(int(-(-self.m1_area // width)), 10)))
         self.pad2 = (self.via2 + 2 * self.via2_m2_side, self.via2 + 2 * self.via2_m2_end)
         self.stub = up(max(self.m2_width, 200))
         widest = max(self.pad1[0], self.pad2[0], self.stub)
         self.stub_pitch = up(widest + self.m2_space)
         self.track = up(max(self.m3_width, self.via2 + 2 * self.via2_m3))
         self.track_pitch = up(self.track + self.m3_space) + 10
-        # a gate head: poly pad around one licon, li1, mcon and met1 stacked, via1 on top
+        # a gate head: poly pad around one contact, then met1 with via1 on top
         self.head_poly = (self.licon + 2 * self.poly_licon_side, self.licon + 2 * self.poly_licon_end)
         self.min_pitch = up(max(self.head_poly[0] + self.poly_space, self.stub_pitch, 500))
         self.tap = self.licon + 2 * self.tap_licon
         self.clear = 400       # item edge to the first or last track centre
-        self.via3 = nm("via3.1")
-        self.via3_m3_end = nm("via3.5")
-        self.column = up(max(nm("m4.1"), self.via3 + 2 * nm("m4.3")))
-        self.column_pitch = up(self.column + nm("m4.2")) + 10
+        self.via3 = nm("via3")
+        self.via3_m3_end = nm("via3_m3_end")
+        self.column = up(max(nm("m4_width"), self.via3 + 2 * nm("m4_via3")))
+        self.column_pitch = up(self.column + nm("m4_space")) + 10
         self.track_end = up(max(self.pad2[0], self.via3 + 2 * self.via3_m3_end) // 2 + 100)
-        self.track_min = up(int(kit.rule("m3.6") * 1e6 / self.track) + 100)
-        self.bar_pad = up(int((kit.rule("m3.6") * 1e6) ** 0.5) + 20)
+        self.track_min = up(int(kit.rule("m3_area") * 1e6 / self.track) + 100)
+        self.bar_pad = up(int((kit.rule("m3_area") * 1e6) ** 0.5) + 20)
 
 
 def _column(cell, rules, x, y0, y1):
@@ -130,6 +137,8 @@ def _column(cell, rules, x, y0, y1):
     for index in range(count):
         bottom = start + index * (r.licon + r.licon_space)
         cell.rect("licon", x - half, bottom, x + half, bottom + r.licon)
+    if not r.local:
+        return start - r.m1_end, start + span + r.m1_end
     li_low, li_high = start - r.li_end, start + span + r.li_end
     while (li_high - li_low) * r.licon < r.li_area:
         li_low, li_high = li_low - 5, li_high + 5
@@ -257,7 +266,8 @@ class DeviceRow:
 
 
 class ResistorRow:
-    """High-resistance poly strips side by side; heads carry the terminals."""
+    """High-resistance poly strips side by side; heads carry the terminals. sky130A marks the
+    strips with rpm and npc, sg13g2 with SalBlock and EXTBlock: each is drawn where the kit has it."""
 
     def __init__(self, strips, kit):
         self.strips = strips
@@ -266,78 +276,96 @@ class ResistorRow:
     def dims(self, rules):
         kit = self.kit
         nm = kit.nm
-        return dict(
-            width=nm("poly.res.width"),
-            slot=(nm("licon.1b"), nm("licon.1c")),
-            head_over=nm("licon.8a"),
-            pitch=up(nm("poly.res.width") + nm("poly.9")),
-            psdm=nm("rpm.4"),
-            npc=nm("rpm.5"),
-            rpm=nm("rpm.3"),
-            rpm_width=nm("rpm.1a"),
+        width = nm("resistor_width")
+        d = dict(
+            width=width,
+            slot=(nm("resistor_slot_width"), nm("resistor_slot_length")),
+            gap=nm("resistor_head_gap"),
+            head_over=nm("resistor_head_over"),
+            pitch=up(max(width + nm("resistor_space"), rules.stub_pitch)),
+            implant=nm("resistor_implant"),
+            npc=nm("resistor_npc") if kit.has("npc") else 0,
+            rpm=nm("resistor_marker") if kit.has("rpm") else 0,
+            rpm_width=nm("resistor_marker_width") if kit.has("rpm") else 0,
+            salblock=nm("resistor_salblock") if kit.has("salblock") else 0,
         )
+        d["margin"] = max(d["rpm"] + d["rpm_width"] // 2, d["implant"], d["salblock"])
+        return d
 
     def width(self, rules):
         d = self.dims(rules)
-        return len(self.strips) * d["pitch"] + 2 * d["rpm"] + d["rpm_width"]
+        return len(self.strips) * d["pitch"] + 2 * d["margin"]
 
     def draw(self, cell, rules, x0, y0):
         r = rules
         d = self.dims(rules)
         slot_w, slot_l = d["slot"]
-        head = slot_l + d["head_over"]
-        longest = max(round(s.l * 1000) for s in self.strips)
-        margin = d["rpm"] + d["rpm_width"] // 2
+        head = d["gap"] + slot_l + d["head_over"]
+        edge = max(d["rpm"], d["implant"])
         placed = Placed(bottom=y0, left=x0)
-        # pads sit at the outer end of each head
-        bottom_poly = y0 + d["rpm"]
-        first = x0 + margin + d["width"] // 2
-        tops = []
+        bottom_poly = y0 + edge
+        first = x0 + d["margin"] + d["width"] // 2
+        half = d["width"] // 2
+        tops, bodies = [], []
         for index, strip in enumerate(self.strips):
             cx = first + index * d["pitch"]
             l = round(strip.l * 1000)
             body0 = bottom_poly + head
             body1 = body0 + l
             top_poly = body1 + head
-            half = d["width"] // 2
+            bodies.append((body0, body1))
             cell.rect("poly", cx - half, bottom_poly, cx + half, top_poly)
             cell.rect("poly_res", cx - half, body0, cx + half, body1)
-            cell.rect("npc", cx - half - d["npc"], bottom_poly - d["npc"], cx + half + d["npc"],
-                      top_poly + d["npc"])
-            for lo, hi, net, side in ((body0 - slot_l, body0, strip.bottom, "down"),
-                                      (body1, body1 + slot_l, strip.top, "up")):
+            if d["npc"]:
+                cell.rect("npc", cx - half - d["npc"], bottom_poly - d["npc"], cx + half + d["npc"],
+                          top_poly + d["npc"])
+            for lo, hi, net, side in ((body0 - d["gap"] - slot_l, body0 - d["gap"], strip.bottom, "down"),
+                                      (body1 + d["gap"], body1 + d["gap"] + slot_l, strip.top, "up")):
                 sh = slot_w // 2
                 cell.rect("licon", cx - sh, lo, cx + sh, hi)
-                cell.rect("li1", cx - half, lo - d["head_over"], cx + half, hi + d["head_over"])
-                count = max(1, (hi - lo + r.mcon_space) // (r.mcon + r.mcon_space))
-                span = count * r.mcon + (count - 1) * r.mcon_space
-                start = (lo + hi - span) // 2
-                mh = r.mcon // 2
-                for k in range(count):
-                    cell.rect("mcon", cx - mh, start + k * (r.mcon + r.mcon_space),
-                              cx + mh, start + k * (r.mcon + r.mcon_space) + r.mcon)
-                m1_low, m1_high = start - r.m1_end, start + span + r.m1_end
-                if side == "down":
-                    via_y = m1_low + r.pad1[1] // 2
+                if r.local:
+                    cell.rect("li1", cx - half, lo - d["head_over"], cx + half, hi + d["head_over"])
+                    count = max(1, (hi - lo + r.mcon_space) // (r.mcon + r.mcon_space))
+                    span = count * r.mcon + (count - 1) * r.mcon_space
+                    start = (lo + hi - span) // 2
+                    mh = r.mcon // 2
+                    for k in range(count):
+                        cell.rect("mcon", cx - mh, start + k * (r.mcon + r.mcon_space),
+                                  cx + mh, start + k * (r.mcon + r.mcon_space) + r.mcon)
+                    m1_low, m1_high = start - r.m1_end, start + span + r.m1_end
                 else:
-                    via_y = m1_high - r.pad1[1] // 2
+                    m1_low, m1_high = lo - r.m1_end, hi + r.m1_end
+                if m1_high - m1_low < r.pad1[1]:
+                    if side == "down":
+                        m1_low = m1_high - r.pad1[1]
+                    else:
+                        m1_high = m1_low + r.pad1[1]
+                via_y = m1_low + r.pad1[1] // 2 if side == "down" else m1_high - r.pad1[1] // 2
                 cell.rect("met1", cx - r.pad1[0] // 2, m1_low, cx + r.pad1[0] // 2, m1_high)
                 _via1(cell, r, cx, via_y)
                 placed.terminals.append(Terminal(net, cx, via_y, side))
             tops.append(top_poly)
         last = first + (len(self.strips) - 1) * d["pitch"]
         top = max(tops)
-        cell.rect("psdm", first - d["width"] // 2 - d["psdm"], bottom_poly - d["psdm"],
-                  last + d["width"] // 2 + d["psdm"], top + d["psdm"])
-        rpm_low = first - d["width"] // 2 - d["rpm"]
-        rpm_high = last + d["width"] // 2 + d["rpm"]
-        if rpm_high - rpm_low < d["rpm_width"]:
-            grow = up((d["rpm_width"] - (rpm_high - rpm_low)) // 2 + 5, 5)
-            rpm_low, rpm_high = rpm_low - grow, rpm_high + grow
-        cell.rect("rpm", rpm_low, bottom_poly - d["rpm"], rpm_high, top + d["rpm"])
-        placed.top = top + d["rpm"]
-        placed.bottom = min(y0, bottom_poly - d["rpm"])
-        placed.right = last + margin + d["width"] // 2
+        implant = (first - half - d["implant"], bottom_poly - d["implant"], last + half + d["implant"],
+                   top + d["implant"])
+        cell.rect("psdm", *implant)
+        if self.kit.has("extblock"):
+            cell.rect("extblock", *implant)
+        if d["salblock"]:
+            low = min(b0 for b0, _ in bodies)
+            high = max(b1 for _, b1 in bodies)
+            cell.rect("salblock", first - half - d["salblock"], low, last + half + d["salblock"], high)
+        if d["rpm"]:
+            rpm_low = first - half - d["rpm"]
+            rpm_high = last + half + d["rpm"]
+            if rpm_high - rpm_low < d["rpm_width"]:
+                grow = up((d["rpm_width"] - (rpm_high - rpm_low)) // 2 + 5, 5)
+                rpm_low, rpm_high = rpm_low - grow, rpm_high + grow
+            cell.rect("rpm", rpm_low, bottom_poly - d["rpm"], rpm_high, top + d["rpm"])
+        placed.top = top + edge
+        placed.bottom = y0
+        placed.right = last + d["margin"] + half
         return placed
 
 

@@ -56,7 +56,7 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
              rows=pair_rows_count)
     schematic.mos(prefix + "M3", model(kit, "n"), net["tail"], net["bias"], vss, vss,
                   w=tail_w, l=tail_l, fingers=tail_fingers)
-    width = kit.rule("poly.res.width")
+    width = kit.rule("resistor_width")
     device = kit.devices["resistor"]
     for index, strip in enumerate(strips):
         schematic.resistor(f"{prefix}R{index + 1}", device, strip.top, strip.bottom, vss, w=width, l=strip.l)

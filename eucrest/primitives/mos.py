@@ -6,10 +6,10 @@ from eucrest.stack import DeviceRow, Island, Stack, TapBar
 def check_size(kit, w, l, fingers, what="mos"):
     if fingers < 1 or int(fingers) != fingers:
         raise ValueError(f"{what}: fingers must be a whole number of at least 1, not {fingers}")
-    if w < kit.rule("difftap.2"):
-        raise ValueError(f"{what}: w {w} um per finger is below difftap.2 ({kit.rule('difftap.2')} um)")
-    if l < kit.rule("poly.1a"):
-        raise ValueError(f"{what}: l {l} um is below poly.1a ({kit.rule('poly.1a')} um)")
+    for value, quantity, what_size in ((w, "gate_width_min", "w"), (l, "gate_length_min", "l")):
+        if value < kit.rule(quantity):
+            raise ValueError(f"{what}: {what_size} {value} um is below {kit.rule_name(quantity)} "
+                             f"({kit.rule(quantity)} um)")
 
 
 def island(drain, gate, source, w, l, fingers, name=""):

@@ -28,6 +28,6 @@ def resistor(kit, l=5.0, name="resistor"):
     stack.add(TapBar("p", "vss"))
     cell = stack.draw()
     cell.schematic = Subckt(name, ports)
-    width = kit.rule("poly.res.width")
+    width = kit.rule("resistor_width")
     cell.schematic.resistor("R1", kit.devices["resistor"], "a", "b", "vss", w=width, l=l)
     return cell

@@ -7,9 +7,10 @@ SPEC = specs/flash5.yaml
 KITS := $(sort $(basename $(notdir $(wildcard eucrest/kits/*.yaml))))
 KIT ?= $(KITS)
 
-CONFIGS = signoff/flash5_sky130.toml
+CONFIGS = signoff/flash5_sky130.toml signoff/flash5_sg13g2.toml
+JOBS ?= 4
 
-.PHONY: all build test signoff check clean
+.PHONY: all build test signoff signoff-only check clean
 
 all: build
 
@@ -25,9 +26,27 @@ test:
 	if [ $$status -eq 5 ]; then echo "make test: pytest ran no test" >&2; fi; \
 	exit $$status
 
+# the configurations run side by side, JOBS cores each; each one's log is printed whole
 signoff: build
-	@status=0; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@$(MAKE) --no-print-directory signoff-only
+
+signoff-only:
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( start=$$(date +%s); $(SIGNOFF) run -j $(JOBS) $$config > build/logs/$$name.out 2>&1; \
+		  rc=$$?; echo "$$rc $$(( $$(date +%s) - start ))" > build/logs/$$name.rc ) & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo; echo "== signoff run $$config"; cat build/logs/$$name.out; \
+		table=build/signoff/$$name/spec/table.md; \
+		if [ -f $$table ]; then echo; echo "== $$table"; grep -v "not measured" $$table; fi; \
+		read rc seconds < build/logs/$$name.rc; \
+		echo "== $$name: $$(tail -1 build/logs/$$name.out | cut -d' ' -f1-2), exit $$rc, $$seconds s"; \
+		[ $$rc -eq 0 ] || status=1; \
+	done; \
 	exit $$status
 
 # every stage runs even after a failure, so one run shows all that is broken
@@ -35,11 +54,7 @@ check:
 	@failed=""; \
 	$(MAKE) --no-print-directory test || failed="$$failed test"; \
 	if $(MAKE) --no-print-directory build; then \
-		for config in $(CONFIGS); do \
-			$(SIGNOFF) run $$config || failed="$$failed signoff:$$config"; \
-			table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
-			if [ -f $$table ]; then echo; echo "== $$table"; grep -v "not measured" $$table; fi; \
-		done; \
+		$(MAKE) --no-print-directory signoff-only || failed="$$failed signoff"; \
 	else \
 		failed="$$failed build"; \
 		echo "make check: sign-off not run because the build failed" >&2; \

@@ -22,13 +22,19 @@ class Cell:
         box = tuple(snap(v, self.step) for v in (x0, y0, x1, y1))
         if box[0] == box[2] or box[1] == box[3]:
             raise ValueError(f"{self.name}: empty {layer} rectangle {box}")
-        number, datatype = self.kit.layer(layer)
+        mapped = self.kit.layer(layer)
+        if mapped is None:
+            return box      # a layer this kit does not draw
+        number, datatype = mapped
         self.gds.add(gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000),
                                      layer=number, datatype=datatype))
         return box
 
     def label(self, layer, text, x, y):
-        number, datatype = self.kit.layer(layer)
+        mapped = self.kit.layer(layer)
+        if mapped is None:
+            raise ValueError(f"{self.name}: {self.kit.name} has no layer for the label {text} ({layer})")
+        number, datatype = mapped
         self.gds.add(gdstk.Label(text, (snap(x, self.step) / 1000, snap(y, self.step) / 1000),
                                  layer=number, texttype=datatype))
 

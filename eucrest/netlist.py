@@ -5,14 +5,19 @@ class NetlistError(ValueError):
     pass
 
 
-def _value(number):
-    return f"{number:.6g}"
+def _value(number, scale=""):
+    return f"{number:.6g}{scale}"
+
+
+# sky130A's models take um and nf; a rule file's netlist entry can say otherwise
+STYLE = {"scale": "", "fingers": "nf"}
 
 
 class Subckt:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, style=None):
         if len(set(ports)) != len(ports):
             raise NetlistError(f"{name}: repeated port in {ports}")
+        self.style = dict(STYLE, **(style or {}))
         self.name = name
         self.ports = list(ports)
         self.lines = []
@@ -29,11 +34,14 @@ class Subckt:
         """A kit transistor; w is per finger, in um."""
         if fingers < 1 or int(fingers) != fingers:
             raise NetlistError(f"{self.name}: {name} needs a whole number of fingers")
+        scale = self.style["scale"]
         self._add(name, f"X{name} {drain} {gate} {source} {body} {model} "
-                        f"w={_value(w * fingers)} l={_value(l)} nf={int(fingers)}")
+                        f"w={_value(w * fingers, scale)} l={_value(l, scale)} "
+                        f"{self.style['fingers']}={int(fingers)}")
 
     def resistor(self, name, model, a, b, body, w, l):
-        self._add(name, f"X{name} {a} {b} {body} {model} w={_value(w)} l={_value(l)}")
+        scale = self.style["scale"]
+        self._add(name, f"X{name} {a} {b} {body} {model} w={_value(w, scale)} l={_value(l, scale)}")
 
     def instance(self, name, child, nets):
         if len(nets) != len(child.ports):

@@ -99,13 +99,15 @@ class Rules:
         self.diff_space = nm("diff_space")
         self.tap_licon = nm("tap_contact")
         self.implant = nm("implant")
+        self.gate_implant = max(self.implant, nm("gate_implant"))
         self.well_p = nm("well_p")
         self.well_n = nm("well_n")
 
         # pads: a via1 pad is 2 x side by 2 x end around the cut, ends along the stub
         width = self.via + 2 * max(self.via_m1_side, self.via_m2_side)
         height = self.via + 2 * max(self.via_m1_end, self.via_m2_end)
-        self.pad1 = (width, max(height, up(int(-(-self.m1_area // width)), 10)))
+        self.m2_area = kit.rule("m2_area") * 1e6
+        self.pad1 = (width, max(height, up(int(-(-max(self.m1_area, self.m2_area) // width)), 10)))
         self.pad2 = (self.via2 + 2 * self.via2_m2_side, self.via2 + 2 * self.via2_m2_end)
         self.stub = up(max(self.m2_width, 200))
         widest = max(self.pad1[0], self.pad2[0], self.stub)
@@ -257,8 +259,8 @@ class DeviceRow:
         # one implant and one well over the whole row, so islands never leave a narrow gap
         first = x0 + r.implant
         last = x - r.diff_space
-        cell.rect(implant, first - r.implant, diff_bottom - r.implant, last + r.implant,
-                  placed.diff[1] + r.implant)
+        cell.rect(implant, first - r.implant, diff_bottom - r.gate_implant, last + r.implant,
+                  placed.diff[1] + r.gate_implant)
         if self.kind == "p":
             cell.rect("nwell", first - r.well_p, diff_bottom - r.well_p, last + r.well_p,
                       placed.diff[1] + r.well_p)

@@ -17,16 +17,15 @@ def gate_nets(path, kit):
     def layer(name):
         return l2n.make_layer(layout.layer(*kit.layer(name)), name)
 
-    names = ["poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
-    layers = {name: layer(name) for name in names}
+    # conductors and the cuts between them, bottom up; sg13g2 has no li1 and mcon
+    chain = [name for name in ("poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2",
+                               "met3", "via3", "met4") if kit.has(name)]
+    layers = {name: layer(name) for name in chain}
     labels = l2n.make_text_layer(layout.layer(*kit.layer("met3_label")), "met3_label")
-    for name in names:
+    for name in chain:
         l2n.connect(layers[name])
-    for lower, cut, upper in (("poly", "licon", "li1"), ("li1", "mcon", "met1"),
-                              ("met1", "via", "met2"), ("met2", "via2", "met3"),
-                              ("met3", "via3", "met4")):
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(layers[lower], layers[upper])
     l2n.connect(layers["met3"], labels)
     l2n.extract_netlist()
 
@@ -46,9 +45,10 @@ def centroid(gates):
     return (sum(a * p.x for a, p in gates) / area, sum(a * p.y for a, p in gates) / area)
 
 
+@pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
 @pytest.mark.parametrize("fingers, rows", [(2, 2), (4, 2), (4, 4)])
-def test_centroids_coincide(tmp_path, fingers, rows):
-    kit = kits.load("sky130A")
+def test_centroids_coincide(tmp_path, kitname, fingers, rows):
+    kit = kits.load(kitname)
     cell = diffpair(kit, w=1.0, l=0.5, fingers=fingers, dummies=1, rows=rows)
     path = tmp_path / "diffpair.gds"
     cell.write(path)
@@ -59,8 +59,9 @@ def test_centroids_coincide(tmp_path, fingers, rows):
     assert abs(a[0] - b[0]) <= step and abs(a[1] - b[1]) <= step, (a, b)
 
 
-def test_dummy_gates_on_the_rail(tmp_path):
-    kit = kits.load("sky130A")
+@pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
+def test_dummy_gates_on_the_rail(tmp_path, kitname):
+    kit = kits.load(kitname)
     cell = diffpair(kit, w=1.0, l=0.5, fingers=2, dummies=2)
     path = tmp_path / "diffpair.gds"
     cell.write(path)

@@ -5,9 +5,10 @@ from eucrest import kit as kits
 from eucrest import library
 
 
+@pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
 @pytest.mark.parametrize("name", sorted(library.PRIMITIVES))
-def test_each_primitive_writes(tmp_path, name):
-    written = library.prim(name, "sky130A", {}, tmp_path)
+def test_each_primitive_writes(tmp_path, name, kitname):
+    written = library.prim(name, kitname, {}, tmp_path)
     assert sorted(path.suffix for path in written) == [".gds", ".spice"]
     assert all(path.stat().st_size > 0 for path in written)
 

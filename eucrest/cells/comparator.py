@@ -10,7 +10,7 @@ PORTS = ["vinp", "vinn", "clk", "out", "bias", "vdd", "vss"]
 def comparator(kit, preamp=None, latch=None, name="comparator"):
     """preamp and latch hold the sizes of the two parts, as in the specification."""
     stack = Stack(kit, name, PORTS)
-    schematic = Subckt(name, PORTS)
+    schematic = Subckt(name, PORTS, kit.netlist)
     add_preamp(stack, schematic, kit, nets={"inp": "vinp", "inn": "vinn", "outp": "pre_p", "outn": "pre_n"},
                prefix="pre_", **(preamp or {}))
     add_latch(stack, schematic, kit, nets={"inp": "pre_p", "inn": "pre_n", "outb": "outb"},

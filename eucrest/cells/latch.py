@@ -86,7 +86,7 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
 
 def latch(kit, name="latch", **sizes):
     stack = Stack(kit, name, PORTS)
-    schematic = Subckt(name, PORTS)
+    schematic = Subckt(name, PORTS, kit.netlist)
     stack.add(TapBar("p", "vss"))
     add_latch(stack, schematic, kit, **sizes)
     cell = stack.draw()

@@ -64,7 +64,7 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
 
 def preamp(kit, name="preamp", **sizes):
     stack = Stack(kit, name, PORTS)
-    schematic = Subckt(name, PORTS)
+    schematic = Subckt(name, PORTS, kit.netlist)
     add_preamp(stack, schematic, kit, **sizes)
     cell = stack.draw()
     cell.schematic = schematic

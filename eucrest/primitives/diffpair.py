@@ -59,6 +59,6 @@ def diffpair(kit, w=2.0, l=0.5, fingers=2, dummies=1, rows=2, name="diffpair"):
     top = stack.add(TapBar("p", "vss"))
     stack.ring(0, top)
     cell = stack.draw()
-    cell.schematic = Subckt(name, ports)
+    cell.schematic = Subckt(name, ports, kit.netlist)
     add_pair(cell.schematic, kit, w, l, fingers, dummies, nets, rows=int(rows))
     return cell

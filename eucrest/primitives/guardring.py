@@ -22,6 +22,6 @@ def guardring(kit, kind="p", w=1.0, l=0.15, fingers=2, name="guardring"):
     if kind == "n":
         stack.well(0, 2)
     cell = stack.draw()
-    cell.schematic = Subckt(name, ports)
+    cell.schematic = Subckt(name, ports, kit.netlist)
     cell.schematic.mos("M1", model(kit, device), "d", "g", rail, rail, w=w, l=l, fingers=fingers)
     return cell

@@ -37,6 +37,6 @@ def mos(kit, kind="n", w=1.0, l=0.15, fingers=2, name=None):
     if kind == "p":
         stack.well(0, 2)
     cell = stack.draw()
-    cell.schematic = Subckt(name, ports)
+    cell.schematic = Subckt(name, ports, kit.netlist)
     cell.schematic.mos("M1", model(kit, kind), "d", "g", "s", "b", w=w, l=l, fingers=fingers)
     return cell

@@ -27,7 +27,7 @@ def resistor(kit, l=5.0, name="resistor"):
     stack.add(ResistorRow([Strip("a", "b", l)], kit))
     stack.add(TapBar("p", "vss"))
     cell = stack.draw()
-    cell.schematic = Subckt(name, ports)
+    cell.schematic = Subckt(name, ports, kit.netlist)
     width = kit.rule("resistor_width")
     cell.schematic.resistor("R1", kit.devices["resistor"], "a", "b", "vss", w=width, l=l)
     return cell

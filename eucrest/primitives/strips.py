@@ -16,7 +16,7 @@ def _bare(kit, length, kind, name):
     half = rules.mcon // 2 + rules.m1_side
     middle = (box[1] + box[3]) // 2
     cell.pin("met1", net, box[0], middle - half, box[2], middle + half)
-    cell.schematic = Subckt(name, [net])
+    cell.schematic = Subckt(name, [net], kit.netlist)
     return cell
 
 
@@ -34,7 +34,7 @@ def _tied(kit, length, kind, w, l, fingers, name):
     if kind == "n":
         stack.well(0, 2)
     cell = stack.draw()
-    cell.schematic = Subckt(name, ports)
+    cell.schematic = Subckt(name, ports, kit.netlist)
     cell.schematic.mos("M1", model(kit, device), "d", "g", rail, rail, w=w, l=l, fingers=fingers)
     return cell
 

@@ -2,7 +2,7 @@
 
 Eucrest draws the front end of a 5-bit flash ADC from each kit's own design rules. The front end has 31 comparators on a resistor ladder, and each comparator is a resistor-loaded preamp followed by a StrongARM latch and an SR latch. Every cell is built from the `eucrest` library of layout primitives (fingered transistors, differential pairs, resistors, guard rings, tap and well strips), which draws with gdstk and checks geometry with klayout.db. The schematic of each cell is written from its device list, never from the layout, so LVS compares two independent descriptions.
 
-The kit is sky130A today. ihp-sg13g2 follows once its rule file is in `eucrest/kits/`. The plan is in the Eucrest architecture, sections "Primitives" and "Build".
+The same code draws both kits, sky130A and ihp-sg13g2. Only the rule file in `eucrest/kits/`, the device names and the sizes in `specs/flash5.yaml` differ. The plan is in the Eucrest architecture, sections "Primitives" and "Build".
 
 ## Getting started
 
@@ -14,7 +14,7 @@ make
 make check
 ```
 
-`make` builds every cell of every kit that has a rule file, which is only sky130A so far. `make check` runs the tests, the build and sign-off. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
+`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. `make check` runs the tests, the build and sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
 
 ## Tools
 
@@ -27,9 +27,9 @@ A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS
 | target | what it does |
 |---|---|
 | `make`, `make all` | `eucrest build` for every kit in `eucrest/kits/` into `build/KIT/` |
-| `make KIT=sky130A` | builds one kit |
+| `make KIT=sky130A`, `make KIT=ihp-sg13g2` | builds one kit |
 | `make test` | pytest; a run that collects no test fails |
-| `make signoff` | the build, then `signoff run signoff/flash5_sky130.toml` |
+| `make signoff` | the build, then `signoff run` on both configurations, side by side |
 | `make check` | test, build and sign-off, then prints `signoff/pending`; fails if any stage fails |
 | `make clean` | removes `build/` |
 

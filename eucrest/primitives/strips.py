@@ -20,7 +20,8 @@ def _bare(kit, length, kind, name):
     return cell
 
 
-def _tied(kit, length, kind, w, l, fingers, name):
+def tied_device(kit, length, kind, w, l, fingers, name, ring=False):
+    """A transistor between two tap bars, which a ring joins when asked."""
     check_size(kit, w, l, fingers, name)
     fingers = int(fingers)
     rail = "vss" if kind == "p" else "vdd"
@@ -31,6 +32,8 @@ def _tied(kit, length, kind, w, l, fingers, name):
     stack.add(TapBar(kind, rail))
     stack.add(DeviceRow(device, [island("d", "g", rail, w, l, fingers)]))
     stack.add(TapBar(kind, rail))
+    if ring:
+        stack.ring(0, 2)
     if kind == "n":
         stack.well(0, 2)
     cell = stack.draw()
@@ -43,7 +46,7 @@ def _strip(kit, kind, length, tied, w, l, fingers, name):
     if length <= 0:
         raise ValueError(f"{name}: length must be positive, not {length}")
     if tied:
-        return _tied(kit, length, kind, w, l, fingers, name)
+        return tied_device(kit, length, kind, w, l, fingers, name)
     return _bare(kit, length, kind, name)
 
 

@@ -97,7 +97,7 @@ sky130A
      - root sum of squares
      - 1.40 mV, against 1.8 mV
 
-The latch figure comes from 400 mismatch samples of the StrongARM and set-reset latch alone at ss_passives_low with its inputs at 1.01 V, the preamp output level there, found by bisection to 0.05 mV. Most of it comes from the cross-coupled devices, which is why they are 3 um wide although the input pair alone would give 4.0 mV. As a check on the first two terms, 1600 mismatch samples of the preamp at the same corner gave 1.28 mV at each of refn, mid-scale and refp, where the two terms give 1.27 mV.
+The budget figures come from ngspice runs of scratch decks (not in the repository) at the sizes of commit 1f866f0, whose pair and tail were drawn in 4 um fingers. The latch figure comes from 400 mismatch samples of the StrongARM and set-reset latch alone at ss_passives_low with its inputs at 1.01 V, the preamp output level there, found by bisection to 0.05 mV. Most of it comes from the cross-coupled devices, which is why they are 3 um wide although the input pair alone would give 4.0 mV. As a check on the first two terms, 1600 mismatch samples of the preamp at the same corner gave 1.28 mV at each of refn, mid-scale and refp, where the two terms give 1.27 mV.
 
 The geometry factor depends on how the pair reaches the simulator. The budget was first worked with 4 um fingers. The layout now draws each side as two 8 um fingers, one in each row, and an extracted netlist that keeps each finger as its own device gives a factor of 1.058 instead of 1.038. That raises the pair term to 1.25 mV and the total to 1.42 mV, still within the budget.
 
@@ -200,7 +200,7 @@ The comparator meets the 12 um row pitch of the floorplan but is about 101 um lo
 Operating point
 ---------------
 
-All figures in this section are schematic-level. They come from ngspice runs of our own preamp and latch netlists with the topology above, using the models and corners that sign-off uses. Gain and tail current come from ``benches/preamp.sp``, which gives the same figures on the schematic that ``eucrest`` writes for the preamp. The other figures come from scratch decks that are not in the repository.
+All figures in this section are schematic-level, at the sizes of commit 1f866f0 (pair and tail in 4 um fingers). They come from ngspice runs of our own preamp and latch netlists with the topology above, using the models and corners that sign-off uses. Gain and tail current come from ``benches/preamp.sp``, which gives the same figures on the schematic that ``eucrest`` writes for the preamp. The other figures come from scratch decks that are not in the repository.
 
 .. list-table:: DC differential gain and tail current, ``benches/preamp.sp``
    :header-rows: 1
@@ -359,7 +359,7 @@ Hand calculation
 
 The pair is in weak inversion (Vgs - Vth = 17 mV at tt), so we take gamma = n/2, which makes the drain noise 2qId. The slope factor n comes from the operating point as Id / (gm Ut). The input-referred density is then 2 x 4kT gamma / gm for the pair plus 2 x 4kT / (gm^2 R) for the two loads, with R = (vdd - v(pre_p)) / Id. The test ``tests/test_noise.py`` runs the same deck on a comparator netlist written by ``eucrest.cells.comparator``, with the kit's ``combined/sky130.lib.spice`` section ``tt``, and compares the two figures.
 
-.. list-table:: Hand calculation at tt, schematic, ``pytest tests/test_noise.py``
+.. list-table:: Hand calculation at tt, schematic, ``pytest tests/test_noise.py`` during the redraw (CI prints the figures of every run; at commit 481bd9a 311.8 uV against 230.7 uV)
    :header-rows: 1
 
    * - Quantity

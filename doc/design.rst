@@ -428,3 +428,238 @@ Running the benches
 ~~~~~~~~~~~~~~~~~~~
 
 Note that a ``trnoise`` sample that lands exactly on a clock edge stops ngspice 45 with "timestep too small". Every source edge in the two-level deck therefore sits a quarter of a nanosecond off the 0.5 ns sample grid (the clock rises at 10.25 ns plus multiples of 20 ns).
+
+ihp-sg13g2
+----------
+
+The ihp-sg13g2 comparator uses the topology of sky130A with ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices and ``rppd`` loads of 0.5 um strips. It runs from 1.2 V with the reference from 0.55 V (``refn``) to 0.95 V (``refp``), so the LSB is 12.5 mV. All figures here are schematic-level. They come from ngspice 45 runs with the models and corner sections that sign-off loads (``cornerMOSlv.lib`` and the other corner libraries, ``_mismatch`` sections for the mismatch runs), on a comparator netlist written in a scratch folder and checked line for line against the schematic that ``eucrest build --kit ihp-sg13g2`` writes from these sizes.
+
+**The preamp gain is not met.** The smallest gain is 3.25 at ss_passives_low and 2.40 at ff_hot_low, against 8. The offset budget is therefore not met either. The cause is headroom, not sizing, and is explained below.
+
+Sizes
+~~~~~
+
+Widths are per finger in um, lengths in um, and finger counts are per device.
+
+.. list-table:: ihp-sg13g2 preamp
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Note
+   * - ``pair_w``, ``pair_l``, ``pair_fingers``, ``pair_rows``
+     - 8.0, 1.0, 4, 2
+     - 32 um x 1 um a side, two fingers a side in each of two rows
+   * - ``load_l``, ``load_strips``
+     - 15.0, 4
+     - 4 strips of 0.5 um x 15 um in series a side, 28.5 kOhm at ss_passives_low
+   * - ``tail_w``, ``tail_l``, ``tail_fingers``, ``tail_rows``
+     - 8.0, 3.0, 4, 1
+     - 32 um x 3 um, and the bias diode has the same size
+   * - ``ibias_ua``
+     - 13
+     - into the diode
+   * - ``diffpair``
+     - w 8.0, l 1.0, fingers 4, dummies 1, rows 2
+     - the preamp pair
+
+.. list-table:: ihp-sg13g2 latch
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - ``input_w``, ``input_l``, ``input_fingers``
+     - 4.0, 0.5, 2
+   * - ``tail_w``, ``tail_l``, ``tail_fingers``
+     - 2.0, 0.13, 2
+   * - ``cross_n_w``, ``cross_p_w``
+     - 8.0, 8.0
+   * - ``reset_w``
+     - 0.5
+   * - ``logic_n_w``, ``logic_p_w``
+     - 0.3, 0.3
+   * - ``l`` (cross-coupled, reset and set-reset devices)
+     - 0.3
+
+Why the gain falls short
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load drop is the gain over gm/Id, and the pair's gm/Id at 125 C is about 20 V^-1 (19.9 at ss_passives_low, refn). A gain of 8 there needs a drop of about 0.4 V, and at ss_hot_low, where ``rppd`` is 22 % higher (576 against 473 Ohm per um of a 0.5 um strip, read from an operating point), about 0.5 V. With ``vdd`` at 1.08 V the pair's drains would then sit near 0.6 V, while with the input at ``refp`` its common source sits at about 0.95 V less a gate-source voltage of 0.2 to 0.3 V. The pair leaves saturation well before the input reaches ``refp``. At ff_hot_low the gate-source voltage is lower still (about 0.13 V at 7 uA for a 20 um x 1.25 um device, against 0.21 V at ss_hot_low), so that corner is the tightest.
+
+We swept the pair (8 um fingers, 4 or 8 a side, lengths 0.5 to 1.5 um, and 2 to 8 um fingers at lengths 1 to 4 um) and the load length (10 to 30 um strips) with ``benches/sg13g2/preamp.sp``. The best smallest gain over the three input levels at ss_passives_low and ss_hot_low was 3.37, for 8 fingers of 8 um at 0.5 um length. The sizes above give 3.25, with the longer pair kept for its mismatch. A longer load raises the gain at refn and mid-scale but lowers it at refp, for example 5.85 at refn and 0.25 at refp at ss_passives_low with 30 um strips. Meeting 8 needs a different reference range or a different preamp (a higher supply is not available to the lv devices). With 30 um strips the gain at ss_hot_low stays above 6 only for inputs up to about 0.6 V, while the tail at ss_cold_low needs the input at 0.45 V or more to stay saturated, so there is no reference window of 0.4 V that works with resistor loads at this supply.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+.. list-table:: DC differential gain and tail current, ``benches/sg13g2/preamp.sp``
+   :header-rows: 1
+
+   * - Corner
+     - Gain at refn
+     - Gain at mid-scale
+     - Gain at refp
+     - Tail current (refn, mid, refp)
+   * - tt
+     - 4.83
+     - 4.85
+     - 4.73
+     - 13.4, 14.5, 15.4 uA
+   * - ss_hot_low
+     - 3.91
+     - 3.85
+     - 3.43
+     - 13.6, 14.5, 15.2 uA
+   * - ff_cold_high
+     - 5.70
+     - 5.83
+     - 5.77
+     - 13.4, 14.6, 15.7 uA
+   * - ss_passives_low
+     - 3.34
+     - 3.33
+     - 3.25
+     - 13.6, 14.5, 15.3 uA
+   * - ss_cold_low
+     - 6.08
+     - 6.12
+     - 5.97
+     - 12.3, 13.5, 14.7 uA
+   * - ff_hot_low
+     - 3.49
+     - 3.44
+     - 2.40
+     - 14.5, 15.4, 16.1 uA
+   * - ff_hot_high
+     - 3.66
+     - 3.65
+     - 3.57
+     - 14.6, 15.4, 16.1 uA
+   * - ff_passives_high
+     - 6.73
+     - 6.80
+     - 6.63
+     - 13.4, 14.6, 15.7 uA
+
+The tail current rises by about 2 uA from refn to refp, because the tail's drain follows the input and the lv devices have a low output resistance. It leaves the range of 12 to 16 uA at refp at ff_hot_low and ff_hot_high (16.1 uA). A lower ``ibias`` would take ss_cold_low below 12 uA at refn.
+
+Headroom was read from the operating point (``vds`` less the PSP ``vdss`` of each device) at each input level. At ss_cold_low with the input at 0.55 V, comparator 1's tail has 126 mV above ``vdss``. At ff_hot_low the pair has 33 mV above ``vdss`` at 0.85 V and falls out of saturation above about 0.88 V (-56 mV at 0.95 V). At ss_hot_low it has -16 mV at 0.95 V.
+
+Offset budget
+~~~~~~~~~~~~~
+
+The budget is worked at ss_passives_low, where the pair carries 6.8 uA a side with gm/Id of 19.9 V^-1 (Id/gm 50.2 mV) at refn. The model parameters are those of the mismatch table above, read from ``sg13g2_moslv_mismatch.lib`` through the ``sg13_lv_nmos`` subcircuit (``delvto`` and ``factuo`` scale with 1/sqrt(m l w), ``dw_mm`` and ``dl_mm`` are absolute) and from the ``rppd`` card of ``resistors_mod_mismatch.lib`` (``smm_rsh`` 1.5 % um over the body's W and L, with ``sw_mman`` = 1). Note that this card draws ``nsmm_rsh`` as ``gauss(1, 1, 1)``, so every resistor moves by one sigma on average in a mismatch run. That shift is common to both loads and drops out of the offset.
+
+.. list-table:: ihp-sg13g2 budget at ss_passives_low with the sizes above
+   :header-rows: 1
+
+   * - Term
+     - How it is formed
+     - Sigma
+   * - Pair
+     - sqrt(2) x 3.9 mV um / sqrt(32 um x 1 um)
+     - 0.98 mV
+   * - Pair mobility and length
+     - sqrt(2) x (0.5 % um / sqrt(32 um2) and 2 nm / 1 um) x 50.2 mV
+     - 0.06 and 0.14 mV
+   * - Loads
+     - sqrt(2) x 0.27 % x 50.2 mV, where 0.27 % is one load of four strips at 1.5 % um / sqrt(0.506 um x 15 um) each
+     - 0.19 mV
+   * - Latch over gain
+     - 6.72 mV / 3.25
+     - 2.07 mV
+   * - Total
+     - root sum of squares
+     - 2.30 mV, against 1.5 mV
+
+The latch figure comes from 80 mismatch samples (seeds 1 to 80) of the StrongARM and set-reset latch alone at ss_passives_low, with both inputs at 0.88 V (the preamp output there) and bisection to 0.125 mV in a copy of the offset bench. The latch is much worse than its input pair alone (2.8 mV): with ``l`` at 0.13 um and 4 um cross-coupled devices it gave 13.4 mV, and with ``l`` at 1.0 um it gave 32 mV, because the set-reset gates and reset devices share that length and slow down. Even a latch of 2.8 mV would leave 0.86 mV over a gain of 3.25, so the budget cannot close at this gain.
+
+The offset bench ``benches/sg13g2/offset.sp`` at tt with 40 mismatch samples (seeds 1 to 40) gave a sigma of 1.66 mV, with a mean of 0.31 mV and a range of -2.73 to 4.30 mV. It includes the quantisation of the 1/16 LSB bracket (0.78 mV wide, about 0.23 mV rms). This is at tt, where the gain is 4.8, and is over the 1.5 mV limit of the ``offset_sigma`` row.
+
+Speed and noise
+~~~~~~~~~~~~~~~
+
+.. list-table:: ``benches/sg13g2/speed_comparator.sp``
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - ``preamp_tau_ns``
+     - ``preamp_tau_clk_high_ns``
+     - ``decision_ns``
+   * - ss_hot_low
+     - schematic
+     - 0.92
+     - 1.99
+     - 1.04
+   * - ss_hot_low
+     - schematic, 15 fF from each of ``pre_p`` and ``pre_n`` to ``vss``
+     - 1.36
+     - 2.42
+     - 0.96
+   * - tt
+     - schematic
+     - 0.87
+     - 1.94
+     - 0.59
+   * - tt
+     - schematic, 15 fF a side
+     - 1.28 (largest of the three taps)
+     - 2.35
+     - none, a wrong or missing decision at the 0.75 V tap after a step from ``refn``
+   * - ff_cold_high
+     - schematic
+     - 0.80
+     - 1.85
+     - 0.39
+   * - ff_cold_high
+     - schematic, 15 fF a side
+     - 1.17
+     - 2.22
+     - 0.37
+
+The time constant meets 2.5 ns at ss_hot_low with 15 fF a side, because the loads are short. The failed decision at tt with the added wiring was not investigated. Every decision on the schematic alone was right.
+
+``benches/sg13g2/noise.sp`` at tt gives a -3 dB frequency of 192.1 MHz, a noise bandwidth of 301.8 MHz, 11.6 nV/rtHz at the band edge and ``input_uv`` = 206.0 uV. One run of ``benches/sg13g2/noise_levels.sp`` at tt found the transition at -0.20 mV (both searches found) and gave shares of 0.028 and 0.836, which ``eucrest.benches.levels`` turns into ``transition_sigma_uv`` = 142.6 uV. An earlier run of the same deck gave 0.024 and 0.768 (152.1 uV). Both are under the 625 uV (0.05 LSB) stretch limit.
+
+Both kits
+---------
+
+The same code draws both kits, and the table sets the extracted figures side by side. Every figure comes from ``make signoff-only`` at commit e471881, which runs ``signoff run`` on ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` side by side (``spec/values.csv`` and each run's ``run.log``). A dash marks a figure that the run could not form.
+
+.. list-table:: Extracted comparator, both kits
+   :header-rows: 1
+
+   * - Figure
+     - sky130A
+     - ihp-sg13g2
+     - Limit
+   * - Preamp DC gain, smallest (corner)
+     - 9.16 (ss_passives_low)
+     - 3.25 (ss_passives_low)
+     - at least 8
+   * - Preamp DC gain at tt / ss_hot_low / ff_cold_high
+     - 12.52 / 11.01 / 12.31
+     - 4.73 / 3.43 / 5.70
+     - at least 8
+   * - Offset sigma, 40 samples at tt
+     - 1.50 mV
+     - 1.24 mV
+     - 1.8 mV and 1.5 mV
+   * - Preamp time constant at ss_hot_low
+     - 3.97 ns
+     - -
+     - 2.5 ns
+   * - Decision time at 1/4 LSB, slowest (ss_hot_low)
+     - 2.58 ns
+     - -
+     - 2.5 ns (stretch)
+   * - Input-referred noise at tt
+     - 186.3 uV
+     - 152.3 uV
+     - 0.05 LSB (stretch)
+   * - Comparator area
+     - 1188.8 um2
+     - 1551.8 um2
+     -
+
+On ihp-sg13g2 the speed bench misses the decision at the tap of comparator 1 after a step from ``refn`` at every binding corner, and its .ac finds no -3 dB point, so the speed rows print no value. The two-level noise bench finds no transition within its 8 mV search on that comparator. All three stand as listed misses in ``signoff/pending``. The other decisions of the speed bench were right, and took 0.40 to 0.80 ns at tt and 1.08 to 2.12 ns at ss_hot_low.

@@ -26,7 +26,7 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - high
      - A minimum StrongARM pair behind a preamp gain of 4 gives 7.7 mV (sky130A) and 4.1 mV (ihp-sg13g2) of offset against budgets of 1.8 and 1.1 mV. A diode PMOS load gives a gain of 0.57 on ihp-sg13g2 and leaves no headroom on sky130A.
      - The offset budget is written per kit as pair, load and latch-over-gain terms from the kit mismatch parameters. The preamp has resistor loads and a gain of at least 8, and the latch input devices are sized to fit. The ihp-sg13g2 reference range is widened to 0.55 to 0.95 V.
-     - The budget for each kit is written in the design document, section "Offset budget", and the extracted sky130A preamp gain at tt, ss_hot_low and ff_cold_high is recorded there. The ihp-sg13g2 gain is not built yet and comes with the ihp-sg13g2 port. The DNL yield row is not built yet and comes with the flash5 block and its benches.
+     - The budget for each kit is written in the design document, section "Offset budget", and the extracted sky130A preamp gain at tt, ss_hot_low and ff_cold_high is recorded there. The rows ``preamp_gain`` (binding on sky130A, met) and ``offset_sigma`` (binding on both kits, met) run in every sign-off. On ihp-sg13g2 the gain is 3.25 at ss_passives_low, so this finding is still open there and stands as the listed miss ``misses:sg13g2_preamp_gain``. The DNL yield row is not built yet and comes with the flash5 block and its benches.
    * - R4
      - high
      - At ss_hot_low with a gain of about 4, the preamp output crosses zero 11.6 ns (sky130A) and 14.2 ns (ihp-sg13g2) after a full-scale step at 1/4 LSB overdrive, which is longer than half a period.

@@ -3,10 +3,10 @@ CI time budget
 
 Every bench run is one single-threaded ngspice process, so the CI time of a kit is the sum over its runs of a start (models, netlist and operating point) plus clock cycles times the seconds a cycle. CI runs the two kits' configurations side by side with ``-j 4`` each on 8 cores, and the fault check runs last with one core a fault. The limit is 45 minutes on 8 cores, of the 60 allowed.
 
-The cost of a cycle depends on the device count of the extracted comparator and, on sky130A, mostly on the number of ``res_high_po`` instances, because each one evaluates two voltage-dependent resistors. We therefore timed the extracted comparator itself, alone and as a block of 31.
+The cost of a cycle depends on the device count of the extracted comparator and, on sky130A, mostly on the number of ``res_high_po`` instances, because each one evaluates two voltage-dependent resistors. We therefore timed the extracted comparator itself on both kits, alone and as a block of 31.
 
-Extracted comparator
---------------------
+Extracted comparator on sky130A
+-------------------------------
 
 The layout timed here is an intermediate comparator of the 12 um redraw (its GDS had MD5 267016043a50e9d9a10cee4af8dd38cc), extracted by sign-off with capacitance only. It has the same device count as the comparator at commit 481bd9a, which extracts to 33 transistors and 10 resistor instances as well, so the cost per cycle should carry over. A whole ``signoff run signoff/flash5_sky130.toml`` at that commit, with the 40 offset samples, took 27 s on 8 cores.
 
@@ -70,10 +70,78 @@ The figures are far below those of that representative deck (13.4 s for the mode
 
 The two comparator benches are cheap. The offset bench takes 7 decisions a sample (40 samples in 7.3 s with ``-j 4``, 22 s of CPU), and the speed bench takes 27 short transients and 6 .ac runs (3 corners in 3.0 s with ``-j 3``). In the offset bench we rewrite the input PWL with ``alter`` between transients, which took 0.59 s a sample against 1.22 s with ``alterparam`` and ``reset``. A single long transient with a PWL written by the script cannot branch on a decision, so it would have to simulate the whole history again for every test.
 
+Extracted comparator on ihp-sg13g2
+----------------------------------
+
+The ihp-sg13g2 layout timed here has the sizes of commit e471881 (its GDS had MD5 f92739ea8a8698ee7b3ec2f789c864a5) and was extracted by sign-off with capacitance only. It was built from the working tree shortly before those sizes were committed, while the checkout stood at ed490fb. The commits after it up to b65e0a3 change only documents.
+
+.. list-table:: Devices in the extracted ihp-sg13g2 comparator
+   :header-rows: 1
+
+   * - Kind
+     - Instances
+     - Of which dummies
+   * - ``sg13_lv_nmos`` and ``sg13_lv_pmos``
+     - 38 (28 and 10)
+     - 4 (pair dummies)
+   * - ``rppd``
+     - 10
+     - 2
+
+The input pair comes out as four 8 um devices a side and each load as four 15 um strips in series, and there are 157 wiring capacitors.
+
+Measured cost on ihp-sg13g2
+---------------------------
+
+The decks are the sky130A ones with this kit's values. The sample is seed 1 at tt (1.2 V, 27 C) with the ``mos_tt_mismatch`` and ``res_typ_mismatch`` model sections that sign-off selects, and ngspice loads the kit's OSDI models as sign-off does. The bias diode is an ``sg13_lv_nmos`` of the tail's size (32 um by 3 um in four fingers) taking 13 uA. The taps are one 12.5 mV LSB apart, from 0.5625 V to 0.9375 V, and the stand-in ladder has the same 32 segments of 12 strips, here ``rppd`` strips 0.5 um wide and 1 um long, because the architecture gives no other strip count for this kit.
+
+The input steps by 20.2 to 26.2 mV about each tap instead of 2.2 to 8.2 mV. With this sample the latch of comparator 1 held one state in every cycle at 2.2 mV, while at 20 mV a single comparator decided both ways at 0.5625, 0.75 and 0.9375 V.
+
+.. list-table:: Seconds, ihp-sg13g2, mismatch on, two runs of the timing script
+   :header-rows: 1
+
+   * - Figure
+     - Run 1
+     - Run 2
+   * - ngspice start, models and bias diode, operating point
+     - 0.16
+     - 0.15
+   * - Start with one comparator and its operating point
+     - 0.25
+     - 0.26
+   * - Start with 31 comparators and the operating point
+     - 9.48
+     - 9.04
+   * - Start with 31 comparators, the ladder and the operating point
+     - 9.87
+     - 10.37
+   * - One comparator, a cycle, alone
+     - 0.049
+     - 0.047
+   * - One comparator, a cycle, 8 at once
+     - 0.047
+     - 0.048
+   * - 31 comparators, a cycle, alone
+     - 6.60
+     - 6.98
+   * - 31 comparators, a cycle, 8 at once
+     - 10.02
+     - 7.20
+   * - 31 with ladder, a cycle, alone
+     - 7.16
+     - 6.80
+   * - 31 with ladder, a cycle, 8 at once
+     - 7.14
+     - 8.97
+
+The load average was 0.9 when run 1 started and 5.9 when run 2 started right after it, and about 7 at the end of both, since each run ends with 8 decks at once. This is why the 31-comparator figures taken 8 at once spread from 7.1 to 10.0 s.
+
+The models alone start in 0.15 s, as the section "Measured cost" of *Eucrest architecture* has it, but a block deck costs far more than its 1.2 s a cycle and 2 to 3 s a start. One comparator costs 0.047 to 0.049 s a cycle, so 31 separate runs would cost about 1.5 s a cycle, a fifth of the same comparators in one deck. Both decks take about 79 time points a cycle (1571 in 20 cycles and 796 in 10), so the extra cost lies in each time point and not in the step control. With ``.option klu`` added, the run 1 deck of 31 comparators took 4.8 s for its operating point and 2.2 s a cycle (once, alone, right after run 2). The architecture saw no gain from KLU on its representative deck. We have not compared the decisions of the two solvers, so no bench uses KLU yet.
+
 Estimate for CI
 ---------------
 
-For the estimate we take the slower of the two runs and of alone and 8 at once: 2.38 s a cycle for a block deck with its ladder, 1.80 s for the mismatch bench (31 comparators, ladder solved at the operating point and driven as sources, as *Eucrest architecture* suggests), and 4 s a start. For ihp-sg13g2 we use the figures of that section until the kit is measured: 3 s a start and 1.2 s a cycle, plus 10% for mismatch and 8 at once. The power bench is taken as 20 cycles, a number the architecture does not fix.
+For the estimate we take, for each kit, the slower of the two runs and of alone and 8 at once. On sky130A that is 2.38 s a cycle for a block deck with its ladder, 1.80 s for the mismatch bench (31 comparators, ladder solved at the operating point and driven as sources, as *Eucrest architecture* suggests), and 4 s a start. On ihp-sg13g2 it is 8.97 s, 10.0 s and 10.4 s. The mismatch figure comes out above every ladder figure only because of the load spread, and we keep it. These measured ihp-sg13g2 figures replace the plan's 1.2 s a cycle and 3 s a start, plus 10% for mismatch and 8 at once, that the previous estimate used. The ihp-sg13g2 comparator benches have not been timed, so we scale the 1.0 core-minutes of sky130A by the one-comparator cycle (0.049 s against 0.027 s). The power bench is taken as 20 cycles, a number the architecture does not fix.
 
 .. list-table:: Core-minutes of bench work a kit
    :header-rows: 1
@@ -87,41 +155,43 @@ For the estimate we take the slower of the two runs and of alone and 8 at once: 
      - 3 corners
      - 160
      - 19.2
-     - 10.7
+     - 72.3
    * - ``mc``
      - 40 samples at 4 corners
      - 10
      - 58.7
-     - 43.2
+     - 294.8
    * - ``speed``
      - 3 corners
      - 160 + 248 (+ 248 at 100 MS/s on ihp-sg13g2)
      - 48.7
-     - 43.4
+     - 294.7
    * - ``power``
      - 3 corners
      - 20
      - 2.6
-     - 1.5
+     - 9.5
    * - comparator benches (preamp, offset, speed_comparator, noise)
      - about 50
      - 1 to 400 of one comparator
      - 1.0
-     - 1.0
+     - 1.8
    * - fault runs (``dnl_tt``, ``missing_codes_tt``)
      - 2 at tt
      - 160
      - 12.8
-     - 7.1
+     - 48.2
    * - Total
      -
      -
      - 143
-     - 107
+     - 721
 
-On 8 cores, with ``-j 4`` a configuration and the two fault runs last in parallel, the benches take about 39 minutes for sky130A and 29 for ihp-sg13g2, so the sky130A configuration sets the time. The longest single runs are a speed run (16 minutes on sky130A, 15 on ihp-sg13g2) and a fault run (6.4 minutes). This is within 45 minutes, but it leaves only about 6 minutes for the build, DRC, LVS, extraction and pytest, which we have not timed. The first cut we would make is to let the speed bench take the trip bench's transitions at the same corner instead of repeating the 160-cycle search, which saves 19 core-minutes on sky130A (about 5 minutes of CI) and 11 on ihp-sg13g2. Keeping the ladder out of the mismatch transient matters too, since with the ladder in the transient ``mc`` rises from 59 to 73 core-minutes on sky130A.
+On 8 cores, with ``-j 4`` a configuration and the two fault runs last in parallel, the benches take about 39 minutes for sky130A and 192 for ihp-sg13g2. With the plan's figures ihp-sg13g2 came to 107 core-minutes and 29 minutes, and sky130A set the time. Now ihp-sg13g2 sets it, well over the 45-minute limit and over the 120 minutes that CI allows a run. Its longest single runs are a speed run (98 minutes, which is over the 30 minutes sign-off allows a run unless the bench raises ``minutes``) and a fault run (24 minutes). On sky130A they stay at 16 and 6.4 minutes.
 
-On 2 cores the 250 core-minutes take about 125 minutes, well over the 60 allowed. Sharing the speed search (30 core-minutes for both kits), moving the ihp-sg13g2 100 MS/s stretch run out of CI (16) and running the mismatch samples at tt only (76) would still leave about 128 core-minutes, or 64 minutes. A 2-core machine therefore needs the mismatch or speed work moved out of CI, which changes the locked limits and is decided there.
+The first cut we would make is to let the speed bench take the trip bench's transitions at the same corner instead of repeating the 160-cycle search, which saves 19 core-minutes on sky130A (about 5 minutes of CI) and 72 on ihp-sg13g2. Keeping the ladder out of the mismatch transient matters too, since with the ladder in the transient ``mc`` rises from 59 to 73 core-minutes on sky130A. On ihp-sg13g2 even this cut, moving the 100 MS/s stretch run out of CI (111 core-minutes) and running the mismatch samples at tt only (221) would leave 317 core-minutes, or about 91 minutes on 8 cores. The solver is therefore the first thing to settle on this kit. If the KLU figures above (2.2 s a cycle and 4.8 s a start) held for every ihp-sg13g2 bench, the kit would need about 176 core-minutes and 47 minutes of CI without any cut.
+
+On 2 cores the 864 core-minutes of both kits take about 430 minutes, well over the 60 allowed, and the cuts above on both kits would still leave 397 core-minutes, or about 200 minutes. A 2-core machine therefore needs the mismatch or speed work moved out of CI, which changes the locked limits and is decided there.
 
 How the figures were made
 -------------------------
@@ -132,9 +202,15 @@ How the figures were made
    * - Figure
      - Command
      - Netlist and corner
-   * - Timing decks
+   * - Timing decks, sky130A
      - ``signoff sim CONFIG offset --corner tt --samples 2 --out build/signoff/NAME``, then ``benches/timing/time_decks.sh build/signoff/NAME/spec/offset/tt_sample_1``
-     - extracted comparator of the layout above, tt, mismatch seed 1
+     - extracted sky130A comparator of the layout above, tt, mismatch seed 1
+   * - Timing decks, ihp-sg13g2
+     - ``signoff sim signoff/dev_timing.toml hold --corner tt --samples 2``, then ``benches/timing/time_decks.sh RUN /tmp/timing/run1`` and again with ``/tmp/timing/run2``, where ``RUN`` is a copy of ``build/signoff/dev_timing.sim.hold/spec/hold/tt_sample_1``
+     - extracted ihp-sg13g2 comparator with the sizes of e471881, tt, mismatch seed 1
+   * - KLU check, ihp-sg13g2
+     - ``ngspice -b`` on the run 1 decks of 31 comparators (operating point and transient) with ``.option klu`` added
+     - as above
    * - Offset bench cost
      - ``signoff sim CONFIG offset --corner tt -j 4``
      - extracted, tt, seeds 1 to 40
@@ -142,4 +218,4 @@ How the figures were made
      - ``signoff sim CONFIG speed_comparator --corner tt,ss_hot_low,ff_cold_high --samples 0 -j 3``
      - extracted, no mismatch
 
-``CONFIG`` is a configuration that lists the ``offset`` and ``speed_comparator`` benches. The timing script writes its decks and logs to a new scratch folder (``/tmp/eucrest_timing.*`` unless one is given), prints the device counts and the figures above, and exits non-zero if any ngspice run fails. It takes about 2 minutes on 8 cores.
+``CONFIG`` is a configuration that lists the ``offset`` and ``speed_comparator`` benches. ``signoff/dev_timing.toml`` was a private copy of ``signoff/flash5_sg13g2.toml``, taken before that file listed any bench, with a single bench ``hold`` that holds the comparator 5 mV above 0.75 V behind the bias diode above. It has since been removed. The timing script finds the kit from the model paths in the run's deck and takes the bias diode and ``ibias`` from the same deck, so they follow the tail when the sizes change. It writes its decks and logs to a new scratch folder (``/tmp/eucrest_timing.*`` unless one is given), prints the device counts with their dummies and the figures above, and exits non-zero if any ngspice run fails. It takes about 2 minutes on 8 cores for sky130A and 6.5 minutes for ihp-sg13g2.

@@ -2,7 +2,7 @@
 # Seconds a 50 MS/s clock cycle of the extracted comparator, alone and as 31 copies.
 # Usage: benches/timing/time_decks.sh RUN_FOLDER [NEW_SCRATCH_FOLDER]
 # RUN_FOLDER is a signoff sim run folder of a deck that instantiates the comparator
-# (its run.sp gives the models, corner and seed, its cells.spice the netlist).
+# (its run.sp gives the kit, models, corner, seed and bias diode, its cells.spice the netlist).
 set -eu
 
 run=$1
@@ -17,20 +17,57 @@ mkdir -p "$scratch"
 sed -n '1,/^\.include cells.spice/p' "$run/run.sp" > "$scratch/header.sp"
 grep -q '^\.include cells.spice' "$scratch/header.sp" || { echo "no cells include in $run/run.sp" >&2; exit 1; }
 cp "$run/cells.spice" "$scratch/"
-printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > "$scratch/.spiceinit"
+
+# Take the bias diode and its current from the run's deck, which sizes the diode as the tail.
+grep -E '^(\.param ibias=|Ibias |XMbias )' "$run/run.sp" > "$scratch/bias.sp"
+[ "$(wc -l < "$scratch/bias.sp")" -eq 3 ] || { echo "no ibias, Ibias and XMbias lines in $run/run.sp" >&2; exit 1; }
+
+# kit from the model paths
+if grep -q '/sky130A/' "$scratch/header.sp"; then
+    kit=sky130A
+    mos=fet_01v8
+    resistor=sky130_fd_pr__res_high_po_0p35
+    unit='l=1'
+    refn=0.80
+    lsb=0.015
+    overdrive=0.002
+    init='set ngbehavior=hsa'
+elif grep -q '/ihp-sg13g2/' "$scratch/header.sp"; then
+    kit=ihp-sg13g2
+    mos=sg13_lv_
+    resistor=rppd
+    unit='w=0.5u l=1u'
+    refn=0.55
+    lsb=0.0125
+    # The latch held one state at 2 mV on comparator 1 (mismatch seed 1), so we step by 20 mV to make it decide both ways.
+    overdrive=0.02
+    init=$(for model in psp103 psp103_nqs r3_cmc mosvar; do
+        echo "osdi ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"; done)
+else
+    echo "no sky130A or ihp-sg13g2 models in $run/run.sp" >&2; exit 1
+fi
+printf 'set num_threads=1\nset ng_nomodcheck\n%s\n' "$init" > "$scratch/.spiceinit"
 
 # device counts of the extraction
-awk '/^\.subckt comparator/ {on = 1} on && /^X/ {
-        if ($0 ~ /res_high_po/) res++; else if ($0 ~ /fet_01v8/) mos++; else other++ }
+# A dummy has every terminal on one net (vss on both kits).
+awk -v mos="$mos" -v resistor="$resistor" -v kit="$kit" '
+     /^\.subckt comparator/ {on = 1}
+     on && /^X/ {
+        for (model = 2; model <= NF && $model !~ mos && $model != resistor; model++) ;
+        dummy = 1
+        for (pin = 3; pin < model; pin++) if ($pin != $2) dummy = 0
+        if ($model == resistor) { res++; res_dummies += dummy }
+        else if ($model ~ mos) { transistors++; mos_dummies += dummy }
+        else other++ }
      on && /^\.ends/ {on = 0}
-     END {printf "transistors %d\nresistors %d\nother %d\n", mos, res, other + 0}' \
+     END {printf "kit %s\ntransistors %d\ntransistor_dummies %d\nresistors %d\nresistor_dummies %d\nother %d\n",
+                 kit, transistors, mos_dummies, res, res_dummies, other + 0}' \
     "$scratch/cells.spice" > "$scratch/devices.txt"
 
 # decks
-bias='Ibias vdd bias 15u
-XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=3
+bias="$(cat "$scratch/bias.sp")
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)'
+Vclk clk 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)"
 
 deck() {
     # name, copies, ladder strips a segment (0: none), analysis
@@ -40,21 +77,21 @@ deck() {
         echo "$bias"
         k=1
         while [ "$k" -le "$copies" ]; do
-            tap=$(echo "0.8 + 0.015 * $k" | bc -l)
-            swing=$(echo "0.002 + 0.0002 * $k" | bc -l)
+            tap=$(echo "$refn + $lsb * $k" | bc -l)
+            swing=$(echo "$overdrive + 0.0002 * $k" | bc -l)
             echo "Vn$k n$k 0 $tap"
             echo "Vp$k p$k 0 pulse($(echo "$tap - $swing" | bc -l) $(echo "$tap + $swing" | bc -l) 2n 50p 50p 19.95n 40n)"
             echo "X$k p$k n$k clk out$k bias vdd 0 comparator"
             k=$((k + 1))
         done
         if [ "$strips" -gt 0 ]; then
-            echo "Vrefp refp 0 1.28"
-            echo "Vrefn refn 0 0.80"
+            echo "Vrefp refp 0 $(echo "$refn + 32 * $lsb" | bc -l)"
+            echo "Vrefn refn 0 $refn"
             segment=0
             while [ "$segment" -lt 32 ]; do
                 strip=0
                 while [ "$strip" -lt "$strips" ]; do
-                    echo "XR${segment}_$strip t$((segment + 1)) t$segment 0 sky130_fd_pr__res_high_po_0p35 l=1"
+                    echo "XR${segment}_$strip t$((segment + 1)) t$segment 0 $resistor $unit"
                     strip=$((strip + 1))
                 done
                 segment=$((segment + 1))

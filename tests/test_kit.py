@@ -88,3 +88,40 @@ def test_rule_asked_for_but_absent_is_named():
 
     with pytest.raises(KitError, match=r"rule m1\.1 is not in the rule file"):
         small.rule("m1.1")
+
+
+def test_use_map_naming_a_missing_rule_fails():
+    text = """grid: 0.005
+layers: {Activ: [1, 0]}
+devices: {nmos: n}
+rules: {Cnt.a: 0.16}
+use: {contact: Cnt.a, contact_space: Cnt.b}
+"""
+    with pytest.raises(kit.KitError, match="Cnt.b"):
+        kit.parse("ihp-sg13g2", text)
+
+
+def test_use_map_takes_the_largest_of_a_list():
+    text = """grid: 0.005
+layers: {diff: [65, 20]}
+devices: {nmos: n}
+rules: {nsd.5a: 0.125, psd.5a: 0.13}
+use: {implant: [nsd.5a, psd.5a]}
+"""
+    for order in ("[nsd.5a, psd.5a]", "[psd.5a, nsd.5a]"):
+        loaded = kit.parse("sky130A", text.replace("[nsd.5a, psd.5a]", order))
+        assert loaded.rule("implant") == 0.13
+        assert loaded.nm("implant") == 130
+
+
+def test_role_naming_a_missing_layer_fails():
+    text = """grid: 0.005
+layers: {Activ: [1, 0]}
+devices: {nmos: n}
+rules: {Cnt.a: 0.16}
+roles: {diff: Activ, poly: GatPoly, li1: null}
+"""
+    with pytest.raises(kit.KitError, match="GatPoly"):
+        kit.parse("ihp-sg13g2", text)
+    loaded = kit.parse("ihp-sg13g2", text.replace(", poly: GatPoly", ""))
+    assert loaded.layer("li1") is None and not loaded.has("li1") and loaded.has("diff")

@@ -3,7 +3,7 @@
 Every device terminal is brought out on a second-metal stub: diffusion strips and upper
 resistor heads go up, gates and lower resistor heads go down. In the channel between two
 items each net has a third-metal track. A net with tracks in several channels, or on a tap
-bar, is joined by a second-metal column in the spine to the right of every row.
+bar, is joined by a fourth-metal column that runs over the rows.
 """
 from dataclasses import dataclass, field
 
@@ -503,12 +503,13 @@ class Stack:
             if isinstance(item, TapBar):
                 bars[item.net] = bars.get(item.net, 0) + 1
         pieces = {}
+        tracks_of = {}
         for _, stubs in plans:
             for key, terminals in stubs.items():
                 net = key[0] if isinstance(key, tuple) else key
                 pieces.setdefault(net, []).extend(t.x for t in terminals)
-        self._plans = plans
-        columns = self._columns(pieces, bars, tap_x0, tap_x1)
+                tracks_of[net] = tracks_of.get(net, 0) + 1
+        columns = self._columns(pieces, tracks_of, bars, tap_x0, tap_x1)
 
         y = 0
         placed = []
@@ -569,13 +570,12 @@ class Stack:
         upper = [net for net in above_nets if net not in shared and net not in split]
         return lower, ordered, upper, [(net, "upper") for net in split]
 
-    def _columns(self, pieces, bars, x0, x1):
+    def _columns(self, pieces, tracks_of, bars, x0, x1):
         """A fourth-metal column for every net in more than one piece, near its stubs."""
         r = self.rules
         wanted = []
         for net in dict.fromkeys(list(pieces) + list(bars)):
-            count = len(self._keys_of(net)) + bars.get(net, 0)
-            if count > 1:
+            if tracks_of.get(net, 0) + bars.get(net, 0) > 1:
                 xs = pieces.get(net) or [x0]
                 wanted.append((sum(xs) / len(xs), net))
         slots = list(range(x0 + r.column, x1 - r.column + 1, r.column_pitch))
@@ -588,10 +588,6 @@ class Stack:
             slots.remove(best)
             columns[net] = best
         return columns
-
-    def _keys_of(self, net):
-        return [key for _, stubs in self._plans for key in stubs
-                if key == net or (isinstance(key, tuple) and key[0] == net)]
 
     def _pack(self, zones, stubs, columns):
         """Slots for the channel's tracks: {key: (slot, x0, x1)}. Nets of one item side share

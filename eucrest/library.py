@@ -27,6 +27,7 @@ CELLS = {
     "preamp": _builder("eucrest.cells.preamp", "preamp"),
     "latch": _builder("eucrest.cells.latch", "latch"),
     "comparator": _builder("eucrest.cells.comparator", "comparator"),
+    "mirror": _builder("eucrest.primitives.mirror", "mirror"),
 }
 
 
@@ -40,6 +41,7 @@ PRIMITIVES = {
     "guardring": _builder("eucrest.primitives.guardring", "guardring"),
     "tapstrip": _builder("eucrest.primitives.strips", "tapstrip"),
     "wellstrip": _builder("eucrest.primitives.strips", "wellstrip"),
+    "mirror": _builder("eucrest.primitives.mirror", "mirror"),
 }
 
 

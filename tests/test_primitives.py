@@ -1,4 +1,4 @@
-"""Every primitive draws and writes on sky130A; bad sizes and names fail before writing."""
+"""Every primitive draws and writes on both kits; bad sizes and names fail before writing."""
 import pytest
 
 from eucrest import kit as kits
@@ -21,6 +21,9 @@ def test_each_primitive_writes(tmp_path, name, kitname):
     ("resistor", {"l": 0}, "positive"),
     ("tapstrip", {"length": -1}, "positive"),
     ("guardring", {"kind": "q"}, "kind"),
+    ("mirror", {"ratios": 0}, "whole number"),
+    ("mirror", {"ratios": "1,2.5"}, "whole number"),
+    ("mirror", {"fingers": 1, "ratios": 1}, "single finger"),
 ])
 def test_bad_sizes_fail_and_write_nothing(tmp_path, name, params, word):
     with pytest.raises(ValueError, match=word):

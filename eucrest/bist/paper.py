@@ -1,0 +1,144 @@
+"""The paper's simulated 10-bit study as a command bench, and the 20-converter and averaging runs."""
+import argparse
+import os
+import platform
+import sys
+import time
+
+import numpy as np
+
+from eucrest.bist import estimator, loop
+
+# Fixed before the first run of the study and never changed to pass.
+SEED = 52417
+
+RESOLUTION = 10
+BOW_LSB = 8.0
+OFFSET_LSB = 0.15
+STIMULUS_BITS = 5.0
+SHIFT_LSB = 10.0
+MARGIN_LSB = 4.0
+
+CONVERTERS = 20
+EXPERIMENT_BITS = 2.0
+NOISE_LSB = 0.5
+RECORDS = (1, 10, 50)
+
+
+def transitions(rng, resolution=RESOLUTION):
+    """A flash of about 6-bit accuracy, in LSB: a smooth bow of BOW_LSB and comparator offsets.
+
+    The bow is a random mix of the first three half-sines along the ladder, scaled to a peak of
+    BOW_LSB, which is 1/2 LSB at 6 bits. Each comparator adds its own offset of OFFSET_LSB rms.
+    """
+    count = 2 ** resolution - 1
+    place = np.linspace(0.0, 1.0, count)
+    bow = sum(rng.standard_normal() * np.sin(k * np.pi * place) for k in (1, 2, 3))
+    bow *= BOW_LSB / np.abs(bow).max()
+    return np.arange(1, count + 1) + bow + OFFSET_LSB * rng.standard_normal(count)
+
+
+def gated_case():
+    levels = transitions(np.random.default_rng(SEED))
+    return loop.measure(levels, SHIFT_LSB, np.random.default_rng([SEED, 0]), MARGIN_LSB,
+                        bits=STIMULUS_BITS)
+
+
+def main(argv=None):
+    """Print the bench's figures: both solutions' largest INL error against the true transitions."""
+    parser = argparse.ArgumentParser(prog="python3 -m eucrest.bist.paper")
+    parser.add_argument("--study", action="store_true",
+                        help="also run the 20-converter and averaging studies and the timing")
+    args = parser.parse_args(argv)
+
+    result = gated_case()
+    truth = result.errors("true")
+    ramp = result.errors("ramp")
+    print(f"stimulus_bits = {result.stimulus_bits:.3f}")
+    print(f"converter_inl_lsb = {np.abs(result.true_inl).max():.3f}")
+    print(f"shift_lsb = {result.shift_lsb:.4f}")
+    print(f"l2_alpha_lsb = {result.l2.alpha:.4f}")
+    print(f"alpha_first_alpha_lsb = {result.alpha_first.alpha:.4f}")
+    print(f"ramp_error_lsb = {float(np.abs(result.ramp_inl - result.true_inl).max()):.4f}")
+    print(f"l2_ramp_error_lsb = {ramp['l2']:.4f}")
+    print(f"alpha_ramp_error_lsb = {ramp['alpha_first']:.4f}")
+    print(f"l2_error_lsb = {truth['l2']:.4f}")
+    print(f"alpha_error_lsb = {truth['alpha_first']:.4f}")
+    if args.study:
+        study()
+    return 0
+
+
+def study():
+    print()
+    print("20 converters, 2-bit stimulus, 10 LSB shift, largest INL error in LSB")
+    print("converter  noise  l2_true  alpha_true  l2_ramp  alpha_ramp  l2_alpha  alpha_alpha")
+    rows = []
+    for index in range(1, CONVERTERS + 1):
+        levels = transitions(np.random.default_rng([SEED, 1, index]))
+        for noise in (0.0, NOISE_LSB):
+            result = loop.measure(levels, SHIFT_LSB, np.random.default_rng([SEED, 2, index]),
+                                  MARGIN_LSB, bits=EXPERIMENT_BITS, noise=noise)
+            truth, ramp = result.errors("true"), result.errors("ramp")
+            rows.append((noise, truth, ramp))
+            print(f"{index:9d}  {noise:5.2f}  {truth['l2']:7.4f}  {truth['alpha_first']:10.4f}  "
+                  f"{ramp['l2']:7.4f}  {ramp['alpha_first']:10.4f}  {result.l2.alpha:8.4f}  "
+                  f"{result.alpha_first.alpha:11.4f}")
+    for noise in (0.0, NOISE_LSB):
+        chosen = [row for row in rows if row[0] == noise]
+        for solution in ("l2", "alpha_first"):
+            for reference, column in (("true", 1), ("ramp", 2)):
+                values = np.array([row[column][solution] for row in chosen])
+                print(f"noise {noise:.2f} {solution} against {reference}: median {np.median(values):.4f}, "
+                      f"largest {values.max():.4f}")
+
+    print()
+    print(f"averaging, converter 1, 2-bit stimulus, noise {NOISE_LSB} LSB")
+    print("records  l2_true  alpha_true  l2_ramp  alpha_ramp  ramp_true")
+    levels = transitions(np.random.default_rng([SEED, 1, 1]))
+    for records in RECORDS:
+        result = loop.measure(levels, SHIFT_LSB, np.random.default_rng([SEED, 3, records]),
+                              MARGIN_LSB, bits=EXPERIMENT_BITS, noise=NOISE_LSB, records=records)
+        truth, ramp = result.errors("true"), result.errors("ramp")
+        print(f"{records:7d}  {truth['l2']:7.4f}  {truth['alpha_first']:10.4f}  {ramp['l2']:7.4f}  "
+              f"{ramp['alpha_first']:10.4f}  {np.abs(result.ramp_inl - result.true_inl).max():9.4f}")
+
+    print()
+    timing()
+
+
+def timing():
+    """Time of each solution on the gated case's histograms, on this machine."""
+    levels = transitions(np.random.default_rng(SEED))
+    from eucrest.bist import converter, histogram, stimulus
+    start, stop, count = stimulus.coverage(levels, SHIFT_LSB, MARGIN_LSB)
+    first = stimulus.rc_curve(start, stop, count, STIMULUS_BITS)
+    size = levels.size + 1
+    first_counts = histogram.histogram(converter.convert(first, levels), size)
+    second_counts = histogram.histogram(converter.convert(stimulus.shifted(first, SHIFT_LSB), levels), size)
+
+    began = time.perf_counter()
+    solved = estimator.l2(first_counts, second_counts)
+    l2_seconds = time.perf_counter() - began
+    repeats = 200
+    began = time.perf_counter()
+    for _ in range(repeats):
+        estimator.alpha_first(first_counts, second_counts)
+    alpha_seconds = (time.perf_counter() - began) / repeats
+
+    model = platform.processor() or platform.machine()
+    try:
+        for line in open("/proc/cpuinfo"):
+            if line.startswith("model name"):
+                model = line.split(":", 1)[1].strip()
+                break
+    except OSError:
+        pass
+    threads = os.environ.get("OPENBLAS_NUM_THREADS", "not set")
+    print(f"machine: {model}, {os.cpu_count()} cores, numpy {np.__version__}, OPENBLAS_NUM_THREADS {threads}")
+    print(f"L2 system {solved.equations} x {solved.unknowns}, rank {solved.rank}: {l2_seconds * 1e3:.1f} ms")
+    print(f"alpha-first, {size - 2} codes: {alpha_seconds * 1e3:.3f} ms")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

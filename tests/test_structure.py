@@ -1,0 +1,230 @@
+"""The structure check on small layouts drawn here, and on the library's own cells."""
+from pathlib import Path
+
+import pytest
+
+from eucrest import kit as kits
+from eucrest import library
+from eucrest.checks import structure
+from structure_layouts import MIRROR_ROWS, PAIR_ROWS, draw, dummy
+
+CASES = Path(__file__).parent / "cases"
+PAIR_LABELS = {"da", "db", "ga", "gb", "bias", "vss"}
+
+
+def pair(tmp_path, kitname="sky130A", rows=PAIR_ROWS, spice=None, **options):
+    kit = kits.load(kitname)
+    options.setdefault("labels", PAIR_LABELS)
+    gds = draw(kit, tmp_path / "pair.gds", "pair", rows, **options)
+    spice = spice or CASES / f"structure_pair_{kitname}.spice"
+    return structure.check_cell(kit, gds, spice, "pair")
+
+
+def verdicts(results, check):
+    return [result for result in results if result.check == check]
+
+
+def passed(results, check):
+    found = verdicts(results, check)
+    assert found, f"no {check} result"
+    return all(result.passed for result in found)
+
+
+# guard rings
+
+@pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
+def test_closed_ring_passes(tmp_path, kitname):
+    groups, traced, results = pair(tmp_path, kitname)
+    assert [group.kind for group in groups] == ["pair"]
+    assert traced == ["tail"]
+    assert all(result.passed for result in results), results
+    assert "holds 9 of the cell's 9 devices" in verdicts(results, "ring")[0].text
+
+
+@pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
+def test_ring_cut_by_one_grid_step_fails(tmp_path, kitname):
+    _, _, results = pair(tmp_path, kitname, ring="cut")
+    assert not passed(results, "ring")
+    assert "is open" in verdicts(results, "ring")[0].text
+
+
+def test_cell_without_ring_has_no_ring_check(tmp_path):
+    _, _, results = pair(tmp_path, ring=None)
+    assert passed(results, "ring")
+    assert verdicts(results, "ring")[0].text == "no ring drawn, so no ring check"
+
+
+# dummies
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_dummy_tied_to_tail_fails(tmp_path, end):
+    rows = [list(row) for row in PAIR_ROWS]
+    rows[1][0 if end == "left" else -1] = dummy("tail")
+    _, _, results = pair(tmp_path, rows=rows, spice=CASES / "structure_pair_tail_dummy.spice")
+    assert not passed(results, "dummies")
+    text = verdicts(results, "dummies")[0].text
+    assert f"ends on the {end} in a gate on tail, vss" in text
+
+
+def test_row_without_dummy_fails(tmp_path):
+    rows = [list(row) for row in PAIR_ROWS]
+    rows[2] = rows[2][:-1]
+    gds = draw(kits.load("sky130A"), tmp_path / "pair.gds", "pair", rows, labels=PAIR_LABELS)
+    spice = tmp_path / "pair.spice"
+    spice.write_text("\n".join(line for line in (CASES / "structure_pair_sky130A.spice").read_text().splitlines()
+                               if not line.startswith("XMD4")) + "\n")
+    _, _, results = structure.check_cell(kits.load("sky130A"), gds, spice, "pair")
+    assert not passed(results, "dummies")
+    assert "ends on the right in a gate on" in verdicts(results, "dummies")[0].text
+
+
+# centroids: one finger of a side moved by 2d moves that side's centroid by d
+
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("shift, distance, ok", [(10, "5.0", True), (12, "6.0", False)])
+def test_pair_centroid_limit_is_one_grid_step(tmp_path, side, shift, distance, ok):
+    _, _, results = pair(tmp_path, shifts={(1, 1, side): shift})
+    result = verdicts(results, "centroid")[0]
+    assert result.passed is ok
+    assert f"are {distance} nm apart" in result.text
+
+
+@pytest.mark.parametrize("output", ["MO1", "MO2"])
+def test_mirror_reports_the_worst_output(tmp_path, output):
+    kit = kits.load("sky130A")
+    island = 2 if output == "MO1" else 3
+    gds = draw(kit, tmp_path / "mirror.gds", "mirror", MIRROR_ROWS, labels={"bias", "out1", "out2", "vss"},
+               shifts={(0, island, 0): 12})
+    groups, _, results = structure.check_cell(kit, gds, CASES / "structure_mirror.spice", "mirror")
+    assert [group.kind for group in groups] == ["mirror"]
+    result = verdicts(results, "centroid")[0]
+    assert not result.passed
+    assert f"MR and {output} are 6.0 nm apart" in result.text
+
+
+def test_mirror_in_common_centroid_passes(tmp_path):
+    kit = kits.load("sky130A")
+    gds = draw(kit, tmp_path / "mirror.gds", "mirror", MIRROR_ROWS, labels={"bias", "out1", "out2", "vss"})
+    _, _, results = structure.check_cell(kit, gds, CASES / "structure_mirror.spice", "mirror")
+    assert all(result.passed for result in results), results
+
+
+def test_pair_with_no_traceable_net_is_not_checked(tmp_path):
+    _, _, results = pair(tmp_path, labels={"bias", "vss"})
+    result = verdicts(results, "nets")[0]
+    assert not result.passed
+    assert "cannot be checked" in result.text and "da" in result.text
+    assert not verdicts(results, "centroid")
+
+
+def test_schematic_groups():
+    kit = kits.load("sky130A")
+    schematic = structure.read_schematic(CASES / "structure_pair_sky130A.spice", "pair", kit)
+    groups = structure.matched_groups(schematic)
+    assert [(group.kind, group.name) for group in groups] == [("pair", "M1/M2")]
+    assert schematic.rails() == {"vss"}
+
+
+# bad input
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(structure.StructureError, match="no layout file"):
+        structure.check_cell(kits.load("sky130A"), tmp_path / "none.gds", CASES / "structure_pair_sky130A.spice",
+                             "pair")
+
+
+def test_garbled_layout_fails(tmp_path):
+    gds = tmp_path / "pair.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02garbled, not a stream file\n" * 8)
+    with pytest.raises(structure.StructureError, match="cannot be read"):
+        structure.check_cell(kits.load("sky130A"), gds, CASES / "structure_pair_sky130A.spice", "pair")
+
+
+def test_absent_cell_fails(tmp_path):
+    kit = kits.load("sky130A")
+    gds = draw(kit, tmp_path / "other.gds", "other", PAIR_ROWS)
+    with pytest.raises(structure.StructureError, match="no cell pair in the layout"):
+        structure.check_cell(kit, gds, CASES / "structure_pair_sky130A.spice", "pair")
+
+
+def test_missing_schematic_fails(tmp_path):
+    kit = kits.load("sky130A")
+    gds = draw(kit, tmp_path / "pair.gds", "pair", PAIR_ROWS)
+    with pytest.raises(structure.StructureError, match="no schematic file"):
+        structure.check_cell(kit, gds, tmp_path / "none.spice", "pair")
+
+
+def test_garbled_schematic_fails(tmp_path):
+    kit = kits.load("sky130A")
+    gds = draw(kit, tmp_path / "pair.gds", "pair", PAIR_ROWS)
+    with pytest.raises(structure.StructureError, match=r"structure_garbled.spice:4: cannot read the line"):
+        structure.check_cell(kit, gds, CASES / "structure_garbled.spice", "pair")
+
+
+def test_schematic_without_the_cell_fails(tmp_path):
+    kit = kits.load("sky130A")
+    gds = draw(kit, tmp_path / "pair.gds", "pair", PAIR_ROWS)
+    with pytest.raises(structure.StructureError, match="no .subckt pair"):
+        structure.check_cell(kit, gds, CASES / "structure_mirror.spice", "pair")
+
+
+# the command, its listed misses, and the library's cells
+
+def build_folder(tmp_path, ring="closed"):
+    folder = tmp_path / "build"
+    (folder / "gds").mkdir(parents=True)
+    (folder / "spice").mkdir()
+    draw(kits.load("sky130A"), folder / "gds" / "pair.gds", "pair", PAIR_ROWS, ring=ring, labels=PAIR_LABELS)
+    (folder / "spice" / "pair.spice").write_text((CASES / "structure_pair_sky130A.spice").read_text())
+    return folder
+
+
+def test_command_names_cell_and_fault(tmp_path, capsys):
+    folder = build_folder(tmp_path, ring="cut")
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "pair"]) == 1
+    out = capsys.readouterr().out
+    assert "sky130A pair:" in out and "ring      FAIL: the ring at" in out
+
+
+def test_command_fails_on_missing_cell(tmp_path, capsys):
+    folder = build_folder(tmp_path)
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "pair", "latch"]) == 1
+    assert "sky130A latch: FAIL:" in capsys.readouterr().out
+
+
+def test_listed_miss_passes_and_a_met_row_fails(tmp_path, capsys):
+    folder = build_folder(tmp_path, ring="cut")
+    pending = tmp_path / "pending"
+    pending.write_text("misses:structure:sky130A:pair:ring  the ring is cut\n")
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "pair"]) == 0
+    assert "listed miss (misses:structure:sky130A:pair:ring)" in capsys.readouterr().out
+
+    folder = build_folder(tmp_path / "closed")
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "pair"]) == 1
+    assert "did not occur, so the row must be removed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", ["misses:structure:sky130A:pair  no check named",
+                                 "misses:structure:sky130A:pair:rings  an unknown check",
+                                 "misses:structure:sky130A:pair:ring"])
+def test_unreadable_pending_row_fails(tmp_path, capsys, row):
+    pending = tmp_path / "pending"
+    pending.write_text(row + "\n")
+    assert structure.main(["--kit", "sky130A", "--build", str(build_folder(tmp_path)), "--pending", str(pending),
+                           "pair"]) == 2
+    assert "cannot read the row" in capsys.readouterr().err
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    assert structure.main(["--kit", "nokit", "--build", str(tmp_path)]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
+def test_library_diffpair_and_preamp_pass(tmp_path, kitname):
+    for name in ("diffpair", "preamp"):
+        library.build(kitname, Path(__file__).parents[1] / "specs" / "flash5.yaml", tmp_path, cells=[name])
+        groups, _, results = structure.check_cell(kits.load(kitname), tmp_path / "gds" / f"{name}.gds",
+                                                  tmp_path / "spice" / f"{name}.spice", name)
+        assert "pair" in [group.kind for group in groups]
+        assert all(result.passed for result in results), results

@@ -28,6 +28,7 @@ CELLS = {
     "latch": _builder("eucrest.cells.latch", "latch"),
     "comparator": _builder("eucrest.cells.comparator", "comparator"),
     "mirror": _builder("eucrest.primitives.mirror", "mirror"),
+    "ladder": _builder("eucrest.primitives.resistor", "ladder"),
 }
 
 
@@ -42,6 +43,7 @@ PRIMITIVES = {
     "tapstrip": _builder("eucrest.primitives.strips", "tapstrip"),
     "wellstrip": _builder("eucrest.primitives.strips", "wellstrip"),
     "mirror": _builder("eucrest.primitives.mirror", "mirror"),
+    "ladder": _builder("eucrest.primitives.resistor", "ladder"),
 }
 
 

@@ -271,9 +271,10 @@ class ResistorRow:
     """High-resistance poly strips side by side; heads carry the terminals. sky130A marks the
     strips with rpm and npc, sg13g2 with SalBlock and EXTBlock: each is drawn where the kit has it."""
 
-    def __init__(self, strips, kit):
+    def __init__(self, strips, kit, pitch=None):
         self.strips = strips
         self.kit = kit
+        self.pitch = pitch        # nm; None takes the closest the rules allow
 
     def dims(self, rules):
         kit = self.kit
@@ -292,6 +293,11 @@ class ResistorRow:
             salblock=nm("resistor_salblock") if kit.has("salblock") else 0,
         )
         d["margin"] = max(d["rpm"] + d["rpm_width"] // 2, d["implant"], d["salblock"])
+        if self.pitch is not None:
+            if self.pitch < d["pitch"] or self.pitch % round(kit.grid * 1000):
+                raise ValueError(f"resistor pitch {self.pitch} nm must be on the grid and at least "
+                                 f"{d['pitch']} nm")
+            d["pitch"] = self.pitch
         return d
 
     def width(self, rules):

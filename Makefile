@@ -10,7 +10,7 @@ KIT ?= $(KITS)
 CONFIGS = signoff/flash5_sky130.toml signoff/flash5_sg13g2.toml
 JOBS ?= 4
 
-.PHONY: all build test signoff signoff-only check clean
+.PHONY: all build test structure signoff signoff-only check clean
 
 all: build
 
@@ -24,6 +24,15 @@ build:
 test:
 	@$(PYTHON) -m pytest -rP tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest ran no test" >&2; fi; \
+	exit $$status
+
+# rings, dummies and centroids of the built cells; its listed misses are rows of signoff/pending
+structure:
+	@status=0; \
+	for kit in $(KIT); do \
+		echo "== structure check, $$kit"; \
+		$(PYTHON) -m eucrest.checks.structure --kit $$kit --build build/$$kit --pending signoff/pending || status=1; \
+	done; \
 	exit $$status
 
 # the configurations run side by side, JOBS cores each; each one's log is printed whole
@@ -54,14 +63,15 @@ check:
 	@failed=""; \
 	$(MAKE) --no-print-directory test || failed="$$failed test"; \
 	if $(MAKE) --no-print-directory build; then \
+		$(MAKE) --no-print-directory structure || failed="$$failed structure"; \
 		$(MAKE) --no-print-directory signoff-only || failed="$$failed signoff"; \
 	else \
 		failed="$$failed build"; \
-		echo "make check: sign-off not run because the build failed" >&2; \
+		echo "make check: structure check and sign-off not run because the build failed" >&2; \
 	fi; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make check: failed:$$failed" >&2; exit 1; fi; \
-	echo "make check: test, build and sign-off passed"
+	echo "make check: test, build, structure check and sign-off passed"
 
 clean:
 	rm -rf build .pytest_cache

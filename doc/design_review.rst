@@ -66,7 +66,7 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - medium
      - The primitive table let the dummies of a pair tie to the common source, which is the tail net, and the structure check then fails a correct pair because its dummies sit on a signal net.
      - Dummies tie to the rail only. The diffpair primitive meets this by construction.
-     - ``pytest tests/test_diffpair.py`` checks the centroid and the dummies, which tests this finding in part. The structure check that judges it is not built yet and comes with the mirror and ladder work.
+     - ``make structure`` (in ``make check``) finds every row of a pair or mirror and requires a dummy with its gate and diffusions on a rail at both ends. The diffpair, preamp, comparator pair and mirror pass on both kits. The latch input pair has no dummies and is a listed miss (see the structure check document). ``tests/test_structure.py`` has a pair with one dummy on the tail net, at either end, which fails.
 
 Second review
 -------------

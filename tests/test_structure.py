@@ -48,6 +48,13 @@ def test_ring_cut_by_one_grid_step_fails(tmp_path, kitname):
     assert "is open" in verdicts(results, "ring")[0].text
 
 
+def test_pair_split_by_a_ring_fails(tmp_path):
+    _, _, results = pair(tmp_path, ring_rows=2)
+    rings = verdicts(results, "ring")
+    assert rings[0].passed and "holds 5 of the cell's 9 devices" in rings[0].text
+    assert not rings[1].passed and rings[1].text == "pair M1/M2 is split by a ring"
+
+
 def test_cell_without_ring_has_no_ring_check(tmp_path):
     _, _, results = pair(tmp_path, ring=None)
     assert passed(results, "ring")

@@ -573,6 +573,8 @@ def check_centroid(group, layout, nets, step, schematic):
                           key=lambda item: item[1])
     text = (f"{group.kind} {group.name}: the gate-area centroids of {reference_label} and {label} are "
             f"{distance:.1f} nm apart (limit {step} nm, one grid step)")
+    if len(centres) > 2:
+        text += f", the farthest of {len(centres) - 1} outputs"
     return Result("centroid", distance <= step + 1e-6, text)
 
 
@@ -680,8 +682,9 @@ def main(argv=None):
     except (StructureError, kits.KitError) as error:
         print(f"structure: error: {' '.join(str(error).split())}", file=sys.stderr)
         return 2
-    cells = len(args.cells or CELLS)
-    print(f"structure: {args.kit}: {cells} cells, {failed} failures not listed in the pending list")
+    cells = args.cells or list(CELLS)
+    print(f"structure: {args.kit}: {plural(cells, 'cell')} checked, {plural(range(failed), 'failure')} "
+          f"not listed in the pending list")
     return 1 if failed else 0
 
 

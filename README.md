@@ -14,7 +14,7 @@ make
 make check
 ```
 
-`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. `make check` runs the tests, the build and sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
+`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. `make check` runs the tests, the build and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
 
 ## Tools
 
@@ -29,8 +29,9 @@ A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS
 | `make`, `make all` | `eucrest build` for every kit in `eucrest/kits/` into `build/KIT/` |
 | `make KIT=sky130A`, `make KIT=ihp-sg13g2` | builds one kit |
 | `make test` | pytest; a run that collects no test fails |
+| `make structure`, `make structure KIT=sky130A` | the structure check (guard rings, dummies, centroids) on every built cell of each kit; failures listed as `misses:structure:` rows in `signoff/pending` are printed but pass |
 | `make signoff` | the build, then `signoff run` on both configurations, side by side |
-| `make check` | test, build and sign-off, then prints `signoff/pending`; fails if any stage fails |
+| `make check` | test, build, structure check and sign-off, then prints `signoff/pending`; fails if any stage fails |
 | `make clean` | removes `build/` |
 
 ## Command line

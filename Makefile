@@ -10,7 +10,7 @@ KIT ?= $(KITS)
 CONFIGS = signoff/flash5_sky130.toml signoff/flash5_sg13g2.toml
 JOBS ?= 4
 
-.PHONY: all build test structure signoff signoff-only check clean
+.PHONY: all build test structure signoff signoff-only check check-estimator check-paper clean
 
 all: build
 
@@ -58,10 +58,20 @@ signoff-only:
 	done; \
 	exit $$status
 
+# both estimator solutions on the saved 5-bit case, against the known shift and the ramp INL
+check-estimator:
+	@$(PYTHON) -m eucrest.bist.check tests/cases/flash5_transitions.txt
+
+# the paper rows, judged here because signoff runs no command bench that reads no netlist
+check-paper:
+	@OPENBLAS_NUM_THREADS=1 $(PYTHON) -m eucrest.bist.paper --limits signoff/flash5_sky130.limits.toml
+
 # every stage runs even after a failure, so one run shows all that is broken
 check:
 	@failed=""; \
 	$(MAKE) --no-print-directory test || failed="$$failed test"; \
+	$(MAKE) --no-print-directory check-estimator || failed="$$failed check-estimator"; \
+	$(MAKE) --no-print-directory check-paper || failed="$$failed check-paper"; \
 	if $(MAKE) --no-print-directory build; then \
 		$(MAKE) --no-print-directory structure || failed="$$failed structure"; \
 		$(MAKE) --no-print-directory signoff-only || failed="$$failed signoff"; \
@@ -71,7 +81,7 @@ check:
 	fi; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make check: failed:$$failed" >&2; exit 1; fi; \
-	echo "make check: test, build, structure check and sign-off passed"
+	echo "make check: test, estimator and paper checks, build, structure check and sign-off passed"
 
 clean:
 	rm -rf build .pytest_cache

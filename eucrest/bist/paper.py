@@ -4,6 +4,7 @@ import os
 import platform
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -18,6 +19,9 @@ OFFSET_LSB = 0.15
 STIMULUS_BITS = 5.0
 SHIFT_LSB = 10.0
 MARGIN_LSB = 4.0
+
+# rows of the locked limits that hold the two figures
+ROWS = {"l2_error_lsb": "paper_l2", "alpha_error_lsb": "paper_alpha"}
 
 CONVERTERS = 20
 EXPERIMENT_BITS = 2.0
@@ -44,12 +48,58 @@ def gated_case():
                         bits=STIMULUS_BITS)
 
 
+class LimitsError(ValueError):
+    pass
+
+
+def read_limits(path):
+    """Largest allowed value of each figure, from the rows of a limits file."""
+    try:
+        import tomllib
+    except ImportError:
+        raise LimitsError("reading a limits file needs Python 3.11 or later (tomllib)") from None
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise LimitsError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LimitsError(f"{path}: not valid TOML ({error})") from None
+    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
+    limits = {}
+    for figure, name in ROWS.items():
+        row = rows.get(name)
+        if row is None:
+            raise LimitsError(f"{path}: no row {name}")
+        if row.get("figure") != f"paper.{figure}":
+            raise LimitsError(f"{path}: row {name} holds {row.get('figure')}, not paper.{figure}")
+        limit = row.get("max")
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)):
+            raise LimitsError(f"{path}: row {name} has no numeric max")
+        limits[figure] = (name, float(limit))
+    return limits
+
+
+def judge(figures, limits):
+    """Messages for each figure above its row's limit; none means every row is met."""
+    failures = []
+    for figure, (name, limit) in limits.items():
+        if not figures[figure] <= limit:
+            failures.append(f"row {name}: {figure} = {figures[figure]:.4f} LSB is above {limit:g} LSB")
+    return failures
+
+
 def main(argv=None):
     """Print the bench's figures: both solutions' largest INL error against the true transitions."""
     parser = argparse.ArgumentParser(prog="python3 -m eucrest.bist.paper")
     parser.add_argument("--study", action="store_true",
                         help="also run the 20-converter and averaging studies and the timing")
+    parser.add_argument("--limits", help="judge the figures against the paper rows of this limits file")
     args = parser.parse_args(argv)
+    try:
+        limits = read_limits(args.limits) if args.limits else {}
+    except LimitsError as error:
+        print(f"paper: {error}", file=sys.stderr)
+        return 2
 
     result = gated_case()
     truth = result.errors("true")
@@ -66,6 +116,14 @@ def main(argv=None):
     print(f"alpha_error_lsb = {truth['alpha_first']:.4f}")
     if args.study:
         study()
+
+    failures = judge({"l2_error_lsb": truth["l2"], "alpha_error_lsb": truth["alpha_first"]}, limits)
+    for failure in failures:
+        print(f"paper: {failure}", file=sys.stderr)
+    if failures:
+        return 1
+    if limits:
+        print(f"paper: rows {', '.join(name for name, _ in limits.values())} met")
     return 0
 
 

@@ -56,7 +56,7 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - medium
      - A half-width unit at either end of the ladder leaves the taps evenly spaced, so DNL stays 0. An open p+ ring breaks no rule of either deck and passes LVS as a tap wire.
      - The ladder fault halves interior unit 16. The ``guard_ring_cut`` fault is judged by the structure check alone.
-     - Not built yet. The ``guard_ring_cut`` fault comes with the mirror and ladder work and the structure check. The two half-width ladder faults come with the flash5 block and its benches.
+     - The ``guard_ring_cut`` fault in both configurations takes the left side out of the diffpair ring's tap and runs ``make structure`` on that kit, which reports the ring as open. ``signoff run --only faults`` caught it on sky130A and ihp-sg13g2. The two half-width ladder faults come with the flash5 block and its benches.
    * - R10
      - medium
      - Exchanging the counts C' and C'' only turns alpha into -alpha, so the INL moves by at most 0.011 LSB and the fault goes unseen.

@@ -45,10 +45,12 @@ A cell without a group has no dummy or centroid check, and a cell without a ring
 
 A failure that is known and open is listed in ``signoff/pending`` as ``misses:structure:KIT:CELL:CHECK`` with its reason and figure. The check prints it as a listed miss and passes, and it fails when a listed row no longer fails, so the row is removed once the cell is mended.
 
+The fault ``guard_ring_cut`` of both configurations (``tests/faults/guard_ring_cut.patch``) draws the diffpair's ring without the left side of its tap, rebuilds that kit and runs ``make structure`` on it, which must fail with "is open: its tap has no hole". An open ring breaks no rule of either deck and LVS reads the tap as a wire (review finding R9), so this check is the one that sees it.
+
 Results
 -------
 
-``make structure`` on main at f148f8d, both kits:
+``make structure`` on main at b0bcce3, both kits:
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +95,11 @@ Results
      - closed, holds every device
      - pass
      - 0.0 nm
+   * - ``ladder``
+     - matched resistors R3 to R386 (the 384 unit strips)
+     - no ring
+     - one row, ends in dummy strips on ``vss``
+     - none (resistors)
 
 The latch's input pair is drawn mirror-symmetric about its tail (M3, M1, MT, M2, M4 in one row), not in common centroid, and has no dummies. The 3680 nm follows from the row on sky130A: M1's island is 1850 nm long (two 780 nm pitches and 145 nm at each end), the tail's 1290 nm, and two diffusion spaces of 270 nm separate the three islands, so the centres of M1 and M2 are 1850 + 270 + 1290 + 270 = 3680 nm apart. The same sum on ihp-sg13g2 is 2060 + 210 + 1320 + 210 = 3800 nm. The latch's offset is divided by the preamp gain, so the miss is listed and not mended here.
 

@@ -166,6 +166,8 @@ class Group:
 
     @property
     def name(self):
+        if len(self.members) > 4:
+            return f"{self.members[0].name} to {self.members[-1].name} ({len(self.members)} devices)"
         return "/".join(device.name for device in self.members)
 
 

@@ -151,6 +151,20 @@ def study():
                       f"largest {values.max():.4f}")
 
     print()
+    print(f"the same 20 converters with the gated case's {STIMULUS_BITS:g}-bit stimulus, no noise")
+    scores = {"l2": [], "alpha_first": []}
+    for index in range(1, CONVERTERS + 1):
+        levels = transitions(np.random.default_rng([SEED, 1, index]))
+        result = loop.measure(levels, SHIFT_LSB, np.random.default_rng([SEED, 2, index]),
+                              MARGIN_LSB, bits=STIMULUS_BITS)
+        for solution, value in result.errors("true").items():
+            scores[solution].append(value)
+    for solution, values in scores.items():
+        values = np.array(values)
+        print(f"{solution} against true: median {np.median(values):.4f}, largest {values.max():.4f}, "
+              f"above 0.05 LSB in {int(np.sum(values > 0.05))} of {values.size}")
+
+    print()
     print(f"averaging, converter 1, 2-bit stimulus, noise {NOISE_LSB} LSB")
     print("records  l2_true  alpha_true  l2_ramp  alpha_ramp  ramp_true")
     levels = transitions(np.random.default_rng([SEED, 1, 1]))

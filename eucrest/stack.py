@@ -449,6 +449,18 @@ class Stack:
         self.rings = []
         self.wells = []
         self.min_width = 0
+        self.partner = {}
+
+    def mirror(self, *pairs):
+        """Nets that must load alike, such as the two sides of a latch. Rows are centred, and
+        each pair gets mirrored fourth-metal columns and, where the spans allow, one track
+        height in a channel."""
+        for a, b in pairs:
+            if self.partner.get(a) == b:
+                continue
+            if a == b or a in self.partner or b in self.partner:
+                raise ValueError(f"{self.cell.name}: {a} and {b} cannot be a mirror pair")
+            self.partner[a], self.partner[b] = b, a
 
     def add(self, item):
         self.items.append(item)
@@ -477,13 +489,17 @@ class Stack:
         right = row_x + inner + 400
         tap_x0, tap_x1 = row_x - 400 - r.tap, right + r.tap
 
+        # every row is centred, so a mirror-symmetric row is symmetric in the cell
+        def start(item):
+            return row_x + (inner - item.width(r)) // 20 * 10
+
         # terminal positions across do not depend on height, so a dry run plans the wiring
         dry = []
         for item in self.items:
             if isinstance(item, TapBar):
                 dry.append([])
             else:
-                dry.append(item.draw(Cell(self.kit, "dry"), r, row_x, 0).terminals)
+                dry.append(item.draw(Cell(self.kit, "dry"), r, start(item), 0).terminals)
         counts = {}
         for terminal in (t for terminals in dry for t in terminals):
             counts[terminal.net] = counts.get(terminal.net, 0) + 1
@@ -515,7 +531,9 @@ class Stack:
                 net = key[0] if isinstance(key, tuple) else key
                 pieces.setdefault(net, []).extend(t.x for t in terminals)
                 tracks_of[net] = tracks_of.get(net, 0) + 1
-        columns = self._columns(pieces, tracks_of, bars, tap_x0, tap_x1)
+        self.centre = row_x + inner // 20 * 10
+        columns = self._columns(pieces, tracks_of, bars, tap_x0, tap_x1, self.centre)
+        self.columns = columns
 
         y = 0
         placed = []
@@ -524,7 +542,7 @@ class Stack:
             if isinstance(item, TapBar):
                 item_placed = item.draw(cell, r, tap_x0, y, tap_x1)
             else:
-                item_placed = item.draw(cell, r, row_x, y)
+                item_placed = item.draw(cell, r, start(item), y)
             placed.append(item_placed)
             if index < len(plans):
                 zones, stubs = plans[index]
@@ -576,20 +594,41 @@ class Stack:
         upper = [net for net in above_nets if net not in shared and net not in split]
         return lower, ordered, upper, [(net, "upper") for net in split]
 
-    def _columns(self, pieces, tracks_of, bars, x0, x1):
-        """A fourth-metal column for every net in more than one piece, near its stubs."""
+    def _columns(self, pieces, tracks_of, bars, x0, x1, centre):
+        """A fourth-metal column for every net in more than one piece, near its stubs. Slots
+        lie symmetric about the centre, and a mirror pair takes two slots mirrored about it."""
         r = self.rules
-        wanted = []
+        wanted = {}
         for net in dict.fromkeys(list(pieces) + list(bars)):
             if tracks_of.get(net, 0) + bars.get(net, 0) > 1:
                 xs = pieces.get(net) or [x0]
-                wanted.append((sum(xs) / len(xs), net))
-        slots = list(range(x0 + r.column, x1 - r.column + 1, r.column_pitch))
+                wanted[net] = sum(xs) / len(xs)
+        reach = (min(centre - x0, x1 - centre) - r.column) // r.column_pitch
+        slots = [centre + step * r.column_pitch for step in range(-reach, reach + 1)]
         columns = {}
-        for desired, net in sorted(wanted):
+
+        def extra():
+            # past the rows: the tracks reach out to it
+            return max(list(columns.values()) + [x1]) + r.column_pitch
+
+        pairs = sorted({tuple(sorted((net, self.partner[net]))) for net in wanted
+                        if self.partner.get(net) in wanted},
+                       key=lambda pair: -abs(wanted[pair[0]] - wanted[pair[1]]))
+        for a, b in pairs:
+            offsets = sorted({abs(x - centre) for x in slots if x != centre
+                              and 2 * centre - x in slots},
+                             key=lambda d: abs(d - abs(wanted[a] - wanted[b]) / 2))
+            if not offsets:
+                continue
+            left, right = centre - offsets[0], centre + offsets[0]
+            if wanted[a] > wanted[b]:
+                left, right = right, left
+            columns[a], columns[b] = left, right
+            slots.remove(left)
+            slots.remove(right)
+        for desired, net in sorted((x, net) for net, x in wanted.items() if net not in columns):
             if not slots:
-                # past the rows: the tracks reach out to it
-                slots.append(max(list(columns.values()) + [x1]) + r.column_pitch)
+                slots.append(extra())
             best = min(slots, key=lambda x: abs(x - desired))
             slots.remove(best)
             columns[net] = best
@@ -612,11 +651,32 @@ class Stack:
         tracks = {}
         slot = 0
         lower, shared, upper, split = zones
+
+        def partner(key):
+            if isinstance(key, tuple):
+                other = self.partner.get(key[0])
+                return (other, key[1]) if other else None
+            return self.partner.get(key)
+
         for zone, packed in ((lower, True), (shared, False), (upper + split, True)):
             ends = []
             keys = [k for k in zone if k in spans]
-            for key in sorted(keys, key=lambda k: spans[k][0]) if packed else keys:
-                low, high = spans[key]
+            joined = {}
+            if packed:
+                for key in keys:
+                    other = partner(key)
+                    if other in keys and not {key, other} & (set(joined) | set(joined.values())):
+                        (a0, a1), (b0, b1) = spans[key], spans[other]
+                        if a1 + r.m3_space + 100 <= b0 or b1 + r.m3_space + 100 <= a0:
+                            joined[key] = other
+                units = [k for k in keys if k not in joined.values()]
+            else:
+                units = keys
+            reach = {key: spans[key] for key in units}
+            for key, other in joined.items():
+                reach[key] = (min(spans[key][0], spans[other][0]), max(spans[key][1], spans[other][1]))
+            for key in sorted(units, key=lambda k: reach[k][0]) if packed else units:
+                low, high = reach[key]
                 choice = None
                 if packed:
                     choice = next((index for index, end in enumerate(ends) if end + r.m3_space + 100 <= low), None)
@@ -625,7 +685,9 @@ class Stack:
                     choice = len(ends) - 1
                 else:
                     ends[choice] = high
-                tracks[key] = (slot + choice, low, high)
+                tracks[key] = (slot + choice, *spans[key])
+                if key in joined:
+                    tracks[joined[key]] = (slot + choice, *spans[joined[key]])
             slot += len(ends)
         return tracks
 

@@ -13,6 +13,10 @@ Vdd vdd 0 {vdd}
 Ibias vdd bias {ibias}
 XMbias bias bias 0 0 sg13_lv_nmos w=32u l=3u ng=4
 
+* the block's bias line carries 31 tail gates; without a capacitance on it ngspice stops
+* with "timestep too small" at the bias node in the long noisy transient
+Cbias bias 0 1p
+
 * Every source edge sits a quarter ns off the trnoise sample grid. ngspice 45 stops with
 * "timestep too small" when a trnoise sample lands on the clock edge.
 Vclk clk 0 pulse(0 {vdd} 10.25n 100p 100p 9.9n 20n)

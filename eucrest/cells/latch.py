@@ -59,18 +59,23 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
         w, length, _ = size[first]
         return Island([top, middle, bottom], [gate1, gate2], w, length, first + second)
 
-    # mirror-symmetric rows about the tail; the set-reset latch in rows of its own
+    def mirrored(island):
+        return Island(island.strips[::-1], island.gates[::-1], island.w, island.l, island.name)
+
+    # rows mirror-symmetric about the middle, the right half drawn as the left half's reflection
     n_row = [one("M3", n["lo"], n["hi"], n["p"]), one("M1", n["p"], n["inp"], n["x"]),
-             one("MT", n["x"], n["clk"], n["vss"]), one("M2", n["q"], n["inn"], n["x"]),
-             one("M4", n["hi"], n["lo"], n["q"])]
+             one("MT", n["x"], n["clk"], n["vss"]),
+             mirrored(one("M2", n["q"], n["inn"], n["x"])), mirrored(one("M4", n["hi"], n["lo"], n["q"]))]
     n_logic = [stacked("MN1", "MN2", n["out"], n["s1"], n["vss"], n["outb"], n["lo"]),
-               stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["out"], n["hi"])]
+               mirrored(stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["out"], n["hi"]))]
     w, length, _ = size["MP1"]
     p_logic = [Island([n["vdd"], n["out"], n["vdd"]], [n["lo"], n["outb"]], w, length, "MP1MP2"),
-               Island([n["vdd"], n["outb"], n["vdd"]], [n["hi"], n["out"]], w, length, "MP3MP4")]
+               Island([n["vdd"], n["outb"], n["vdd"]], [n["out"], n["hi"]], w, length, "MP3MP4")]
     p_row = [one("MR1", n["lo"], n["clk"], n["vdd"]), one("M5", n["lo"], n["hi"], n["vdd"]),
-             one("MR3", n["p"], n["clk"], n["vdd"]), one("MR4", n["q"], n["clk"], n["vdd"]),
-             one("M6", n["hi"], n["lo"], n["vdd"]), one("MR2", n["hi"], n["clk"], n["vdd"])]
+             one("MR3", n["p"], n["clk"], n["vdd"]), mirrored(one("MR4", n["q"], n["clk"], n["vdd"])),
+             mirrored(one("M6", n["hi"], n["lo"], n["vdd"])), mirrored(one("MR2", n["hi"], n["clk"], n["vdd"]))]
+    stack.mirror((n["inp"], n["inn"]), (n["p"], n["q"]), (n["lo"], n["hi"]), (n["out"], n["outb"]),
+                 (n["s1"], n["s2"]))
 
     stack.add(DeviceRow("n", n_row))
     stack.add(DeviceRow("n", n_logic))

@@ -39,6 +39,9 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
         strips += [a, b]
     strips.append(Strip(vss, vss, load_l))
 
+    stack.mirror((net["inp"], net["inn"]), (net["outp"], net["outn"]),
+                 *((f"{prefix}loadp{index}", f"{prefix}loadn{index}") for index in range(1, load_strips)))
+
     # loads first, so the outputs run from the pair's drains to the latch above it
     # without crossing the long load row
     stack.add(TapBar("p", vss))

@@ -321,7 +321,29 @@ The offset sigma meets its budget. It includes the quantisation of the 1/16 LSB 
 
 The decision time at ss_hot_low is 2.58 ns, just over 2.5 ns, for the slowest case after a full-scale step, because the preamp output has not fully recovered when the latch fires. An earlier run on the redraw gave 5.42 ns. Every test decision was right in both runs. A tight-step rerun of the ss_hot_low case in the earlier run (10 ps step, reltol 1e-4) gave the same decisions within 0.04 ns.
 
-In a run without mismatch on the redraw, the extracted comparator had a systematic offset of -1.4 to -2.3 mV, depending on the previous decision. The schematic gives less than one bracket (0.94 mV) in either direction. Removing the extracted capacitors brings the offset back within one bracket, and most of it goes with the capacitors on ``latch_lo`` and ``latch_hi`` (12.5 and 13.1 fF in all), so the latch wiring should be balanced when it is redrawn. A common offset of every comparator moves no DNL or INL, but the 0.94 mV that depends on the previous decision is a hysteresis the mismatch bench will see.
+In a run without mismatch on the redraw, the extracted comparator had a systematic offset of -1.4 to -2.3 mV, depending on the previous decision, while the schematic gave less than one bracket (0.94 mV). Most of it went with the capacitance on ``latch_lo`` and ``latch_hi``. On ihp-sg13g2 the same redraw gave -14.5 mV, more than one LSB, against -0.39 mV on the schematic.
+
+Symmetric wiring
+~~~~~~~~~~~~~~~~
+
+A StrongARM latch turns a small difference in the load of its two sides into offset. On the ihp-sg13g2 schematic, 4 fF added to ``latch_p`` alone moved the trip point by 10 mV, 5 fF from ``clk`` to ``latch_hi`` by -28 mV and 8 fF on ``pre_p`` by -11 mV (``signoff sim ... offset --samples 0 --schematic`` with the capacitor added to the netlist). The extraction of the first redraw had 14.7 fF on ``latch_p`` against 10.5 fF on ``latch_q``, 10.2 against 5.2 fF from ``latch_lo`` and ``latch_hi`` to ``vdd``, and 5.0 fF from ``clk`` to ``latch_hi`` with nothing on ``latch_lo``.
+
+The latch and the preamp are therefore drawn as mirror images. Every row is centred in the cell, the right half of each latch row is the reflection of its left half, and the cell names its mirror pairs (``inp`` and ``inn``, ``p`` and ``q``, ``lo`` and ``hi``, ``out`` and ``outb``, ``s1`` and ``s2``, and the preamp outputs and load taps). The engine gives the two nets of a pair fourth-metal columns mirrored about the centre, and one track height in a channel wherever their spans do not overlap. The nets of the preamp pair cross in its ABBA rows, so they keep a track each.
+
+.. list-table:: Systematic offset of the extracted comparator, tt, no mismatch (``signoff sim ... offset --corner tt --samples 0``)
+   :header-rows: 1
+
+   * - Layout
+     - sky130A
+     - ihp-sg13g2
+   * - first redraw (commit 49a5b26)
+     - about -2.7 mV
+     - -14.5 mV
+   * - symmetric wiring (commit 0b4ab4f)
+     - -0.47 mV
+     - -1.95 mV
+
+With the symmetric wiring the 40 mismatch samples at tt have a mean of -1.13 mV on sky130A and -1.80 mV on ihp-sg13g2 (``make signoff-only`` on the tree of commit 0b4ab4f). The sky130A sigma of those samples is 1.77 mV, against 1.50 mV before. The redraw changes the netlist that the fixed seeds are applied to, and 40 samples give a sigma to about 11 % (one standard error). The row is still met, with little margin.
 
 Noise
 -----
@@ -619,12 +641,14 @@ Speed and noise
 
 The time constant meets 2.5 ns at ss_hot_low with 15 fF a side, because the loads are short. The failed decision at tt with the added wiring was not investigated. Every decision on the schematic alone was right.
 
-``benches/sg13g2/noise.sp`` at tt gives a -3 dB frequency of 192.1 MHz, a noise bandwidth of 301.8 MHz, 11.6 nV/rtHz at the band edge and ``input_uv`` = 206.0 uV. One run of ``benches/sg13g2/noise_levels.sp`` at tt found the transition at -0.20 mV (both searches found) and gave shares of 0.028 and 0.836, which ``eucrest.benches.levels`` turns into ``transition_sigma_uv`` = 142.6 uV. An earlier run of the same deck gave 0.024 and 0.768 (152.1 uV). Both are under the 625 uV (0.05 LSB) stretch limit.
+``benches/sg13g2/noise.sp`` at tt gives a -3 dB frequency of 192.1 MHz, a noise bandwidth of 301.8 MHz, 11.6 nV/rtHz at the band edge and ``input_uv`` = 206.0 uV on the schematic. One run of ``benches/sg13g2/noise_levels.sp`` at tt found the transition at -0.20 mV (both searches found) and gave shares of 0.028 and 0.836, which ``eucrest.benches.levels`` turns into ``transition_sigma_uv`` = 142.6 uV. An earlier run of the same deck gave 0.024 and 0.768 (152.1 uV). Both are under the 625 uV (0.05 LSB) stretch limit.
+
+On the extracted comparator of the first redraw the speed bench missed the decision at the tap of comparator 1 after a step from ``refn``, and the two-level bench found no transition within its 8 mV search, because the systematic offset of -14.5 mV put the trip point outside both. With the symmetric wiring both benches give figures (table below). The two-level deck has 1 pF on the bias node, which stands for the bias line of the block with its 31 tail gates. Without it ngspice stopped with "timestep too small" at the bias node after about 9.4 us of the noisy transient.
 
 Both kits
 ---------
 
-The same code draws both kits, and the table sets the extracted figures side by side. Every figure comes from ``make signoff-only`` at commit e471881, which runs ``signoff run`` on ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` side by side (``spec/values.csv`` and each run's ``run.log``). A dash marks a figure that the run could not form.
+The same code draws both kits, and the table sets the extracted figures side by side. Every figure comes from ``make signoff-only`` on the tree of commit 0b4ab4f, which runs ``signoff run`` on ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` side by side (``spec/values.csv`` and each run's ``run.log``).
 
 .. list-table:: Extracted comparator, both kits
    :header-rows: 1
@@ -642,24 +666,32 @@ The same code draws both kits, and the table sets the extracted figures side by 
      - 4.73 / 3.43 / 5.70
      - at least 8
    * - Offset sigma, 40 samples at tt
-     - 1.50 mV
-     - 1.24 mV
+     - 1.77 mV
+     - 1.31 mV
      - 1.8 mV and 1.5 mV
+   * - Offset mean, same samples
+     - -1.13 mV
+     - -1.80 mV
+     -
    * - Preamp time constant at ss_hot_low
-     - 3.97 ns
-     - -
+     - 4.11 ns
+     - 1.74 ns
      - 2.5 ns
-   * - Decision time at 1/4 LSB, slowest (ss_hot_low)
-     - 2.58 ns
-     - -
+   * - Decision time at 1/4 LSB, tt / ss_hot_low / ff_cold_high
+     - 0.81 / 2.58 / 0.42 ns
+     - 1.31 / 2.19 / 0.82 ns
      - 2.5 ns (stretch)
    * - Input-referred noise at tt
-     - 186.3 uV
-     - 152.3 uV
+     - 183.2 uV
+     - 151.4 uV
+     - 0.05 LSB (stretch)
+   * - Transition sigma at tt, two levels (a score)
+     - 209.5 uV
+     - 199.4 uV
      - 0.05 LSB (stretch)
    * - Comparator area
-     - 1188.8 um2
+     - 1173.5 um2
      - 1551.8 um2
      -
 
-On ihp-sg13g2 the speed bench misses the decision at the tap of comparator 1 after a step from ``refn`` at every binding corner, and its .ac finds no -3 dB point, so the speed rows print no value. The two-level noise bench finds no transition within its 8 mV search on that comparator. All three stand as listed misses in ``signoff/pending``. The other decisions of the speed bench were right, and took 0.40 to 0.80 ns at tt and 1.08 to 2.12 ns at ss_hot_low.
+The sky130A preamp time constant (4.11 ns) stays over its budget, and the ihp-sg13g2 gain (3.25) under its own, both as listed misses in ``signoff/pending``.

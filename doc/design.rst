@@ -339,11 +339,11 @@ The latch and the preamp are therefore drawn as mirror images. Every row is cent
    * - first redraw (commit 49a5b26)
      - about -2.7 mV
      - -14.5 mV
-   * - symmetric wiring (commit 0b4ab4f, landed as 0806161)
+   * - symmetric wiring (commit 0b4ab4f, landed as cf2ee71)
      - -0.47 mV
      - -1.95 mV
 
-With the symmetric wiring the 40 mismatch samples at tt have a mean of -1.13 mV on sky130A and -1.80 mV on ihp-sg13g2 (``make signoff-only`` on commit 0b4ab4f, which landed as 0806161 after a rebase that changed no comparator or bench file). The sky130A sigma of those samples is 1.77 mV, against 1.50 mV before. The redraw changes the netlist that the fixed seeds are applied to, and 40 samples give a sigma to about 11 % (one standard error). The row is still met, with little margin.
+With the symmetric wiring the 40 mismatch samples at tt have a mean of -1.13 mV on sky130A and -1.80 mV on ihp-sg13g2 (``make signoff-only`` on commit 0b4ab4f, which landed as cf2ee71 after a rebase that changed no comparator or bench file). The sky130A sigma of those samples is 1.77 mV, against 1.50 mV before. The redraw changes the netlist that the fixed seeds are applied to, and 40 samples give a sigma to about 11 % (one standard error). The row is still met, with little margin.
 
 Noise
 -----
@@ -648,7 +648,7 @@ On the extracted comparator of the first redraw the speed bench missed the decis
 Both kits
 ---------
 
-The same code draws both kits, and the table sets the extracted figures side by side. Every figure comes from ``make signoff-only`` on commit 0b4ab4f (landed as 0806161), which runs ``signoff run`` on ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` side by side (``spec/values.csv`` and each run's ``run.log``).
+The same code draws both kits, and the table sets the extracted figures side by side. Every figure comes from ``make signoff-only`` on commit 0b4ab4f (landed as cf2ee71), which runs ``signoff run`` on ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` side by side (``spec/values.csv`` and each run's ``run.log``).
 
 .. list-table:: Extracted comparator, both kits
    :header-rows: 1

@@ -43,7 +43,7 @@ Rules
 
 A cell without a group has no dummy or centroid check, and a cell without a ring has no ring check. The check prints, for every cell, the groups it found, the nets it traced and each result, so nothing passes unseen. It exits with status 1 on any failure, and with status 2 on a missing or unreadable GDS or schematic, a cell that is not in the file, or an unreadable pending row.
 
-A failure that is known and open is listed in ``signoff/pending`` as ``misses:structure:KIT:CELL:CHECK`` with its reason and figure. The check prints it as a listed miss and passes, and it fails when a listed row no longer fails, so the row is removed once the cell is mended.
+A failure that is known and open is listed in ``signoff/pending`` as ``misses:structure:KIT:CELL:CHECK:SUBJECT`` with its reason and figure. The subject is the first device of the group (``latch_M1`` for the comparator's latch pair) or ``ring_X_Y`` with the ring's lower left corner in nm, so a row covers one group and never a second failure of the same kind in the same cell. The check prints a listed failure as a listed miss and passes. It fails when a listed row no longer fails, or names a cell that the library does not build, so the row is removed once the cell is mended.
 
 The fault ``guard_ring_cut`` of both configurations (``tests/faults/guard_ring_cut.patch``) draws the diffpair's ring without the left side of its tap, rebuilds that kit and runs ``make structure`` on it, which must fail with "is open: its tap has no hole". An open ring breaks no rule of either deck and LVS reads the tap as a wire (review finding R9), so this check is the one that sees it.
 

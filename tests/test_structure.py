@@ -202,18 +202,35 @@ def test_command_fails_on_missing_cell(tmp_path, capsys):
 def test_listed_miss_passes_and_a_met_row_fails(tmp_path, capsys):
     folder = build_folder(tmp_path, ring="cut")
     pending = tmp_path / "pending"
-    pending.write_text("misses:structure:sky130A:pair:ring  the ring is cut\n")
+    pending.write_text("misses:structure:sky130A:pair:ring:ring_0_0  the ring is cut\n")
     assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "pair"]) == 0
-    assert "listed miss (misses:structure:sky130A:pair:ring)" in capsys.readouterr().out
+    assert "listed miss (misses:structure:sky130A:pair:ring:ring_0_0)" in capsys.readouterr().out
 
     folder = build_folder(tmp_path / "closed")
     assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "pair"]) == 1
     assert "did not occur, so the row must be removed" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("row", ["misses:structure:sky130A:pair  no check named",
-                                 "misses:structure:sky130A:pair:rings  an unknown check",
-                                 "misses:structure:sky130A:pair:ring"])
+def test_row_of_another_subject_covers_nothing(tmp_path, capsys):
+    folder = build_folder(tmp_path, ring="cut")
+    pending = tmp_path / "pending"
+    pending.write_text("misses:structure:sky130A:pair:ring:ring_5_5  another ring\n")
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "pair"]) == 1
+    out = capsys.readouterr().out
+    assert "ring      FAIL: the ring at (0.000, 0.000) um is open" in out
+    assert "ring_5_5 lists a miss that did not occur" in out
+
+
+def test_row_of_a_cell_outside_the_library_fails(tmp_path, capsys):
+    misses = {("sky130A", "nocell", "ring", "ring_0_0"): "misses:structure:sky130A:nocell:ring:ring_0_0"}
+    assert structure.run("sky130A", build_folder(tmp_path), ["pair"], misses, whole=True) == 1
+    assert "names a cell that the library does not build" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", ["misses:structure:sky130A:pair:ring  no subject",
+                                 "misses:structure:sky130A:pair:rings:ring_0_0  an unknown check",
+                                 "misses:structure:nokit:pair:ring:ring_0_0  an unknown kit",
+                                 "misses:structure:sky130A:pair:ring:ring_0_0"])
 def test_unreadable_pending_row_fails(tmp_path, capsys, row):
     pending = tmp_path / "pending"
     pending.write_text(row + "\n")

@@ -9,6 +9,7 @@ import sys
 import klayout.db as db
 
 from eucrest import kit as kits
+from eucrest.library import CELLS
 
 
 class StructureError(ValueError):
@@ -163,6 +164,10 @@ class Group:
     kind: str            # "pair", "mirror" or "resistors"
     members: list        # pair: the two halves; mirror: the reference first, then each output
     reference: list = field(default_factory=list)     # mirror: every diode device
+
+    @property
+    def id(self):
+        return self.members[0].name
 
     @property
     def name(self):
@@ -431,6 +436,7 @@ class Result:
     check: str           # ring, dummies, centroid, or nets where a group cannot be checked
     passed: bool
     text: str
+    subject: str = "none"     # a group's first device, or ring_X_Y with the ring's corner in nm
 
 
 def fingers_of(device, layout, nets):
@@ -466,10 +472,11 @@ def check_rings(layout, nets, groups):
         if polygon.holes() == 0 and (polygon.is_box() or around.is_empty()):
             continue      # a tap bar
         where = f"the ring at ({um(polygon.bbox().left)}, {um(polygon.bbox().bottom)}) um"
+        subject = f"ring_{polygon.bbox().left}_{polygon.bbox().bottom}"
         if polygon.holes() != 1:
             state = "is open: its tap has no hole" if polygon.holes() == 0 else f"has {polygon.holes()} holes"
             results.append(Result("ring", False, f"{where} {state}, so it does not enclose "
-                                                 f"{around.count()} devices within its outline"))
+                                                 f"{around.count()} devices within its outline", subject))
             continue
         hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
         outline = db.Region(db.Polygon(list(polygon.each_point_hull())))
@@ -477,11 +484,12 @@ def check_rings(layout, nets, groups):
         inside = near.inside(hole)
         crossing = near.count() - inside.count()
         if crossing:
-            results.append(Result("ring", False, f"{where} has {crossing} devices under or across it"))
+            results.append(Result("ring", False, f"{where} has {crossing} devices under or across it", subject))
             continue
         rings.append(hole)
         results.append(Result("ring", True, f"{where} is closed, one tap polygon with one hole, and holds "
-                                            f"{inside.count()} of the cell's {layout.devices.count()} devices"))
+                                            f"{inside.count()} of the cell's {layout.devices.count()} devices",
+                              subject))
 
     # a matched group lies wholly in one ring or wholly outside every ring
     for group in groups:
@@ -492,7 +500,7 @@ def check_rings(layout, nets, groups):
             for finger in fingers_of(device, layout, nets):
                 places.add(tuple(not db.Region(finger.box).inside(hole).is_empty() for hole in rings))
         if len(places) > 1:
-            results.append(Result("ring", False, f"{group.kind} {group.name} is split by a ring"))
+            results.append(Result("ring", False, f"{group.kind} {group.name} is split by a ring", group.id))
     if not results:
         results.append(Result("ring", True, "no ring drawn, so no ring check"))
     return results
@@ -531,7 +539,7 @@ def check_dummies(group, layout, nets, rails):
     else:
         held = [row for row in rows if any(id(items[index]) in signal for index in row)]
     if not held:
-        return Result("dummies", False, f"{group.kind} {group.name}: no row of the layout holds it")
+        return Result("dummies", False, f"{group.kind} {group.name}: no row of the layout holds it", group.id)
     misses = []
     for row in held:
         for end, index in (("left", row[0]), ("right", row[-1])):
@@ -541,9 +549,9 @@ def check_dummies(group, layout, nets, rails):
                 misses.append(f"the row at y = {um(box.bottom)} um ends on the {end} in a {what} on "
                               f"{', '.join(named)}, not a dummy on {' or '.join(sorted(rails))}")
     if misses:
-        return Result("dummies", False, f"{group.kind} {group.name}: " + "; ".join(misses))
+        return Result("dummies", False, f"{group.kind} {group.name}: " + "; ".join(misses), group.id)
     return Result("dummies", True, f"{group.kind} {group.name}: {plural(held, 'row')}, each ending in "
-                                   f"dummy {what}s on {' or '.join(sorted(rails))}")
+                                   f"dummy {what}s on {' or '.join(sorted(rails))}", group.id)
 
 
 def weighted(fingers):
@@ -568,7 +576,8 @@ def check_centroid(group, layout, nets, step, schematic):
         label = "+".join(device.name for device in devices)
         if len(fingers) != expected:
             return Result("centroid", False, f"{group.kind} {group.name}: {len(fingers)} gate fingers of "
-                                             f"{label} found in the layout, the schematic has {expected}")
+                                             f"{label} found in the layout, the schematic has {expected}",
+                          group.id)
         centres.append((label, weighted(list(fingers.values()))))
     reference_label, reference = centres[0]
     label, distance = max(((label, math.dist(reference, centre)) for label, centre in centres[1:]),
@@ -577,7 +586,7 @@ def check_centroid(group, layout, nets, step, schematic):
             f"{distance:.1f} nm apart (limit {step} nm, one grid step)")
     if len(centres) > 2:
         text += f", the farthest of {len(centres) - 1} outputs"
-    return Result("centroid", distance <= step + 1e-6, text)
+    return Result("centroid", distance <= step + 1e-6, text, group.id)
 
 
 def check_cell(kit, gds, spice, cell):
@@ -595,7 +604,7 @@ def check_cell(kit, gds, spice, cell):
         if missing:
             results.append(Result("nets", False, f"{group.kind} {group.name} cannot be checked, because "
                                                  f"these nets have no label and no trace from a labelled "
-                                                 f"terminal: {', '.join(missing)}"))
+                                                 f"terminal: {', '.join(missing)}", group.id))
         else:
             checkable.append(group)
     results += check_rings(layout, nets, checkable)
@@ -617,7 +626,7 @@ PREFIX = "misses:structure:"
 
 
 def read_misses(path):
-    """Rows misses:structure:KIT:CELL:CHECK of the pending list, with their reasons."""
+    """Rows misses:structure:KIT:CELL:CHECK:SUBJECT of the pending list, keyed by those four."""
     path = Path(path)
     if not path.is_file():
         raise StructureError(f"{path}: no pending list")
@@ -626,17 +635,20 @@ def read_misses(path):
         if not line.startswith(PREFIX):
             continue
         key, _, reason = line.partition(" ")
-        parts = key[len(PREFIX):].split(":")
-        if len(parts) != 3 or parts[2] not in CHECKS or not all(parts) or not reason.strip():
+        parts = tuple(key[len(PREFIX):].split(":"))
+        if (len(parts) != 4 or parts[0] not in kits.KITS or parts[2] not in CHECKS or not all(parts)
+                or not reason.strip()):
             raise StructureError(f"{path}:{number}: cannot read the row '{line}': the key is "
-                                 f"{PREFIX}KIT:CELL:CHECK with CHECK one of {', '.join(CHECKS)}, "
-                                 f"and a reason follows it")
-        rows[tuple(parts)] = key
+                                 f"{PREFIX}KIT:CELL:CHECK:SUBJECT, with KIT one of {', '.join(kits.KITS)}, "
+                                 f"CHECK one of {', '.join(CHECKS)} and SUBJECT the group's first device "
+                                 f"or ring_X_Y, and a reason follows it")
+        rows[parts] = key
     return rows
 
 
-def run(kitname, folder, cells, misses):
-    """Checks each cell and prints its results. Returns the count of failures that no row lists."""
+def run(kitname, folder, cells, misses, whole=False):
+    """Checks each cell and prints its results. Returns the count of failures that no row lists.
+    With whole set, a row of this kit that names a cell outside cells fails too."""
     kit = kits.load(kitname)
     folder = Path(folder)
     failed = 0
@@ -652,25 +664,29 @@ def run(kitname, folder, cells, misses):
         found = ", ".join(f"{group.kind} {group.name}" for group in groups) or "no matched group"
         print(f"{kitname} {cell}: {found}; nets traced without a label: {', '.join(traced) or 'none'}")
         for result in results:
-            key = misses.get((kitname, cell, result.check))
+            place = (kitname, cell, result.check, result.subject)
             if result.passed:
                 verdict = "pass"
-            elif key:
-                verdict = f"listed miss ({key})"
-                missed.add((kitname, cell, result.check))
+            elif place in misses:
+                verdict = f"listed miss ({misses[place]})"
+                missed.add(place)
             else:
                 verdict = "FAIL"
                 failed += 1
             print(f"  {result.check:<9} {verdict}: {result.text}")
-        for (row_kit, row_cell, check), key in misses.items():
-            if (row_kit, row_cell) == (kitname, cell) and (row_kit, row_cell, check) not in missed:
-                print(f"  {check:<9} FAIL: {key} lists a miss that did not occur, so the row must be removed")
+        for place, key in misses.items():
+            if place[:2] == (kitname, cell) and place not in missed:
+                print(f"  {place[2]:<9} FAIL: {key} lists a miss that did not occur, so the row must be removed")
+                failed += 1
+    if whole:
+        for place, key in misses.items():
+            if place[0] == kitname and place[1] not in cells:
+                print(f"{kitname} {place[1]}: FAIL: {key} names a cell that the library does not build")
                 failed += 1
     return failed
 
 
 def main(argv=None):
-    from eucrest.library import CELLS
     parser = argparse.ArgumentParser(prog="python3 -m eucrest.checks.structure",
                                      description="Guard rings, dummies and centroids of built cells.")
     parser.add_argument("--kit", required=True)
@@ -680,7 +696,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         misses = read_misses(args.pending) if args.pending else {}
-        failed = run(args.kit, args.build or f"build/{args.kit}", args.cells or list(CELLS), misses)
+        failed = run(args.kit, args.build or f"build/{args.kit}", args.cells or list(CELLS), misses,
+                     whole=not args.cells)
     except (StructureError, kits.KitError) as error:
         print(f"structure: error: {' '.join(str(error).split())}", file=sys.stderr)
         return 2

@@ -36,12 +36,12 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - high
      - Dropping the width terms in the alpha-first solution makes a code of width 1.2 LSB read as +1.67 LSB DNL at a 10 LSB shift, with INL errors of 3.9 to 12.7 LSB on 5 bits.
      - We use the exact per-code form W(i-1)(1 - gamma(i)) = alpha, with both counts of gamma taken from code i-1, which gives alpha = (M-2) / sum of 1/(1 - gamma(i)) and the recursion for Psi.
-     - Not built yet. It comes with the estimator study.
+     - ``alpha_first`` in ``eucrest/bist/estimator.py`` uses the exact form, derived in the estimator document. ``tests/test_estimator.py`` matches it to a 3-bit case worked by hand, and ``make check-estimator`` holds it within 0.25 LSB of the ramp INL on a saved 5-bit case with a largest INL of 0.40 LSB.
    * - R6
      - high
      - The paper's equation 4 gives M-2 equations for M-2 unknowns, so least squares averages nothing, and the planned width index needs Psi(32), which 5 bits lack (the 29 by 30 matrix has rank 29).
      - The L2 system is made truly overdetermined, and the estimator derivation states its equation count, unknowns and rank. The 5-bit shift is fixed between 2 and 10 LSB with a stimulus margin at both ends, and ``paper_l2`` runs on a seed fixed in advance.
-     - Not built yet. The rank test and the paper study come with the estimator study.
+     - ``l2`` in ``eucrest/bist/estimator.py`` fits equations 2 and 3 of every transition with a Chebyshev model of the stimulus: 62 equations and 39 unknowns of rank 39 on 5 bits, checked in ``tests/test_estimator.py``. The 5-bit shift is fixed at 6 LSB from the sweep in the estimator document. The paper study's seed was committed before its first run. signoff cannot run the ``paper`` command bench, so ``paper_l2`` is pending under ``tool:`` and ``make check-paper`` judges it (0.0387 LSB against 0.05).
    * - R7
      - high
      - A transient carries no device noise, so a ``trnoise`` source sized from ``.noise`` only measures itself again, and one share of high decisions cannot tell sigma from 2 sigma.
@@ -61,7 +61,7 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - medium
      - Exchanging the counts C' and C'' only turns alpha into -alpha, so the INL moves by at most 0.011 LSB and the fault goes unseen.
      - The estimator check compares the signed alpha with the shift of the generator, with the sign fixed by equation 3, and the fault patch swaps the running sums.
-     - Not built yet. The estimator check and the ``gamma_counts_swapped`` fault come with the estimator study.
+     - ``make check-estimator`` compares the signed alpha of both solutions with the generator's shift. The fault ``gamma_counts_swapped`` in both configurations swaps the running sums, and the check fails on alpha (-6.02 LSB against 6.00).
    * - R11
      - medium
      - The primitive table let the dummies of a pair tie to the common source, which is the tail net, and the structure check then fails a correct pair because its dummies sit on a signal net.

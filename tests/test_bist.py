@@ -181,3 +181,17 @@ def test_paper_converter_has_six_bit_accuracy():
     assert levels.size == 1023
     peak = np.abs(histogram.endpoint_inl(levels)).max()
     assert 6.0 < peak < 10.0
+
+
+@pytest.mark.parametrize("records", [0, 1.5])
+def test_loop_needs_whole_records(records):
+    with pytest.raises(ValueError, match="records"):
+        loop.measure(np.arange(1.0, 8.0), 2.0, np.random.default_rng(1), 1.0, records=records)
+
+
+def test_records_add_up():
+    # two records of a noise-free ramp give exactly twice the counts of one
+    levels = np.arange(1.0, 8.0)
+    samples = stimulus.ramp(0.0, 8.0, 257)
+    one = loop.record_histograms(samples, levels, 0.0, None, 1)
+    assert np.array_equal(loop.record_histograms(samples, levels, 0.0, None, 2), 2 * one)

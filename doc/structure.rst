@@ -41,7 +41,7 @@ Rules
    * - centroid
      - the gate-area centroids of the two halves of a pair, or of the mirror's diode devices and each output, lie within one grid step (5 nm on both kits) of each other. Each half must have as many fingers in the layout as the schematic gives it.
 
-A cell without a group has no dummy or centroid check, and a cell without a ring has no ring check. The check prints, for every cell, the groups it found, the nets it traced and each result, so nothing passes unseen. It exits with status 1 on any failure, and with status 2 on a missing or unreadable GDS or schematic, a cell that is not in the file, or an unreadable pending row.
+A cell without a group has no dummy or centroid check, and a cell without a ring has no ring check. The check prints, for every cell, the groups it found, the nets it traced and each result, so nothing passes unseen. It exits with status 1 on any failure that no row lists, a missing or unreadable GDS or schematic and a cell that is not in its file included, and with status 2 on an unknown kit or an unreadable pending row.
 
 A failure that is known and open is listed in ``signoff/pending`` as ``misses:structure:KIT:CELL:CHECK:SUBJECT`` with its reason and figure. The subject is the first device of the group (``latch_M1`` for the comparator's latch pair) or ``ring_X_Y`` with the ring's lower left corner in nm, so a row covers one group and never a second failure of the same kind in the same cell. The check prints a listed failure as a listed miss and passes. It fails when a listed row no longer fails, or names a cell that the library does not build, so the row is removed once the cell is mended.
 

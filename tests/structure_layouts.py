@@ -34,11 +34,11 @@ class Drawing:
             self.square(role, x, y, size)
 
 
-def draw(kit, path, name, rows, ring="closed", labels=None, shifts=None, ring_rows=None):
+def draw(kit, path, name, rows, ring="closed", labels=None, shifts=None, ring_rows=None, ring_top=None):
     """rows: lists of islands (strip nets, gate nets), bottom up. Every net runs to a third-metal
     bus above the rows, labelled if the net is in labels (all nets if labels is None). ring:
-    closed, cut or None, around the first ring_rows rows (all if None). shifts maps (row, island,
-    finger) to a shift of that gate in x, in nm."""
+    closed, cut or None, around the first ring_rows rows (all if None), or with its top edge at
+    ring_top in nm. shifts maps (row, island, finger) to a shift of that gate in x, in nm."""
     drawing = Drawing(kit, name)
     shifts = shifts or {}
     stubs = []
@@ -81,6 +81,7 @@ def draw(kit, path, name, rows, ring="closed", labels=None, shifts=None, ring_ro
     # p+ ring around the rows; a cut one has a gap of one grid step in its left side
     if ring:
         x0, y0, x1, y1 = 0, 0, right + 500, top + 500 if ring_rows is None else ring_rows * ROW_PITCH + 750
+        y1 = ring_top or y1
         width = 500
         step = round(kit.grid * 1000)
         pieces = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x1 - width, y0, x1, y1)]

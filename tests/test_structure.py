@@ -55,6 +55,12 @@ def test_pair_split_by_a_ring_fails(tmp_path):
     assert not rings[1].passed and rings[1].text == "pair M1/M2 is split by a ring"
 
 
+def test_ring_across_a_row_fails(tmp_path):
+    _, _, results = pair(tmp_path, ring_top=7000)
+    rings = verdicts(results, "ring")
+    assert not rings[0].passed and "has 4 devices under or across it" in rings[0].text
+
+
 def test_cell_without_ring_has_no_ring_check(tmp_path):
     _, _, results = pair(tmp_path, ring=None)
     assert passed(results, "ring")

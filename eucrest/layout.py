@@ -1,4 +1,6 @@
 """Cells on gdstk: shapes in database units (1 nm), snapped to the kit grid, with labels."""
+import math
+
 import gdstk
 
 
@@ -15,6 +17,7 @@ class Cell:
         self.step = round(kit.grid * 1000)
         self.gds = gdstk.Cell(name)
         self.schematic = None
+        self.children = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -45,6 +48,24 @@ class Cell:
         self.label(f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
         return box
 
+    def place(self, child, x, y, rotation=0, mirror=False):
+        """An instance of another cell with its origin at (x, y) nm, turned by a multiple of 90
+        degrees and, with mirror, reflected about the x axis first."""
+        if rotation % 90:
+            raise ValueError(f"{self.name}: {child.name} turned by {rotation} degrees, not a multiple of 90")
+        if child.kit is not self.kit and child.kit.name != self.kit.name:
+            raise ValueError(f"{self.name}: {child.name} is drawn for {child.kit.name}, not {self.kit.name}")
+        if child.name == self.name:
+            raise ValueError(f"{self.name}: a cell cannot hold itself")
+        for other in self.children:
+            if other.name == child.name and other is not child:
+                raise ValueError(f"{self.name}: two different cells are named {child.name}")
+        if child not in self.children:
+            self.children.append(child)
+        origin = (snap(x, self.step) / 1000, snap(y, self.step) / 1000)
+        self.gds.add(gdstk.Reference(child.gds, origin, rotation=math.radians(rotation),
+                                     x_reflection=mirror))
+
     def shapes(self, layer):
         """Bounding boxes in nm of every shape on a layer."""
         number, datatype = self.kit.layer(layer)
@@ -63,5 +84,5 @@ class Cell:
 
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.gds)
+        library.add(self.gds, *self.gds.dependencies(True))
         library.write_gds(str(path))

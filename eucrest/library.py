@@ -29,11 +29,20 @@ CELLS = {
     "comparator": _builder("eucrest.cells.comparator", "comparator"),
     "mirror": _builder("eucrest.primitives.mirror", "mirror"),
     "ladder": _builder("eucrest.primitives.resistor", "ladder"),
+    "flash5": _builder("eucrest.cells.flash", "flash5"),
 }
 
 
 # cells drawn from the sizes of other cells
-USES = {"comparator": ("preamp", "latch")}
+USES = {"comparator": ("preamp", "latch"), "flash5": ("ladder", "mirror", "preamp", "latch")}
+
+# cells drawn for some kits only, with the reason for the others
+ONLY = {"flash5": (("sky130A",), "the ihp-sg13g2 comparator is 16.1 um wide, over the ladder's 12 um tap pitch")}
+
+
+def cells_for(kitname):
+    """The cells that a whole build draws for a kit."""
+    return [name for name in CELLS if kitname in ONLY.get(name, ((kitname,), ""))[0]]
 
 PRIMITIVES = {
     "mos": _builder("eucrest.primitives.mos", "mos"),
@@ -113,10 +122,13 @@ def build(kitname, spec_path, out_dir, cells=None):
     spec = load_spec(spec_path, kitname)
     sizes = spec["kits"][kitname].get("sizes") or {}
 
-    names = list(CELLS) if not cells else list(cells)
+    names = cells_for(kitname) if not cells else list(cells)
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise SpecError(f"unknown cell {', '.join(unknown)}: the cells are {', '.join(CELLS)}")
+    for name in names:
+        if name not in cells_for(kitname):
+            raise SpecError(f"{name} is not drawn for {kitname}: {ONLY[name][1]}")
 
     # Draw everything before writing anything, so a failing cell leaves no partial build.
     drawn = []

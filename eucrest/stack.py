@@ -692,8 +692,11 @@ class Stack:
         return tracks
 
     def _wire(self, placed, channels, plans, columns):
+        """Stubs, tracks and columns. The cell keeps each column's box and each port's pin
+        (its metal and box) in nm, for a block that wires to it."""
         r = self.rules
         cell = self.cell
+        cell.columns, cell.pins = {}, {}
         first_track = {}
         for index, (tracks, (_, stubs)) in enumerate(zip(channels, plans)):
             lower, upper = placed[index], placed[index + 1]
@@ -758,14 +761,14 @@ class Stack:
                 _via3(cell, r, x, bar_y)
                 ys.append(bar_y)
             half = r.column // 2
-            cell.rect("met4", x - half, min(ys) - half, x + half, max(ys) + half)
+            cell.columns[net] = cell.rect("met4", x - half, min(ys) - half, x + half, max(ys) + half)
         for net in self.ports:
             if net in first_track:
-                cell.pin("met3", net, *first_track[net])
+                cell.pins[net] = ("met3", cell.pin("met3", net, *first_track[net]))
             elif net in bars:
                 bar = bars[net][0]
                 bar_y = (bar[1] + bar[3]) // 2
                 half = r.mcon // 2 + r.m1_side
-                cell.pin("met1", net, bar[0], bar_y - half, bar[2], bar_y + half)
+                cell.pins[net] = ("met1", cell.pin("met1", net, bar[0], bar_y - half, bar[2], bar_y + half))
             else:
                 raise ValueError(f"{cell.name}: port {net} is on no track and no tap bar")

@@ -6,6 +6,8 @@ import pytest
 from eucrest import kit as kits
 from eucrest import library
 from eucrest.checks import structure
+from eucrest.layout import Cell
+from eucrest.netlist import Subckt
 from structure_layouts import MIRROR_ROWS, PAIR_ROWS, draw, dummy
 
 CASES = Path(__file__).parent / "cases"
@@ -233,7 +235,65 @@ def test_row_of_a_cell_outside_the_library_fails(tmp_path, capsys):
     assert "names a cell that the library does not build" in capsys.readouterr().out
 
 
+def latch_block(tmp_path):
+    """A block of two latches side by side, whose input pairs are a listed miss of the latch."""
+    kit = kits.load("sky130A")
+    sizes = library.load_spec(Path(__file__).parents[1] / "specs" / "flash5.yaml", "sky130A")
+    latch = library.CELLS["latch"](kit, **sizes["kits"]["sky130A"]["sizes"]["latch"])
+    block = Cell(kit, "block")
+    for index, x in ((1, 0), (2, 20000)):
+        block.place(latch, x, 0)
+        for port in ("out", "outb"):
+            metal, (x0, y0, x1, y1) = latch.pins[port]
+            block.pin(metal, f"{port}{index}", x + x0, y0, x + x1, y1)
+    ports = ["inp", "inn", "clk", "out1", "outb1", "out2", "outb2", "vdd", "vss"]
+    block.schematic = Subckt("block", ports, kit.netlist)
+    for index in (1, 2):
+        block.schematic.instance(str(index), latch.schematic,
+                                 ["inp", "inn", "clk", f"out{index}", f"outb{index}", "vdd", "vss"])
+    for folder in ("gds", "spice"):
+        (tmp_path / folder).mkdir(exist_ok=True)
+    block.write(tmp_path / "gds" / "block.gds")
+    block.schematic.write(tmp_path / "spice" / "block.spice")
+    return tmp_path
+
+
+def test_a_block_is_checked_through_its_instances(tmp_path):
+    folder = latch_block(tmp_path)
+    groups, _, results = structure.check_cell(kits.load("sky130A"), folder / "gds" / "block.gds",
+                                              folder / "spice" / "block.spice", "block")
+    assert [group.id for group in groups] == ["1/M1", "2/M1"]
+    failed = sorted((result.check, result.subject) for result in results if not result.passed)
+    assert failed == [("centroid", "1/M1"), ("centroid", "2/M1"), ("dummies", "1/M1"), ("dummies", "2/M1")]
+
+
+def test_a_row_for_every_instance_lists_the_group_in_each(tmp_path, capsys):
+    folder = latch_block(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("misses:structure:sky130A:block:dummies:*/M1  no dummies\n"
+                       "misses:structure:sky130A:block:centroid:*/M1  centroids apart\n")
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "block"]) == 0
+    assert capsys.readouterr().out.count("listed miss (misses:structure:sky130A:block:dummies:*/M1)") == 2
+
+    pending.write_text("misses:structure:sky130A:block:dummies:*/M1  no dummies\n")
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "block"]) == 1
+    assert "centroid  FAIL: pair 1/M1/1/M2" in capsys.readouterr().out
+
+
+def test_a_row_for_every_instance_that_matches_nothing_fails(tmp_path, capsys):
+    folder = latch_block(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("misses:structure:sky130A:block:dummies:*/M1  no dummies\n"
+                       "misses:structure:sky130A:block:centroid:*/M1  centroids apart\n"
+                       "misses:structure:sky130A:block:dummies:*/M3  not a group\n")
+    assert structure.main(["--kit", "sky130A", "--build", str(folder), "--pending", str(pending), "block"]) == 1
+    assert "*/M3 lists a miss that did not occur" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("row", ["misses:structure:sky130A:pair:ring  no subject",
+                                 "misses:structure:sky130A:pair:dummies:*M1  a star without its slash",
+                                 "misses:structure:sky130A:pair:dummies:*/*  a second star",
+                                 "misses:structure:sky130A:pair:dummies:*/  no device",
                                  "misses:structure:sky130A:pair:rings:ring_0_0  an unknown check",
                                  "misses:structure:nokit:pair:ring:ring_0_0  an unknown kit",
                                  "misses:structure:sky130A:pair:ring:ring_0_0"])

@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 from eucrest import kit as kits
-from eucrest.library import CELLS
+from eucrest.library import CELLS, cells_for
 
 
 class StructureError(ValueError):
@@ -286,6 +286,8 @@ class Layout:
         if top is None:
             names = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
             raise StructureError(f"{path}: no cell {cell} in the layout (cells: {names})")
+        # deep regions of a cell with instances would give each shape in its own cell's frame
+        top.flatten(-1, True)
         self.l2n = l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
         def shapes(role):
@@ -310,7 +312,7 @@ class Layout:
 
         # conductors and cuts bottom up; sg13g2 has no li1 and mcon
         stack = [name for name in ("licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3",
-                                   "via3", "met4") if kit.has(name)]
+                                   "via3", "met4", "via4", "met5") if kit.has(name)]
         regions = {name: shapes(name) for name in stack}
         for region in [tap, source_drain, conductor] + list(regions.values()):
             l2n.connect(region)
@@ -318,7 +320,7 @@ class Layout:
             l2n.connect(lower, regions["licon"])
         for lower, upper in zip(stack, stack[1:]):
             l2n.connect(regions[lower], regions[upper])
-        for metal in ("li1", "met1", "met2", "met3", "met4"):
+        for metal in ("li1", "met1", "met2", "met3", "met4", "met5"):
             label = f"{metal}_label"
             if metal in regions and kit.has(label):
                 text = l2n.make_text_layer(layout.layer(*kit.layer(label)), label)
@@ -637,13 +639,27 @@ def read_misses(path):
         key, _, reason = line.partition(" ")
         parts = tuple(key[len(PREFIX):].split(":"))
         if (len(parts) != 4 or parts[0] not in kits.KITS or parts[2] not in CHECKS or not all(parts)
-                or not reason.strip()):
+                or not reason.strip() or "*" in parts[3].removeprefix("*/") or parts[3] == "*/"):
             raise StructureError(f"{path}:{number}: cannot read the row '{line}': the key is "
                                  f"{PREFIX}KIT:CELL:CHECK:SUBJECT, with KIT one of {', '.join(kits.KITS)}, "
                                  f"CHECK one of {', '.join(CHECKS)} and SUBJECT the group's first device "
-                                 f"or ring_X_Y, and a reason follows it")
+                                 f"or ring_X_Y, or */DEVICE for that group in every instance of a block, "
+                                 f"and a reason follows it")
         rows[parts] = key
     return rows
+
+
+def listing(place, misses):
+    """The row that lists a failure: its own, or the row */DEVICE of the same group in every
+    instance of a block."""
+    if place in misses:
+        return place
+    kitname, cell, check, subject = place
+    if "/" in subject:
+        every = (kitname, cell, check, "*/" + subject.split("/", 1)[1])
+        if every in misses:
+            return every
+    return None
 
 
 def run(kitname, folder, cells, misses, whole=False):
@@ -665,11 +681,12 @@ def run(kitname, folder, cells, misses, whole=False):
         print(f"{kitname} {cell}: {found}; nets traced without a label: {', '.join(traced) or 'none'}")
         for result in results:
             place = (kitname, cell, result.check, result.subject)
+            row = listing(place, misses)
             if result.passed:
                 verdict = "pass"
-            elif place in misses:
-                verdict = f"listed miss ({misses[place]})"
-                missed.add(place)
+            elif row:
+                verdict = f"listed miss ({misses[row]})"
+                missed.add(row)
             else:
                 verdict = "FAIL"
                 failed += 1
@@ -692,16 +709,16 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--build", help="the kit's build folder (default build/KIT)")
     parser.add_argument("--pending", help="the pending list whose misses:structure rows are allowed to fail")
-    parser.add_argument("cells", nargs="*", help=f"cells to check (default: {' '.join(CELLS)})")
+    parser.add_argument("cells", nargs="*", help=f"cells to check (default: every cell built for the kit, of "
+                                                 f"{' '.join(CELLS)})")
     args = parser.parse_args(argv)
     try:
         misses = read_misses(args.pending) if args.pending else {}
-        failed = run(args.kit, args.build or f"build/{args.kit}", args.cells or list(CELLS), misses,
-                     whole=not args.cells)
+        cells = args.cells or cells_for(args.kit)
+        failed = run(args.kit, args.build or f"build/{args.kit}", cells, misses, whole=not args.cells)
     except (StructureError, kits.KitError) as error:
         print(f"structure: error: {' '.join(str(error).split())}", file=sys.stderr)
         return 2
-    cells = args.cells or list(CELLS)
     print(f"structure: {args.kit}: {plural(cells, 'cell')} checked, {plural(range(failed), 'failure')} "
           f"not listed in the pending list")
     return 1 if failed else 0

@@ -12,13 +12,25 @@ from eucrest import library
 from eucrest.benches import levels
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+IHP_MODELS = PDK / "ihp-sg13g2/libs.tech/ngspice"
+KITS = {
+    "sky130A": dict(
+        bench="benches/noise.sp", vdd=1.8,
+        models=[PDK / "sky130A/libs.tech/combined/sky130.lib.spice"],
+        header=".lib {0} tt", osdi=[],
+        probe="@m.xdut.xpre_{device}.msky130_fd_pr__nfet_01v8[{param}]", current="id"),
+    "ihp-sg13g2": dict(
+        bench="benches/sg13g2/noise.sp", vdd=1.2,
+        models=[IHP_MODELS / "models/cornerMOSlv.lib", IHP_MODELS / "models/cornerRES.lib"],
+        header=".lib {0} mos_tt\n.lib {1} res_typ",
+        osdi=[IHP_MODELS / "osdi/psp103.osdi", IHP_MODELS / "osdi/r3_cmc.osdi"],
+        probe="@n.xdut.xpre_{device}.nsg13_lv_nmos[{param}]", current="ids"),
+}
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 300.15
-VDD = 1.8
 FIGURE = re.compile(r"^([@A-Za-z_][\w@.\[\]]*)\s*=\s*(\S+)\s*$")
-PAIR = "@m.xdut.xpre_{device}.msky130_fd_pr__nfet_01v8[{param}]"
 
 
 def run_deck(folder, text):
@@ -47,33 +59,40 @@ def hand_noise_uv(gm, drain_current, load, bandwidth):
     return math.sqrt((pair + loads) * bandwidth) * 1e6
 
 
-@pytest.fixture(scope="module")
-def comparator_netlist(tmp_path_factory):
-    kit = kits.load("sky130A")
-    sizes = library.load_spec(ROOT / "specs/flash5.yaml", "sky130A")["kits"]["sky130A"]["sizes"]
+def comparator_netlist(kitname, folder):
+    kit = kits.load(kitname)
+    sizes = library.load_spec(ROOT / "specs/flash5.yaml", kitname)["kits"][kitname]["sizes"]
     cell = library.CELLS["comparator"](kit, preamp=sizes["preamp"], latch=sizes["latch"])
-    path = tmp_path_factory.mktemp("comparator") / "comparator.spice"
+    path = folder / "comparator.spice"
     cell.schematic.write(path)
     return path
 
 
-def test_noise_matches_hand_calculation(tmp_path, comparator_netlist):
-    assert MODELS.is_file(), f"no models at {MODELS}"
-    title, body = (ROOT / "benches/noise.sp").read_text().split("\n", 1)
-    probes = " ".join(PAIR.format(device=device, param=param)
-                      for device in ("m1", "m2") for param in ("gm", "id"))
+@pytest.mark.parametrize("kitname", sorted(KITS))
+def test_noise_matches_hand_calculation(tmp_path, kitname):
+    setup = KITS[kitname]
+    for model in setup["models"] + setup["osdi"]:
+        assert model.is_file(), f"no model file {model}"
+    if setup["osdi"]:
+        (tmp_path / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in setup["osdi"]))
+    netlist = comparator_netlist(kitname, tmp_path)
+    title, body = (ROOT / setup["bench"]).read_text().split("\n", 1)
+    probe = setup["probe"]
+    probes = " ".join(probe.format(device=device, param=param)
+                      for device in ("m1", "m2") for param in ("gm", setup["current"]))
     assert "\nop\n" in body
     body = body.replace("\nop\n", f"\nop\nprint {probes}\n", 1)
-    text = f"{title}\n.lib {MODELS} tt\n.include {comparator_netlist}\n{body}"
+    header = setup["header"].format(*setup["models"])
+    text = f"{title}\n{header}\n.include {netlist}\n{body}"
     figures = run_deck(tmp_path, text)
 
     for name in ("input_uv", "noise_bw_mhz", "pre_p_mv", "pre_n_mv"):
         assert math.isfinite(figures.get(name, math.nan)), f"{name} missing"
     devices = []
     for device, output in (("m1", "pre_n_mv"), ("m2", "pre_p_mv")):
-        gm = figures[PAIR.format(device=device, param="gm")]
-        current = figures[PAIR.format(device=device, param="id")]
-        load = (VDD - figures[output] / 1e3) / current
+        gm = figures[probe.format(device=device, param="gm")]
+        current = figures[probe.format(device=device, param=setup["current"])]
+        load = (setup["vdd"] - figures[output] / 1e3) / current
         devices.append((gm, current, load))
 
     # the pair is symmetric at mid-scale, so either side gives the hand figure
@@ -81,7 +100,7 @@ def test_noise_matches_hand_calculation(tmp_path, comparator_netlist):
     assert devices[1][0] == pytest.approx(gm, rel=0.01)
     hand = hand_noise_uv(gm, current, load, figures["noise_bw_mhz"] * 1e6)
     ratio = figures["input_uv"] / hand
-    print(f"noise at tt, schematic: .noise {figures['input_uv']:.1f} uV, hand {hand:.1f} uV, "
+    print(f"noise at tt on {kitname}, schematic: .noise {figures['input_uv']:.1f} uV, hand {hand:.1f} uV, "
           f"ratio {ratio:.2f} (limit 1.4 either way)")
     assert 1 / 1.4 <= ratio <= 1.4, (
         f".noise {figures['input_uv']:.1f} uV against hand {hand:.1f} uV (ratio {ratio:.2f}; "

@@ -29,6 +29,7 @@ CELLS = {
     "comparator": _builder("eucrest.cells.comparator", "comparator"),
     "mirror": _builder("eucrest.primitives.mirror", "mirror"),
     "ladder": _builder("eucrest.primitives.resistor", "ladder"),
+    "clkbuf": _builder("eucrest.cells.clkbuf", "clkbuf"),
     "flash5": _builder("eucrest.cells.flash", "flash5"),
 }
 
@@ -136,7 +137,11 @@ def build(kitname, spec_path, out_dir, cells=None):
         params = dict(sizes.get(name) or {})
         for part in USES.get(name, ()):
             params[part] = sizes.get(part) or {}
-        cell = CELLS[name](kit, **params)
+        try:
+            cell = CELLS[name](kit, **params)
+        except TypeError as error:
+            # a size the cell does not take, or a value of the wrong type
+            raise SpecError(f"{spec_path}: kits.{kitname}.sizes.{name}: {error}") from None
         if cell.schematic is None:
             raise ValueError(f"{name}: the cell has no schematic")
         drawn.append(cell)

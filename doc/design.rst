@@ -508,7 +508,27 @@ Why the gain falls short
 
 The load drop is the gain over gm/Id, and the pair's gm/Id at 125 C is about 20 V^-1 (19.9 at ss_passives_low, refn). A gain of 8 there needs a drop of about 0.4 V, and at ss_hot_low, where ``rppd`` is 22 % higher (576 against 473 Ohm per um of a 0.5 um strip, read from an operating point), about 0.5 V. With ``vdd`` at 1.08 V the pair's drains would then sit near 0.6 V, while with the input at ``refp`` its common source sits at about 0.95 V less a gate-source voltage of 0.2 to 0.3 V. The pair leaves saturation well before the input reaches ``refp``. At ff_hot_low the gate-source voltage is lower still (about 0.13 V at 7 uA for a 20 um x 1.25 um device, against 0.21 V at ss_hot_low), so that corner is the tightest.
 
-We swept the pair (8 um fingers, 4 or 8 a side, lengths 0.5 to 1.5 um, and 2 to 8 um fingers at lengths 1 to 4 um) and the load length (10 to 30 um strips) with ``benches/sg13g2/preamp.sp``. The best smallest gain over the three input levels at ss_passives_low and ss_hot_low was 3.37, for 8 fingers of 8 um at 0.5 um length. The sizes above give 3.25, with the longer pair kept for its mismatch. A longer load raises the gain at refn and mid-scale but lowers it at refp, for example 5.85 at refn and 0.25 at refp at ss_passives_low with 30 um strips. Meeting 8 needs a different reference range or a different preamp (a higher supply is not available to the lv devices). With 30 um strips the gain at ss_hot_low stays above 6 only for inputs up to about 0.6 V, while the tail at ss_cold_low needs the input at 0.45 V or more to stay saturated, so there is no reference window of 0.4 V that works with resistor loads at this supply.
+We swept the pair (8 um fingers, 4 or 8 a side, lengths 0.5 to 1.5 um, and 2 to 8 um fingers at lengths 1 to 4 um) and the load length (10 to 30 um strips) with ``benches/sg13g2/preamp.sp``. The best smallest gain over the three input levels at ss_passives_low and ss_hot_low was 3.37, for 8 fingers of 8 um at 0.5 um length. The sizes above give 3.25, with the longer pair kept for its mismatch.
+
+Three attempts at the gain are recorded here. The second and third ran as scratch decks of the preamp (not committed) with the kit's models at the four corners of the row and at ss_cold_low and ff_hot_low, with the pair, tail and bias of commit cf2ee71.
+
+.. list-table:: Attempts at a preamp gain of 8 on ihp-sg13g2
+   :header-rows: 1
+
+   * - Attempt
+     - Best smallest gain at ss_passives_low
+     - What limits it
+   * - Pair and load sizes, resistor loads only (the sweep above)
+     - 3.37
+     - the drop across the load, which is the gain over gm/Id
+   * - p current sources beside the loads, fed from a copy of the bias, carrying 45 to 58 % of the half tail current (2 to 8 um fingers at 2 to 8 um length, one load strip of 60 to 200 um a side)
+     - 5.0
+     - with the longest loads the gain at ss_hot_low and ``refp`` falls below 2, because the pair leaves saturation; with shorter ones the current sources sit 0.1 to 0.2 V from ``vdd``, near the edge of saturation, and the pair's own output resistance (about 220 kOhm at 1 um length) caps the gain near 20 before any load
+   * - The same with the sources at 67 % of the half tail current
+     - 3.4
+     - less drop is left for the current sources, which leave saturation
+
+A gain of 8 at 1.08 V with inputs up to 0.95 V needs a second stage or a cascoded load with common-mode feedback, and both cost area, power and time constant. The offset, which the gain is for, is measured directly instead (next section). The ``preamp_gain`` row stays a stretch row on ihp-sg13g2. A longer load raises the gain at refn and mid-scale but lowers it at refp, for example 5.85 at refn and 0.25 at refp at ss_passives_low with 30 um strips. Meeting 8 needs a different reference range or a different preamp (a higher supply is not available to the lv devices). With 30 um strips the gain at ss_hot_low stays above 6 only for inputs up to about 0.6 V, while the tail at ss_cold_low needs the input at 0.45 V or more to stay saturated, so there is no reference window of 0.4 V that works with resistor loads at this supply.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -593,9 +613,13 @@ The budget is worked at ss_passives_low, where the pair carries 6.8 uA a side wi
      - root sum of squares
      - 2.30 mV, against 1.5 mV
 
-The latch figure comes from 80 mismatch samples (seeds 1 to 80) of the StrongARM and set-reset latch alone at ss_passives_low, with both inputs at 0.88 V (the preamp output there) and bisection to 0.125 mV in a copy of the offset bench. The latch is much worse than its input pair alone (2.8 mV): with ``l`` at 0.13 um and 4 um cross-coupled devices it gave 13.4 mV, and with ``l`` at 1.0 um it gave 32 mV, because the set-reset gates and reset devices share that length and slow down. Even a latch of 2.8 mV would leave 0.86 mV over a gain of 3.25, so the budget cannot close at this gain.
+The latch figure comes from 80 mismatch samples (seeds 1 to 80) of the StrongARM and set-reset latch alone at ss_passives_low, with both inputs at 0.88 V (the preamp output there) and bisection to 0.125 mV in a copy of the offset bench. The latch is much worse than its input pair alone (2.8 mV): with ``l`` at 0.13 um and 4 um cross-coupled devices it gave 13.4 mV, and with ``l`` at 1.0 um it gave 32 mV, because the set-reset gates and reset devices share that length and slow down. A latch of 2.8 mV would leave 0.86 mV over a gain of 3.25, and a total of about 1.33 mV with the other terms, so the budget could close with a better latch.
 
-The offset bench ``benches/sg13g2/offset.sp`` at tt with 40 mismatch samples (seeds 1 to 40) gave a sigma of 1.66 mV, with a mean of 0.31 mV and a range of -2.73 to 4.30 mV. It includes the quantisation of the 1/16 LSB bracket (0.78 mV wide, about 0.23 mV rms). This is at tt, where the gain is 4.8, and is over the 1.5 mV limit of the ``offset_sigma`` row.
+The offset bench ``benches/sg13g2/offset.sp`` on the schematic at tt with 40 mismatch samples (seeds 1 to 40) gave a sigma of 1.66 mV, with a mean of 0.31 mV and a range of -2.73 to 4.30 mV. It includes the quantisation of the 1/16 LSB bracket (0.78 mV wide, about 0.23 mV rms).
+
+On the extracted comparator with the symmetric wiring the same 40 samples give 1.31 mV at tt, which meets the ``offset_sigma`` row, and 1.65 mV at ss_passives_low (stretch row ``offset_sigma_passives``), which is over 1.5 mV. The same row on sky130A gives 1.73 mV against 1.8 mV (``make signoff-only`` at commit 5ac00f3, landed as f4a983e after a rebase onto the flash5 commit). A preamp-alone run at ss_passives_low (a DC zero crossing, 40 samples on the schematic, scratch deck) gave 1.06 mV, so the latch and the dynamics add about 1.2 mV over a gain of 3.25.
+
+The latch alone at ss_passives_low gave 6.6 mV on the schematic (scratch deck, 40 samples, inputs at 0.88 V). Shifting one device's gate by 10 mV in turn moved the trip point by 10 mV for an input device, 12.4 mV for a cross-coupled n device, 2.0 and 1.5 mV for the two n devices of a set-reset gate, and under 2 mV for every other device. With 0.3 x 0.3 um gates the set-reset devices have a threshold sigma near 13 mV, so they count about as much as the input pair, because the two outputs of the StrongARM are still falling together when the gates switch. A latch with 6 input fingers of 8 um a side, 16 um cross-coupled n devices, 1 um set-reset devices and a 1 um tail finger gave 1.84 mV alone, but only 1.56 mV for the whole extracted comparator at ss_passives_low, and 3 of 40 samples at tt stopped with "timestep too small". It was not kept. A mismatch sigma of 1.65 mV is 0.13 LSB, which by itself gives a DNL sigma of about 0.19 LSB, well inside 0.75 LSB. The budget of 1.5 mV is still not met at ss_passives_low, and this stands as a listed miss.
 
 Speed and noise
 ~~~~~~~~~~~~~~~
@@ -642,6 +666,8 @@ Speed and noise
 The time constant meets 2.5 ns at ss_hot_low with 15 fF a side, because the loads are short. The failed decision at tt with the added wiring was not investigated. Every decision on the schematic alone was right.
 
 ``benches/sg13g2/noise.sp`` at tt gives a -3 dB frequency of 192.1 MHz, a noise bandwidth of 301.8 MHz, 11.6 nV/rtHz at the band edge and ``input_uv`` = 206.0 uV on the schematic. One run of ``benches/sg13g2/noise_levels.sp`` at tt found the transition at -0.20 mV (both searches found) and gave shares of 0.028 and 0.836, which ``eucrest.benches.levels`` turns into ``transition_sigma_uv`` = 142.6 uV. An earlier run of the same deck gave 0.024 and 0.768 (152.1 uV). Both are under the 625 uV (0.05 LSB) stretch limit.
+
+The hand calculation of ``tests/test_noise.py`` (pair in weak inversion with gamma = n/2, and the two loads, over the same noise bandwidth) gives 219.1 uV on the ihp-sg13g2 schematic at tt against 206.0 uV from .noise, a ratio of 0.94, inside the test's factor of 1.4 (pytest run at commit f4a983e). On sky130A the same test gives 1.35.
 
 On the extracted comparator of the first redraw the speed bench missed the decision at the tap of comparator 1 after a step from ``refn``, and the two-level bench found no transition within its 8 mV search, because the systematic offset of -14.5 mV put the trip point outside both. With the symmetric wiring both benches give figures (table below). The two-level deck has 1 pF on the bias node, which stands for the bias line of the block with its 31 tail gates. Without it ngspice stopped with "timestep too small" at the bias node after about 9.4 us of the noisy transient.
 

@@ -203,7 +203,7 @@ def test_edges_match_hand_calculation(tmp_path, change):
 
     title, body = (ROOT / "benches/clkbuf.sp").read_text().split("\n", 1)
     figures = run_ngspice(tmp_path, f"{title}\n.lib {MODELS} tt\n.include {buffer}\n.include {comparator}\n{body}")
-    for name in ("rise_ns", "fall_ns", "load_ff"):
+    for name in ("rise_ns", "fall_ns", "load_ff", "skew_ps"):
         assert name in figures, f"the bench printed no {name}"
     load = figures["load_ff"] * 1e-15
 
@@ -221,3 +221,30 @@ def test_edges_match_hand_calculation(tmp_path, change):
               f"hand {hand[edge] * 1e3:.1f} ps, ratio {ratio:.2f} (limit 0.9 to 1.6), "
               f"load {figures['load_ff']:.0f} fF")
         assert 0.9 <= ratio <= 1.6, (edge, figures[f"{edge}_ns"], hand[edge])
+
+    # Skew: the wire is a ladder of 16 equal sections out to comparator 31, each loaded with
+    # one comparator and its piece of wire, and the edge is slow beside the wire's time
+    # constant, so the delay from comparator 16 to 31 is the Elmore difference R C (n(n+1)/2 - n).
+    wire = deck_params(body)
+    section = wire["sheet"] * wire["pitch"] / wire["width"]
+    node = load / 31
+    elmore = section * node * (16 * 17 / 2 - 16) * 1e12
+    ratio = figures["skew_ps"] / elmore
+    print(f"clkbuf {change or 'specified'} skew: bench {figures['skew_ps']:.2f} ps, Elmore {elmore:.2f} ps, "
+          f"ratio {ratio:.2f} (limit 0.8 to 1.6)")
+    assert 0.8 <= ratio <= 1.6, (figures["skew_ps"], elmore)
+
+
+def deck_params(text):
+    """Numeric .param values of a deck."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for key, value in re.findall(r"(\w+)=([-+\d.eE]+)(?=\s|$)", line):
+                found[key] = float(value)
+    return found
+
+
+def test_deck_params_reads_numbers_only():
+    text = ".param sheet=0.029 width=1.6\n.param rseg={sheet * pitch / width}\n* .param x=1\n.param area=68.33e-18\n"
+    assert deck_params(text) == {"sheet": 0.029, "width": 1.6, "area": 68.33e-18}

@@ -721,3 +721,179 @@ The same code draws both kits, and the table sets the extracted figures side by 
      -
 
 The sky130A preamp time constant (4.11 ns) stays over its budget, and the ihp-sg13g2 gain (3.25) under its own, both as listed misses in ``signoff/pending``.
+
+Clock buffer
+------------
+
+The clock buffer ``clkbuf`` takes the block's sampling clock and drives the ``clk`` inputs of all 31 comparators. It is a chain of four inverters, so ``clkout`` is in phase with ``clk``, and each stage is two to three times the one before it. The buffer is meant for the middle of the comparator column, between comparators 15 and 16, with ``clkout`` running both ways along the column on fifth metal. That halves the length of wire to the farthest comparator. Note that ``flash5`` as drawn now takes ``clk`` from its port straight onto the fifth-metal strap and does not place the buffer yet.
+
+.. list-table:: Ports of ``clkbuf``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - sampling clock from the block's ``clk`` port
+   * - ``clkout``
+     - out
+     - buffered clock to the column wire and the 31 latch clocks
+   * - ``vdd``, ``vss``
+     - supply
+     - the block's supplies
+
+Every stage has the same number of fingers in its nfet and its pfet, and all fingers of a kind have one width. The parameters are ``fingers`` (one count a stage, an even number of stages), ``n_w`` and ``p_w`` (finger widths in um), ``l`` (the kit's minimum length by default) and ``rows``. The stages are laid in order over ``rows`` pairs of an n row and a p row, each pair holding about the same number of fingers, and a stage that crosses from one pair to the next is split. The pairs face each other across the tap bars (substrate tap, n row, p row, n-well tap, p row, n row, substrate tap), so every diffusion lies next to a tap of its own well. With all p rows above one n-well tap the lower p row was more than 15 um from it, which Magic's LU.3 rule refuses on sky130A.
+
+.. list-table:: Sizes in ``specs/flash5.yaml``
+   :header-rows: 1
+
+   * - Kit
+     - ``fingers``
+     - ``n_w``, ``p_w``
+     - Last stage (n, p)
+     - Cell
+   * - sky130A
+     - 1, 3, 6, 16
+     - 2.0, 6.0 um
+     - 32 um, 96 um
+     - 10.7 um x 33.4 um
+   * - ihp-sg13g2
+     - 1, 3, 6, 16
+     - 2.0, 5.0 um
+     - 32 um, 80 um
+     - 10.7 um x 31.8 um
+
+The buffer fits in one 12 um slot of the column and is a third of the comparator's length.
+
+Load
+~~~~
+
+The load is the ``clk`` input of 31 extracted comparators and the column wire. We measured one extracted comparator's input as the charge that a ``clk`` source delivers over one edge, divided by the supply, with ``vinp`` 5 mV above ``vinn`` and the tail biased from ``ibias`` (scratch deck under ``signoff sim``, not in the repository, on the comparator of commit 176bf30). Half of it is the gates of the tail switch and the four reset devices (about 8 fF on the sky130A schematic), and the rest is the comparator's own wiring.
+
+The wire is taken as fifth metal, 12 um of it for each comparator, lying over fourth metal for its whole length, which is the upper bound on its capacitance. On sky130A it is 1.6 um of met5, the width of the ``clk`` strap that ``flash5`` draws. On ihp-sg13g2 it is 1.0 um of Metal5, because no block is drawn there yet. The sheet resistance and the area and edge capacitance to fourth metal are the typical values of the kits' Magic extraction rules.
+
+.. list-table:: Load worked by hand, per kit
+   :header-rows: 1
+
+   * - Quantity
+     - sky130A
+     - ihp-sg13g2
+   * - ``clk`` input of one extracted comparator (tt, ss_hot_low, ff_cold_high)
+     - 16.1, 15.8, 16.2 fF
+     - 20.1, 19.6, 21.0 fF
+   * - 31 comparators
+     - 490 to 502 fF
+     - 607 to 651 fF
+   * - Wire per 12 um (sheet, area and edge capacitance)
+     - 0.22 Ohm, 3.3 fF (29 mOhm/sq, 68.33 aF/um2, 82.82 aF/um)
+     - 1.06 Ohm, 2.0 fF (88 mOhm/sq, 67.225 aF/um2, 49.517 aF/um)
+   * - Wire, 31 pieces
+     - 102 fF
+     - 62 fF
+   * - Total
+     - about 600 fF
+     - about 690 fF
+
+The bench measures the same load as the charge into the wire over a rising edge (``load_ff``) and finds 603 fF on sky130A and 696 fF on ihp-sg13g2 at tt.
+
+Sizing
+~~~~~~
+
+We aimed for a 10 % to 90 % edge of about 0.15 ns at the farthest comparator at ss_hot_low, which is under 1 % of the 20 ns period, with the rise and fall equal. For an edge time of 2.2 R C with C of about 0.7 pF (the load and the buffer's own drains), the last stage may have at most about 97 Ohm. The effective resistance of a device over the swing, the integral of dV / I from 10 % to 90 % divided by 2.2 (a DC sweep of the extracted buffer at ss_hot_low), is 6.2 kOhm um for the sky130A pfet and 2.4 kOhm um for the nfet, and 4.8 and 2.1 kOhm um on ihp-sg13g2. The last stage therefore needs at least 64 um of pfet and 25 um of nfet on sky130A, and 50 um and 22 um on ihp-sg13g2. We drew about 1.5 times that, because the hand figure leaves out the input slope, the crowbar current and part of the buffer's own capacitance.
+
+The first stage has one finger a device, about 10 fF of input. From there to the 0.7 pF load is a fanout of about 70, which four stages cover at about 2.9 each, and the chain of 1, 3, 6 and 16 fingers is close to that.
+
+Bench
+~~~~~
+
+``benches/clkbuf.sp`` (and ``benches/sg13g2/clkbuf.sp``) drives the extracted buffer from a 50 MS/s clock with 100 ps edges. ``clkout`` feeds the wire, a ladder of one resistor and one capacitor for each 12 um, with 16 comparators on one branch and 15 on the other. Each comparator is the extracted cell, repeated 31 times, with ``vinn`` on its own ladder tap and ``vin`` half an LSB above mid-scale, so comparators 1 to 16 decide high. The buffer has a supply of its own, so its power is read alone.
+
+.. list-table:: Figures of ``benches/clkbuf.sp``
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``rise_ns``, ``fall_ns``
+     - 10 % to 90 % rise and 90 % to 10 % fall at comparator 31, the farthest
+   * - ``delay_rise_ns``, ``delay_fall_ns``
+     - ``clk`` at the buffer input to comparator 31, both at half supply
+   * - ``duty_pct``
+     - high time at comparator 31 over the 20 ns period, for an input of exactly 50 %
+   * - ``skew_ps``
+     - rising edge at comparator 31 after comparator 16, the nearest on the same branch
+   * - ``load_ff``
+     - charge into the wire over a rising edge, over the supply
+   * - ``power_uw``
+     - average power of the buffer's supply over one period, the load's switching included
+
+The rows ``clkbuf_rise`` and ``clkbuf_fall`` (at most 0.25 ns), ``clkbuf_delay`` (at most 0.5 ns), ``clkbuf_duty`` (49 % to 51 %) and ``clkbuf_skew`` (at most 10 ps) are our own and bind at tt, ss_hot_low and ff_cold_high. The delay limit holds the sampling edge well inside the 1 ns after which the speed test moves ``vin``.
+
+The figures below are from ``signoff run`` of ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` at commit 176bf30 (``spec/values.csv`` and each corner's ``run.log``).
+
+.. list-table:: Extracted clock buffer driving 31 extracted comparators, at commit 176bf30
+   :header-rows: 1
+
+   * - Figure
+     - sky130A, tt / ss_hot_low / ff_cold_high
+     - ihp-sg13g2, tt / ss_hot_low / ff_cold_high
+     - Limit
+   * - Rise, 10 % to 90 %
+     - 0.102 / 0.128 / 0.078 ns
+     - 0.087 / 0.129 / 0.059 ns
+     - 0.25 ns
+   * - Fall, 90 % to 10 %
+     - 0.085 / 0.133 / 0.069 ns
+     - 0.079 / 0.125 / 0.058 ns
+     - 0.25 ns
+   * - Delay, rising edge
+     - 0.234 / 0.318 / 0.177 ns
+     - 0.190 / 0.290 / 0.133 ns
+     - 0.5 ns
+   * - Delay, falling edge
+     - 0.239 / 0.323 / 0.181 ns
+     - 0.190 / 0.288 / 0.132 ns
+     -
+   * - Duty cycle
+     - 50.03 / 50.03 / 50.02 %
+     - 50.00 / 49.99 / 49.99 %
+     - 49 % to 51 %
+   * - Skew, comparator 16 to 31
+     - 0.48 / 0.61 / 0.61 ps
+     - 2.45 / 2.63 / 2.60 ps
+     - 10 ps
+   * - Load
+     - 603 / 634 / 613 fF
+     - 696 / 633 / 720 fF
+     -
+   * - Power of the buffer and its load
+     - 180 / 146 / 218 uW
+     - 87 / 69 / 109 uW
+     -
+
+Every row is met with margin at every corner. The edges at ss_hot_low are within 0.13 ns and rise and fall differ by at most 5 ps, so the duty cycle stays within 0.03 % of the input's. The skew is the wire's alone and is a few picoseconds at most.
+
+The power figure counts the load's switching (C V^2 f, 120 uW on sky130A at ff_cold_high) and the buffer's own, which is another 98 uW there. The power split in *Eucrest architecture* (section "The converter") gives latches and clock together about 0.35 mW at 1.98 V on sky130A, so the buffer and its load take most of that share. A larger taper with a smaller third stage is the first saving to try if the block's power row comes close to its limit, at the cost of slower edges.
+
+Hand check
+~~~~~~~~~~
+
+``tests/test_clkbuf.py`` runs the bench deck on the schematics of the buffer and the comparator at tt, so the figures there are lower than the extracted ones. It then sweeps the buffer's output at DC with ``clk`` held, so that only the pfet (or the nfet) of the last stage conducts, and reads the buffer's own capacitance on ``clkout`` from a small-signal run at half supply. The hand edge time is the sum of ``load_ff`` and that capacitance times the integral of dV / I from 10 % to 90 % of the supply, which is 2.2 R C for a linear resistor. The bench's edge must lie between 0.9 and 1.6 times the hand figure, because the input slope and the crowbar current only slow it. A second case has a weak pull-up (``p_w`` of 2 um), where the rise is about three times the fall, so a bench that swapped its edges would fail it. The same run checks ``skew_ps`` against the Elmore delay of the wire from comparator 16 to comparator 31, R C (16 x 17 / 2 - 16) with R the resistance of one 12 um piece and C the load over 31, within 0.8 to 1.6.
+
+.. list-table:: ``pytest tests/test_clkbuf.py`` at commit 17cb153 (CI prints the figures of every run)
+   :header-rows: 1
+
+   * - Case
+     - Rise, bench / hand
+     - Fall, bench / hand
+     - Skew, bench / Elmore
+   * - specified sizes, 346 fF load
+     - 62.0 / 45.9 ps (1.35)
+     - 52.1 / 44.4 ps (1.17)
+     - 0.37 / 0.29 ps (1.27)
+   * - weak pull-up
+     - 147.9 / 137.0 ps (1.08)
+     - 65.1 / 45.8 ps (1.42)
+     - 0.35 / 0.29 ps (1.19)
+
+On the extracted netlists the Elmore difference is 0.51 ps on sky130A and 2.8 ps on ihp-sg13g2 at tt, against 0.48 ps and 2.45 ps from the bench.

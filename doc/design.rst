@@ -875,6 +875,44 @@ Every row is met with margin at every corner. The edges at ss_hot_low are within
 
 The power figure counts the load's switching (C V^2 f, 120 uW on sky130A at ff_cold_high) and the buffer's own, which is another 98 uW there. The power split in *Eucrest architecture* (section "The converter") gives latches and clock together about 0.35 mW at 1.98 V on sky130A, so the buffer and its load take most of that share. A larger taper with a smaller third stage is the first saving to try if the block's power row comes close to its limit, at the cost of slower edges.
 
+The crossing corners were run once outside CI, with ``signoff sim CONFIG clkbuf --corner CORNER`` on both configurations at commit e061179, whose buffer, comparator and bench are those of commit 176bf30. Every row holds there too.
+
+.. list-table:: Crossing corners, outside CI
+   :header-rows: 1
+
+   * - Corner
+     - sky130A rise / fall / delay
+     - sky130A duty, power
+     - ihp-sg13g2 rise / fall / delay
+     - ihp-sg13g2 duty, power
+   * - ss_cold_low
+     - 0.133 / 0.102 / 0.308 ns
+     - 50.09 %, 139 uW
+     - 0.114 / 0.114 / 0.284 ns
+     - 50.00 %, 68 uW
+   * - ff_hot_low
+     - 0.108 / 0.105 / 0.250 ns
+     - 50.03 %, 160 uW
+     - 0.087 / 0.090 / 0.194 ns
+     - 49.98 %, 73 uW
+   * - ff_hot_high
+     - 0.087 / 0.089 / 0.200 ns
+     - 50.00 %, 257 uW
+     - 0.072 / 0.072 / 0.146 ns
+     - 49.99 %, 112 uW
+   * - ss_passives_low
+     - 0.129 / 0.133 / 0.318 ns
+     - 50.03 %, 146 uW
+     - 0.129 / 0.125 / 0.290 ns
+     - 49.99 %, 69 uW
+   * - ff_passives_high
+     - 0.078 / 0.069 / 0.177 ns
+     - 50.02 %, 218 uW
+     - 0.059 / 0.058 / 0.133 ns
+     - 49.99 %, 109 uW
+
+The skew stays between 0.47 and 0.61 ps on sky130A and between 2.34 and 2.63 ps on ihp-sg13g2. The largest power, 257 uW on sky130A at ff_hot_high, is the figure to carry into the block's power budget.
+
 Hand check
 ~~~~~~~~~~
 

@@ -111,7 +111,7 @@ def test_unknown_size_in_the_specification_fails_and_writes_nothing(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-# hand calculation: the last stage charges the load alone, from its DC current
+# hand calculation: the last stage charging the load from its DC current
 
 def edge_time(capacitance, volts, currents, vdd):
     """10 % to 90 % time of a capacitance that a device charges or discharges, from the
@@ -141,15 +141,25 @@ def test_edge_time_of_a_constant_current():
     assert edge_time(1e-12, volts, [1e-3] * 181, 1.8) == pytest.approx(0.8 * 1e-12 * 1.8 / 1e-3, rel=1e-6)
 
 
-@pytest.mark.parametrize("volts, currents", [
-    ([0.5, 1.0], [1e-3, 1e-3]),
-    ([0.0, 0.9, 1.8], [1e-3, 0.0, 1e-3]),
-    ([0.0, 1.8], [1e-3]),
-    ([], []),
+@pytest.mark.parametrize("volts, currents, word", [
+    ([0.5, 1.0], [1e-3, 1e-3], "span"),
+    ([index * 0.09 for index in range(21)], [0.0 if index == 10 else 1e-3 for index in range(21)], "no current"),
+    ([0.0, 1.8], [1e-3], "matching"),
+    ([], [], "matching"),
 ])
-def test_edge_time_refuses_a_short_or_dead_sweep(volts, currents):
-    with pytest.raises(ValueError):
+def test_edge_time_refuses_a_short_or_dead_sweep(volts, currents, word):
+    with pytest.raises(ValueError, match=word):
         edge_time(1e-12, volts, currents, 1.8)
+
+
+@pytest.mark.parametrize("top, spans", [(1.61, False), (1.62, True)])
+def test_edge_time_needs_the_sweep_to_reach_90_percent(top, spans):
+    volts = [0.0, 0.18, 0.9, top]
+    if spans:
+        assert edge_time(1e-12, volts, [1e-3] * 4, 1.8) > 0
+    else:
+        with pytest.raises(ValueError, match="span"):
+            edge_time(1e-12, volts, [1e-3] * 4, 1.8)
 
 
 def run_ngspice(folder, text):

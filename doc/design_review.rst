@@ -86,9 +86,49 @@ Two cases of the second review of the plan were read against the plan and the lo
      - high
      - A step from ``refn`` to 1/4 LSB above transition 31 puts only comparator 31 at 1/4 LSB, while comparator 16 sees more than 15 LSB. The ladder settles slowest in its middle (a half-sine mode), so a ladder whose tap 16 is 1.2 LSB off after one period leaves tap 31 only about 0.12 LSB off, and every tested decision is right although comparator 16 would decide wrongly.
      - The speed bench finds all 31 transitions first, then tests every comparator at 1/4 LSB above and below its own transition, each after a step from ``refn`` and from ``refp`` (248 cycles a rate). ``rate_msps`` counts a rate only when all of these decisions are right.
-     - Not built yet. The speed bench comes with the flash5 block and its benches. Pending row ``review:speed_every_comparator``.
+     - Not built yet. The block is laid out and signed off in drc, lvs and pex (commit 3cd43e0), but the speed bench that tests every comparator is not written. Pending row ``review:speed_every_comparator``.
    * - R13
      - high
      - Mismatch sampled at tt alone passes while the preamp gain falls at the slow corners. On ihp-sg13g2 an 8 mV latch offset adds 1 mV at a gain of 8 but about 2.7 mV at a gain of 3, so the total offset reaches 0.23 LSB and about half the samples exceed 0.75 LSB of DNL, yet every row passes.
      - The ``dnl_yield`` row binds at tt, ss_hot_low, ff_cold_high and ss_passives_low in both limits files, so the mismatch bench runs 40 samples at each. The offset budget is worked at ss_passives_low, where the gain is lowest.
      - The budget at ss_passives_low is in the design document, section "Offset budget". The mismatch bench is not built yet and comes with the flash5 block and its benches. Pending row ``review:mismatch_every_corner``.
+
+Review of the revised plan
+--------------------------
+
+Five more cases came from a review of the revised plan. R14 is covered in part now that the block is drawn. The others wait for the trip and mismatch benches, and each stands as a row in ``signoff/pending`` until its bench covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - R14
+     - high
+     - A segment of n parallel strips with one strip at half width rises only by n/(n - 0.5), so its code moves by at most 1/(2n - 1) LSB (0.04 LSB at n = 12), and a half-width ladder fault would pass ``dnl_tt``.
+     - The ladder's unit is the whole segment, and the fault patch halves the body of every strip of segment 16 in the layout only. The extracted unit must be at least 1.86 times its neighbours.
+     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, waits for the trip bench (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
+   * - R15
+     - high
+     - Without mismatch the trip bench's INL is a few hundredths of an LSB, so an estimator that returns a straight line meets ``bist_l2`` and ``bist_alpha`` although it misses at the mismatch samples' INL of about 0.33 LSB.
+     - Rows ``bist_l2_mc`` and ``bist_alpha_mc`` hold both solutions in every mismatch sample, and the estimator check keeps a saved 5-bit case with a largest INL of about 0.4 LSB.
+     - ``make check-estimator`` runs both solutions on ``tests/cases/flash5_transitions.txt``. The two mismatch rows wait for the mismatch bench. Pending row ``review:estimator_every_sample``.
+   * - R16
+     - high
+     - With ``ibias`` fixed, the preamp gain falls with the load resistance, which is lowest at ss_passives_low, so mismatch held at ss_hot_low passes where ss_passives_low fails. Comparator 1's tail node is lowest at ss_cold_low.
+     - The mismatch rows also hold at ss_passives_low and the offset budget is worked there. Comparator 1's tail must stay saturated at ss_cold_low, and the crossing study runs the trip and speed benches there.
+     - The budget at ss_passives_low and comparator 1's tail headroom at ss_cold_low (107 mV against a saturation voltage of 73 mV, schematic) are in the design document. The mismatch samples at ss_passives_low are row ``review:mismatch_every_corner``. The trip and speed runs at ss_cold_low wait for those benches. Pending row ``review:cold_low_block``.
+   * - R17
+     - medium
+     - A DNL read at the bracket midpoints hides up to a bracket: with 1/16 LSB brackets a DNL of 0.80 reads 0.74, and 128 cycles give only 1/8 LSB brackets.
+     - The trip figures are bounds over the bracket edges, a code is missing when its smallest possible width is zero or less, and the search is budgeted at about 160 cycles.
+     - Not built yet. The trip bench and its post script, with a test case 1/64 LSB past each limit at the worst point of its bracket, are the next piece of work. Pending row ``review:trip_bracket_bounds``.
+   * - R18
+     - medium
+     - At the offset budget most mismatch samples exceed 0.25 LSB of INL, yet ``inl_quarter`` reads as met from the mismatch-free trip bench.
+     - The datasheet labels the trip-bench INL as mismatch-free, and the stretch row ``inl_quarter_mismatch`` holds 0.25 LSB in every mismatch sample.
+     - The stretch row is in the locked limits and prints as not measured until the mismatch bench exists. The datasheet is not written yet. Pending row ``review:inl_without_mismatch``.

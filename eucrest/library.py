@@ -35,7 +35,7 @@ CELLS = {
 
 
 # cells drawn from the sizes of other cells
-USES = {"comparator": ("preamp", "latch"), "flash5": ("ladder", "mirror", "preamp", "latch")}
+USES = {"comparator": ("preamp", "latch"), "flash5": ("ladder", "mirror", "preamp", "latch", "clkbuf")}
 
 # cells drawn for some kits only, with the reason for the others
 ONLY = {"flash5": (("sky130A",), "the ihp-sg13g2 comparator is 16.1 um wide, over the ladder's 12 um tap pitch")}

@@ -41,10 +41,11 @@ def test_schematic_has_every_port_and_31_comparators_without_m(block):
     comparators = [line.split() for line in lines if line.split()[-1] == "comparator"]
     assert [words[0] for words in comparators] == [f"X{k}" for k in range(1, 32)]
     for k, words in enumerate(comparators, 1):
-        assert words[1:-1] == ["vin", f"tap{k}", "clk", f"d{k}", "ibias", "vdd", "vss"]
+        assert words[1:-1] == ["vin", f"tap{k}", "clk_buf", f"d{k}", "ibias", "vdd", "vss"]
     deck = block.schematic.deck()
     assert not re.search(r"\bm\s*=", deck, re.IGNORECASE)
-    assert ".subckt comparator " in deck and ".subckt ladder " in deck and ".subckt mirror " in deck
+    for part in ("comparator", "ladder", "mirror", "clkbuf"):
+        assert f".subckt {part} " in deck
 
 
 def test_mirror_diode_takes_ibias_and_its_outputs_sit_on_vss(block):
@@ -52,11 +53,16 @@ def test_mirror_diode_takes_ibias_and_its_outputs_sit_on_vss(block):
     assert line.split()[1:] == ["ibias", "vss", "vss", "vss", "mirror"]
 
 
+def test_clock_buffer_drives_every_comparator_from_the_clk_port(block):
+    (line,) = [line for line in block_lines(block) if line.startswith("Xclock ")]
+    assert line.split()[1:] == ["clk", "clk_buf", "vdd", "vss", "clkbuf"]
+
+
 def test_every_port_is_labelled_on_metal_in_the_top_cell(block):
     kit = block.kit
     metals = {tuple(kit.layer(f"met{n}_label")) for n in (1, 3, 4, 5)}
     labels = {label.text: (label.layer, label.texttype) for label in block.gds.labels}
-    assert set(labels) == set(PORTS)
+    assert set(labels) == set(PORTS) | {"clk_buf"}
     assert set(labels.values()) <= metals
 
 
@@ -74,9 +80,10 @@ def test_comparators_sit_on_the_tap_pitch_with_vinn_over_their_tap(block):
 def test_straps_do_not_cross_the_vinn_column(block):
     vinn_top = block.parts["comparator"].columns["vinn"][3]
     heights = block.places["straps"]
-    assert list(heights) == ["vin", "vss", "vdd", "clk"]
-    lows = [heights[net] - width // 2 for net, _, width in flash.STRAPS]
-    highs = [heights[net] + width // 2 for net, _, width in flash.STRAPS]
+    assert list(heights) == ["vin", "vss", "clk_buf", "feed", "vdd"]
+    widths = {net: width for net, _, width in flash.STRAPS} | {"feed": flash.FEED}
+    lows = [heights[net] - widths[net] // 2 for net in heights]
+    highs = [heights[net] + widths[net] // 2 for net in heights]
     assert lows[0] > vinn_top
     assert all(high + 1600 <= low for high, low in zip(highs, lows[1:]))
 
@@ -86,7 +93,7 @@ def test_gds_holds_the_block_and_its_parts(tmp_path, block):
     block.write(path)
     written = gdstk.read_gds(str(path))
     assert [cell.name for cell in written.top_level()] == ["flash5"]
-    assert {cell.name for cell in written.cells} == {"flash5", "ladder", "comparator", "mirror"}
+    assert {cell.name for cell in written.cells} == {"flash5", "ladder", "comparator", "mirror", "clkbuf"}
     top = written.top_level()[0]
     assert sum(ref.cell.name == "comparator" for ref in top.references) == 31
 

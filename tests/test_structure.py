@@ -318,3 +318,10 @@ def test_library_diffpair_and_preamp_pass(tmp_path, kitname):
                                                   tmp_path / "spice" / f"{name}.spice", name)
         assert "pair" in [group.kind for group in groups]
         assert all(result.passed for result in results), results
+
+
+@pytest.mark.parametrize("gap, rows", [(2000, [[0, 1]]), (2005, [[0], [1]])])
+def test_a_row_splits_where_its_fingers_are_more_than_the_gap_apart(gap, rows):
+    boxes = [structure.db.Box(0, 0, 500, 1000), structure.db.Box(500 + gap, 200, 1000 + gap, 1200)]
+    assert structure.rows_of(boxes) == rows
+    assert structure.rows_of(boxes[::-1]) == [[1 - index for index in row] for row in rows]

@@ -1,5 +1,6 @@
 """flash5: the reference ladder under a row of comparators on its tap pitch, with the bias mirror
 at the row's end and vin, clk and the supplies on fifth-metal straps across the row."""
+from eucrest.cells.clkbuf import clkbuf as draw_clkbuf
 from eucrest.cells.comparator import comparator as draw_comparator
 from eucrest.layout import Cell
 from eucrest.netlist import Subckt
@@ -7,8 +8,10 @@ from eucrest.primitives.mirror import mirror as draw_mirror
 from eucrest.primitives.resistor import ladder as draw_ladder
 from eucrest.stack import Rules, _via3
 
-# straps from the bottom up: the block's net, the comparator column it lands on, its width in nm
-STRAPS = (("vin", "vinp", 1600), ("vss", "vss", 4000), ("vdd", "vdd", 4000), ("clk", "clk", 1600))
+# straps from the bottom up: the block's net, the comparator column it lands on, its width in nm;
+# the clock feed runs between the last two, from the clock buffer to the middle of the clk strap
+STRAPS = (("vin", "vinp", 1600), ("vss", "vss", 4000), ("clk_buf", "clk", 1600), ("vdd", "vdd", 4000))
+FEED = 1600
 
 
 def ports(count):
@@ -108,11 +111,14 @@ def strap_heights(kit, comparator, drops):
         heights[net] = lowest
         drops.metal += [box for box in drops.shapes(column, lowest) if box]
         floor = lowest + width // 2 + space
+        if net == "clk_buf":
+            heights["feed"] = floor + FEED // 2
+            floor += FEED + space
     return heights
 
 
-def flash5(kit, ladder=None, mirror=None, preamp=None, latch=None, channel=2.0, name="flash5"):
-    """ladder, mirror, preamp and latch hold the sizes of the parts, as in the specification.
+def flash5(kit, ladder=None, mirror=None, preamp=None, latch=None, clkbuf=None, channel=2.0, name="flash5"):
+    """ladder, mirror, preamp, latch and clkbuf hold the sizes of the parts, as in the specification.
     channel is the height in um between the ladder and the comparator row, which holds the
     bias line."""
     if isinstance(channel, bool) or not isinstance(channel, (int, float)) or channel < 1.5:
@@ -120,6 +126,7 @@ def flash5(kit, ladder=None, mirror=None, preamp=None, latch=None, channel=2.0, 
     ladder_cell = draw_ladder(kit, **(ladder or {}))
     comparator = draw_comparator(kit, preamp=preamp, latch=latch)
     bias_cell = draw_mirror(kit, **(mirror or {}))
+    buffer = draw_clkbuf(kit, **(clkbuf or {}))
     rules = Rules(kit)
     step = round(kit.grid * 1000)
 
@@ -228,11 +235,41 @@ def flash5(kit, ladder=None, mirror=None, preamp=None, latch=None, channel=2.0, 
     heights = strap_heights(kit, comparator, drops)
     row_left = xs[0] + comparator.bbox()[0]
     row_right = xs[-1] + comparator.bbox()[2]
+
+    # clock buffer past the row's end, at the height where its vdd column takes the vdd strap
+    buffer_drops = Drops(kit, buffer)
+    vdd_at = buffer_drops.lowest("vdd", buffer.columns["vdd"][1], buffer.bbox()[3] + 5000)
+    buffer_y = row_y + heights["vdd"] - vdd_at
+    buffer_x = row_right + 1500 - buffer.bbox()[0]
+    landings = {"vdd": vdd_at, "vss": heights["vss"] - heights["vdd"] + vdd_at,
+                "clkout": heights["feed"] - heights["vdd"] + vdd_at}
+    for net, local in landings.items():
+        if vdd_at is None or not buffer_drops.fits(net, local):
+            raise ValueError(f"{name}: the clock buffer's {net} column takes no via4 at the height of its strap")
+    cell.place(buffer, buffer_x, buffer_y)
+    for net, local in landings.items():
+        buffer_drops.draw(cell, net, buffer_x, buffer_y, local)
+    reach = {net: buffer_x + centre(buffer.columns[net])[0] + 1000 for net in ("vdd", "vss")}
+
     for net, column, strap_width in STRAPS:
         y = row_y + heights[net]
-        cell.pin("met5", net, row_left, y - strap_width // 2, row_right, y + strap_width // 2)
+        box = (row_left, y - strap_width // 2, reach.get(net, row_right), y + strap_width // 2)
+        if net == "clk_buf":
+            cell.rect("met5", *box)
+            cell.label("met5_label", net, row_left + 1000, y)
+        else:
+            cell.pin("met5", net, *box)
         for x in xs:
             drops.draw(cell, column, x, row_y, heights[net])
+
+    # feed from the buffer to the middle of the clk strap, so the row's ends see the same delay
+    middle_x = xs[len(xs) // 2] + middle
+    feed_y = row_y + heights["feed"]
+    out_x = buffer_x + centre(buffer.columns["clkout"])[0]
+    cell.rect("met5", middle_x - FEED // 2, feed_y - FEED // 2, out_x + 1000, feed_y + FEED // 2)
+    cell.rect("met5", middle_x - FEED // 2, row_y + heights["clk_buf"], middle_x + FEED // 2, feed_y)
+    metal_name, box = buffer.pins["clk"]
+    cell.pin(metal_name, "clk", buffer_x + box[0], buffer_y + box[1], buffer_x + box[2], buffer_y + box[3])
 
     # outputs up to the block's top edge
     out = comparator.columns["out"]
@@ -247,10 +284,12 @@ def flash5(kit, ladder=None, mirror=None, preamp=None, latch=None, channel=2.0, 
     schematic = Subckt(name, ports(count), kit.netlist)
     schematic.instance("ladder", ladder_cell.schematic, ["refp", "refn"] + taps + ["vss"])
     schematic.instance("bias", bias_cell.schematic, ["ibias"] + ["vss"] * len(outputs) + ["vss"])
+    schematic.instance("clock", buffer.schematic, ["clk", "clk_buf", "vdd", "vss"])
     for index, tap in enumerate(taps, 1):
         schematic.instance(str(index), comparator.schematic,
-                           ["vin", tap, "clk", f"d{index}", "ibias", "vdd", "vss"])
+                           ["vin", tap, "clk_buf", f"d{index}", "ibias", "vdd", "vss"])
     cell.schematic = schematic
-    cell.parts = {"ladder": ladder_cell, "comparator": comparator, "mirror": bias_cell}
-    cell.places = {"comparators": xs, "row": row_y, "mirror": mirror_x, "straps": heights}
+    cell.parts = {"ladder": ladder_cell, "comparator": comparator, "mirror": bias_cell, "clkbuf": buffer}
+    cell.places = {"comparators": xs, "row": row_y, "mirror": mirror_x, "clkbuf": (buffer_x, buffer_y),
+                   "straps": heights}
     return cell

@@ -508,8 +508,14 @@ def check_rings(layout, nets, groups):
     return results
 
 
+# fingers further apart than this along a band belong to different rows, such as the same row of
+# two cells side by side in a block
+ROW_GAP = 2000
+
+
 def rows_of(boxes):
-    """Indices of boxes in rows, where a row is every box that overlaps another in y."""
+    """Indices of boxes in rows, where a row is every box that overlaps another in y, split
+    wherever two neighbours along it are more than ROW_GAP nm apart."""
     order = sorted(range(len(boxes)), key=lambda index: boxes[index].bottom)
     rows = []
     top = None
@@ -520,7 +526,18 @@ def rows_of(boxes):
         else:
             rows.append([index])
             top = boxes[index].top
-    return [sorted(row, key=lambda index: boxes[index].left) for row in rows]
+    split = []
+    for row in rows:
+        row = sorted(row, key=lambda index: boxes[index].left)
+        pieces = [[row[0]]]
+        reach = boxes[row[0]].right
+        for index in row[1:]:
+            if boxes[index].left - reach > ROW_GAP:
+                pieces.append([])
+            pieces[-1].append(index)
+            reach = max(reach, boxes[index].right)
+        split += pieces
+    return split
 
 
 def check_dummies(group, layout, nets, rails):

@@ -725,7 +725,7 @@ The sky130A preamp time constant (4.11 ns) stays over its budget, and the ihp-sg
 Clock buffer
 ------------
 
-The clock buffer ``clkbuf`` takes the block's sampling clock and drives the ``clk`` inputs of all 31 comparators. It is a chain of four inverters, so ``clkout`` is in phase with ``clk``, and each stage is two to three times the one before it. The buffer is meant for the middle of the comparator column, between comparators 15 and 16, with ``clkout`` running both ways along the column on fifth metal. That halves the length of wire to the farthest comparator. Note that ``flash5`` as drawn now takes ``clk`` from its port straight onto the fifth-metal strap and does not place the buffer yet.
+The clock buffer ``clkbuf`` takes the block's sampling clock and drives the ``clk`` inputs of all 31 comparators. It is a chain of four inverters, so ``clkout`` is in phase with ``clk``, and each stage is two to three times the one before it. The buffer is meant for the middle of the comparator column, between comparators 15 and 16, with ``clkout`` running both ways along the column on fifth metal. That halves the length of wire to the farthest comparator. In ``flash5`` the comparators sit on the ladder's 12 um tap pitch with no slot between them, so the buffer sits past comparator 31 and a fifth-metal feed takes ``clkout`` to the middle of the strap (section "flash5 floorplan").
 
 .. list-table:: Ports of ``clkbuf``
    :header-rows: 1
@@ -935,3 +935,117 @@ Hand check
      - 0.35 / 0.29 ps (1.19)
 
 On the extracted netlists the Elmore difference is 0.51 ps on sky130A and 2.8 ps on ihp-sg13g2 at tt, against 0.48 ps and 2.45 ps from the bench.
+
+flash5 floorplan
+----------------
+
+The block ``flash5`` puts the reference ladder along the bottom and the 31 comparators above it in one row, side by side on the ladder's 12 um tap pitch. Comparator k is centred over tap k, and tap k runs straight up on fourth metal into the comparator's ``vinn`` column, so every tap has the same short, straight wire. The bias mirror and the clock buffer sit past comparator 31, and ``vin``, the buffered clock and the supplies cross the row on fifth-metal straps. The block is drawn for sky130A only, because the ihp-sg13g2 comparator is 16.1 um wide and does not fit the 12 um tap pitch.
+
+.. figure:: flash5_floorplan.png
+   :width: 100 %
+
+   ``flash5`` on sky130A, from ``build/sky130A/gds/flash5.gds``. The ladder is the strip along the bottom, the bias mirror and clock buffer are at the right, and the fifth-metal straps are the hatched bands across the upper half of the row. ``doc/plot_floorplan.py`` writes the picture from the built layout.
+
+.. list-table:: Ports of ``flash5``
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+     - Function
+   * - ``vin``
+     - metal5 strap across the row
+     - analog input, to every comparator's ``vinp``
+   * - ``refp``, ``refn``
+     - metal3, the ladder's end tracks
+     - ladder ends
+   * - ``ibias``
+     - metal3 line in the channel between the ladder and the row
+     - current into the mirror's diode, whose gate line is the same net and biases all 31 preamp tails
+   * - ``clk``
+     - metal3, the clock buffer's input track
+     - sampling clock
+   * - ``d1`` to ``d31``
+     - metal4 at the top edge, above comparator k
+     - thermometer code, ``dk`` high when ``vin`` is above transition k
+   * - ``vdd``, ``vss``
+     - metal5 straps across the row, 4 um wide
+     - supplies
+
+Parts and area
+~~~~~~~~~~~~~~
+
+.. list-table:: sky130A, from ``signoff run signoff/flash5_sky130.toml`` at commit 8786721 (lvs figures)
+   :header-rows: 1
+
+   * - Part
+     - Width x height
+     - Area
+   * - ladder, 32 segments of 12 strips and 2 dummies at each end
+     - 391.5 um x 9.3 um
+     - 3645 um2
+   * - 31 comparators
+     - 31 x 11.95 um x 98.2 um
+     - 36379 um2
+   * - bias mirror
+     - 27.6 um x 14.3 um
+     - 394 um2
+   * - clock buffer
+     - 10.7 um x 33.4 um
+     - 357 um2
+   * - channel, pin strip and the space at the row's ends
+     -
+     - 4535 um2
+   * - ``flash5``
+     - 410.0 um x 110.5 um
+     - 45310 um2
+
+**The area row is not met.** The block takes 45310 um2 against 30000 um2, and the comparators alone take 36379 um2. The width is set by the ladder and the 12 um pitch, so only the height can give. At 410 um the block must be at most 73 um tall, which leaves about 61 um for the comparator against its 98.2 um now. The first change we would make is in the comparator: its load row takes 27.6 um because the gain needs about 92 um of ``res_high_po_0p35`` strip a side, and a higher-resistance load would shorten it several times over. Rows that face each other across a shared channel would take most of the rest. The ``area`` row stays in ``signoff/pending`` until then.
+
+Wiring
+~~~~~~
+
+The comparator leaves fifth metal free and fourth metal free below its input pair, except for its vss column. Below the row a 2 um channel holds the bias line on third metal. Each comparator reaches it with a fourth-metal stub from its ``bias`` track, and the mirror with its own bias column drawn down. The ladder's vss column is drawn up to the vss track of comparator 16, Neighbouring comparators are 50 nm apart at their n-wells, so the block fills the gaps in their n-wells and implants and joins their tap-bar rails with first metal.
+
+The straps are placed by the code from the comparator's own columns, bottom up: ``vin`` (1.6 um), ``vss`` (4 um), the buffered clock ``clk_buf`` (1.6 um), the clock feed (1.6 um) and ``vdd`` (4 um), each with a via4 on every comparator's column. Every strap lies above the top of the ``vinn`` column, so none of them crosses a tap line or a comparator's ``vinn`` wiring. The clock buffer sits past comparator 31 at the height where its ``vdd`` column, which can take a via4 only above the cell, meets the ``vdd`` strap. The feed runs from the buffer's output to comparator 16 and drops onto the ``clk_buf`` strap there, so the strap is driven from its middle, as the plan asks. The buffer is not in the middle of the row because the row has no slot on the tap pitch.
+
+Coupling to the taps was read from the extracted block of the same run. Each tap has 0.66 fF to ``vin``, and since the ``vin`` strap crosses no tap wiring this comes from inside the comparator, where ``vinp`` and ``vinn`` run in the input pair's channels. It has 0.002 fF to the buffered clock, and 2.2 to 3.1 fF to ``ibias``, from the bias line that crosses under the tap lines in the channel. Its largest couplings are to its own comparator's pair tail (2.7 fF) and ``pre_p`` (1.9 fF), and 13 fF to ``vss``, of 22.7 fF of wiring capacitance on tap 16. The ``vin`` strap crosses each comparator's ``pre_p`` and ``pre_n`` columns alike, and the clock straps cross only the latch's columns.
+
+The bias mirror is the signed-off ``mirror`` cell. Its diode takes ``ibias``, and its gate line is the block's ``ibias`` net, which runs to all 31 preamp tails. Its two outputs are not needed, so a via3 ties each output track to the vss column where they cross. They carry no current and stay in the layout as the diode's matched neighbours.
+
+The plan asks for a guard ring between each preamp pair and its latch. The preamp's own p+ ring around its tail and pair is that ring. Its top side is a substrate tap bar across the full width between the upper pair row and the latch's n rows, and we draw no second ring.
+
+Structure check
+~~~~~~~~~~~~~~~
+
+``make structure`` checks ``flash5`` like every other cell, through its instances. A row of devices ends where the next finger along it is more than 2 um away, so each comparator's rows are judged on their own. Three findings are listed in ``signoff/pending``. The latch input pair misses its dummies and common centroid in every comparator, as in the comparator itself (one row for the group in every instance, ``*/latch_M1``). The bias mirror is spread over the block, with the diode in the mirror cell and each tail in its own preamp ring, so it has no common centroid, and the tail rows end in tail fingers, not dummies.
+
+Ladder fault
+~~~~~~~~~~~~
+
+The fault ``ladder_half_width_lvs`` (review finding R14) halves the body of every strip of segment 16, between ``tap15`` and ``tap16``, in the layout only. In ``signoff run signoff/flash5_sky130.toml`` at commit 8786721 the fault check reports it caught by lvs, with the segment's 12 strips at W = 2.1 um in the layout against 4.2 um in the schematic.
+
+The same patch must also fail ``dnl_tt`` once the trip bench exists, and that needs segment 16 to come out at least 1.86 times its neighbours after extraction, because the strip heads need not scale with width. In the kit's model a ``res_high_po`` strip is a head resistor of 345.83 Ohm / (w_eff + 0.1558 um) in series with a body of 325 Ohm x (l + 0.247 um) / w_eff at tt, where w_eff = w - 0.001 um - 0.0672 x (0.69 um - w).
+
+.. list-table:: One strip at tt, l = 0.55 um
+   :header-rows: 1
+
+   * - Strip
+     - w_eff
+     - Head
+     - Body
+     - Strip
+     - Segment of 12
+   * - full width, w = 0.35 um
+     - 0.3262 um
+     - 717.6 Ohm
+     - 794.2 Ohm
+     - 1511.8 Ohm
+     - 126.0 Ohm
+   * - half width, w = 0.175 um
+     - 0.1394 um
+     - 1171.6 Ohm
+     - 1858.3 Ohm
+     - 3029.9 Ohm
+     - 252.5 Ohm
+
+The ratio is 2.004. The narrow body counts for more than twice because of the fixed width loss, and the head for only 1.63 times. As a second computation, an operating point of the extraction that ``signoff extract`` wrote for the patched ladder (commit 8786721 with the patch applied, in a private configuration listing the ladder alone), with 1.28 V and 0.80 V on the ends at tt, gave 29.1 mV across segment 16 against 14.5 mV across each neighbour, a ratio of 2.004. That netlist has the kit devices but no wire resistance. With the endpoint line through the first and last taps the code across segment 16 then has a DNL of 30 x 2.004 / (29 + 2.004) - 1 = 0.94 LSB, and the operating point gives 0.939 LSB. That is well past the 0.75 LSB of ``dnl_tt``, so the fault can be frozen as it is. The deck of the operating point was a scratch deck and is not in the repository.

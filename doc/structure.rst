@@ -37,13 +37,13 @@ Rules
    * - ring
      - every ring is one polygon of tap diffusion with exactly one hole, and every device within its outline lies inside the hole. A tap polygon counts as a ring when it has a hole, or when it is not a rectangle and its bounding box holds a device, so a cut ring is still found. A pair or mirror lies wholly inside one ring or wholly outside.
    * - dummies
-     - every row that holds a finger of the group (or a strip, for resistors) ends on both sides in a dummy whose gate and both diffusions, or both heads, are on rails (review finding R11). A row is every gate whose box overlaps another's in y.
+     - every row that holds a finger of the group (or a strip, for resistors) ends on both sides in a dummy whose gate and both diffusions, or both heads, are on rails (review finding R11). A row is every gate whose box overlaps another's in y, split wherever the next gate along it is more than 2 um away, so the same row of two cells side by side in a block counts as two rows.
    * - centroid
      - the gate-area centroids of the two halves of a pair, or of the mirror's diode devices and each output, lie within one grid step (5 nm on both kits) of each other. Each half must have as many fingers in the layout as the schematic gives it.
 
 A cell without a group has no dummy or centroid check, and a cell without a ring has no ring check. The check prints, for every cell, the groups it found, the nets it traced and each result, so nothing passes unseen. It exits with status 1 on any failure that no row lists, a missing or unreadable GDS or schematic and a cell that is not in its file included, and with status 2 on an unknown kit or an unreadable pending row.
 
-A failure that is known and open is listed in ``signoff/pending`` as ``misses:structure:KIT:CELL:CHECK:SUBJECT`` with its reason and figure. The subject is the first device of the group (``latch_M1`` for the comparator's latch pair) or ``ring_X_Y`` with the ring's lower left corner in nm, so a row covers one group and never a second failure of the same kind in the same cell. The check prints a listed failure as a listed miss and passes. It fails when a listed row no longer fails, or names a cell that the library does not build, so the row is removed once the cell is mended.
+A failure that is known and open is listed in ``signoff/pending`` as ``misses:structure:KIT:CELL:CHECK:SUBJECT`` with its reason and figure. The subject is the first device of the group (``latch_M1`` for the comparator's latch pair) or ``ring_X_Y`` with the ring's lower left corner in nm, so a row covers one group and never a second failure of the same kind in the same cell. In a block the subject carries the instance (``16/latch_M1``), and the subject ``*/latch_M1`` covers that group in every instance and nothing else. The check prints a listed failure as a listed miss and passes. It fails when a listed row no longer fails, or names a cell that the library does not build, so the row is removed once the cell is mended.
 
 The fault ``guard_ring_cut`` of both configurations (``tests/faults/guard_ring_cut.patch``) draws the diffpair's ring without the left side of its tap, rebuilds that kit and runs ``make structure`` on it, which must fail with "is open: its tap has no hole". An open ring breaks no rule of either deck and LVS reads the tap as a wire (review finding R9), so this check is the one that sees it.
 
@@ -106,4 +106,4 @@ The latch's input pair is drawn mirror-symmetric about its tail (M3, M1, MT, M2,
 Limits of the check
 -------------------
 
-A ring whose sides are all taken out leaves two straight bars, which look like tap bars, and the schematic does not say where a ring belongs, so no failure is reported. Resistor groups are checked for dummies but not for a common centroid. A row is found by overlap in y alone, so two rows at one height in different parts of a larger block would be judged as one.
+A ring whose sides are all taken out leaves two straight bars, which look like tap bars, and the schematic does not say where a ring belongs, so no failure is reported. Resistor groups are checked for dummies but not for a common centroid. Two rows at one height that are less than 2 um apart are judged as one. A block is read with its instances flattened, and its fifth metal and via4 join nets as the lower layers do.

@@ -14,7 +14,7 @@ make
 make check
 ```
 
-`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. `make check` runs the tests, the build and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
+`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. The block `flash5` is built for sky130A only, because the ihp-sg13g2 comparator is wider than the ladder's 12 um tap pitch. `make check` runs the tests, the build and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
 
 ## Tools
 

@@ -875,6 +875,8 @@ Every row is met with margin at every corner. The edges at ss_hot_low are within
 
 The power figure counts the load's switching (C V^2 f, 120 uW on sky130A at ff_cold_high) and the buffer's own, which is another 98 uW there. The power split in *Eucrest architecture* (section "The converter") gives latches and clock together about 0.35 mW at 1.98 V on sky130A, so the buffer and its load take most of that share. A larger taper with a smaller third stage is the first saving to try if the block's power row comes close to its limit, at the cost of slower edges.
 
+The current into the wire peaks at 17.8 mA and has an rms value of 1.26 mA over one period on sky130A at ff_cold_high, and 16.3 mA and 0.99 mA on ihp-sg13g2 (a scratch copy of the bench with three more measures, ``signoff sim`` at commit e8861c6). The stack brings ``clkout`` out on one third-metal track and one fourth-metal column with single via cuts. Sign-off does not check current density, so the cuts on ``clkout`` must be checked against the kits' current rules, and multiplied where needed, before the block connects the buffer.
+
 The crossing corners were run once outside CI, with ``signoff sim CONFIG clkbuf --corner CORNER`` on both configurations at commit e061179, whose buffer, comparator and bench are those of commit 176bf30. Every row holds there too.
 
 .. list-table:: Crossing corners, outside CI

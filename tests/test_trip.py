@@ -40,7 +40,7 @@ def ideal():
 
 def log(transitions, levels, supply=SUPPLY, grid=GRID, outputs=None):
     """run.log and trip.txt as the deck writes them, each comparator high above its transition."""
-    records = ['"trip records: cycle, comparator tested (0 for a stair or a hold), level, d1 to d31"']
+    records = ["trip records: cycle, comparator tested (0 for a stair or a hold), level, d1 to d31"]
     for cycle, level in enumerate(levels):
         if outputs is None:
             row = [supply if level / grid > point else 0.0 for point in transitions]

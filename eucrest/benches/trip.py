@@ -63,7 +63,7 @@ def read_run(log, records):
     for number_, line in enumerate(records.splitlines(), 1):
         record = RECORD.match(line)
         if not record:
-            if number_ == 1 and line.startswith('"trip records'):
+            if number_ == 1 and line.lstrip('"').startswith("trip records"):
                 continue
             raise TripError(f"trip.txt:{number_}: {line[:40]!r} is not a cycle record")
         fields = record.group(1).split()

@@ -187,3 +187,32 @@ def test_a_turned_instance_lands_where_its_transform_puts_it():
     top = Cell(kit, "top")
     top.place(child, 5000, 0, rotation=90)
     assert top.bbox() == (4000, 0, 5000, 2000)
+
+
+@pytest.mark.parametrize("other, expected", [
+    ((100, 0, 200, 100), True),         # edges meet
+    ((105, 0, 200, 100), False),        # 5 nm apart
+    ((-200, 0, -5, 100), False),        # the same, on the other side
+])
+def test_touching_takes_shapes_that_meet_the_box(other, expected):
+    assert (flash.touching((0, 0, 100, 100), [other]) == [other]) is expected
+
+
+TIMING = ROOT / "benches" / "timing" / "flash5_tran.sh"
+
+
+def test_timing_script_refuses_a_run_without_its_netlist(tmp_path):
+    result = subprocess.run(["sh", str(TIMING), str(tmp_path / "run"), str(tmp_path / "scratch")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no extracted block" in result.stderr
+    assert not (tmp_path / "scratch").exists()
+
+
+def test_timing_script_refuses_a_run_without_its_tt_deck(tmp_path):
+    (tmp_path / "run" / "netlists").mkdir(parents=True)
+    (tmp_path / "run" / "netlists" / "flash5.spice").write_text(".subckt flash5 vin\n.ends flash5\n")
+    result = subprocess.run(["sh", str(TIMING), str(tmp_path / "run"), str(tmp_path / "scratch")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no tt deck" in result.stderr

@@ -1051,3 +1051,186 @@ The same patch must also fail ``dnl_tt`` once the trip bench exists, and that ne
      - 252.5 Ohm
 
 The ratio is 2.004. The narrow body counts for more than twice because of the fixed width loss, and the head for only 1.63 times. As a second computation, an operating point of the extraction that ``signoff extract`` wrote for the patched ladder (commit 8786721 with the patch applied, in a private configuration listing the ladder alone), with 1.28 V and 0.80 V on the ends at tt, gave 29.1 mV across segment 16 against 14.5 mV across each neighbour, a ratio of 2.004. That netlist has the kit devices but no wire resistance. With the endpoint line through the first and last taps the code across segment 16 then has a DNL of 30 x 2.004 / (29 + 2.004) - 1 = 0.94 LSB, and the operating point gives 0.939 LSB. That is well past the 0.75 LSB of ``dnl_tt``, so the fault can be frozen as it is. The deck of the operating point was a scratch deck and is not in the repository.
+
+Bias mirror
+-----------
+
+``eucrest.primitives.mirror`` draws a diode-connected reference and its outputs as one array of fingers. The reference takes ``ibias`` on ``bias``, which is both its drain and the gate of every finger. Output k has ``ratios[k]`` times the reference's fingers and its drain on ``outk``. Every source and the body are on ``vss`` (``vdd`` for a p mirror).
+
+Each finger is a diffusion island of its own, with the source on its left and the drain on its right, so every finger sees the same diffusion ends. Every row holds the same share of each device, so the channel heights between rows cannot move one device's centroid against another's. Within a row the finger positions of each device sum to zero about the middle. A device with an even count in the row takes pairs of positions at equal distances either side of the middle. Where counts are odd, one odd device takes the middle, and two others take three positions each, one at a, b and -(a + b) and the other at the negatives. A position that no device needs holds a filler finger tied to the rail. Each row ends in a dummy finger with gate, source and drain on the rail, alternate rows run in the opposite order, and a tap ring on the rail encloses the array.
+
+.. list-table:: Finger order of the sky130A mirror, three devices of three fingers in one row
+   :header-rows: 1
+
+   * - Position
+     - -4
+     - -3
+     - -2
+     - -1
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+   * - Device
+     - M0
+     - M1
+     - M2
+     - M2
+     - M0
+     - M1
+     - M1
+     - M2
+     - M0
+
+.. list-table:: Mirror parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``ratios``
+     - output ratios, a list of whole numbers of at least 1 (``ratios=1,2`` on the command line)
+   * - ``w``, ``l``, ``fingers``
+     - finger width and length in um, and the reference's finger count
+   * - ``kind``
+     - ``n`` (sources on ``vss``) or ``p`` (sources on ``vdd``)
+   * - ``dummies``
+     - dummy fingers at each row end, at least 1
+   * - ``rows``
+     - rows of the array; by default two where every device splits evenly over them and still finds a centroid, else one
+
+An empty ratio list, a ratio that is not a whole number of at least 1, a size under the kit's minimum, a row count that does not divide every device's fingers, and two devices with a single finger in a row (which have no common centroid) are refused with a ``ValueError`` before anything is written.
+
+In ``flash5`` the outputs of the bias line are the 31 preamp tails, which sit in the comparators, so the block needs the diode alone. A mirror without outputs has no centroid to judge, so the configured cell ``mirror`` is a representative cut at the block's bias sizes: a diode of the preamp tail's size (the ``preamp`` tail entries of ``specs/flash5.yaml``) and two outputs of the same size, standing for two of the tails it feeds. ``flash5`` places this cell at the end of the comparator row and ties the two outputs to ``vss``. ``python3 -m eucrest.checks.structure`` passes the mirror's ring, dummies and centroids on both kits.
+
+.. list-table:: Configured mirror, ``signoff run --only drc,lvs,pex`` on a configuration that lists only ``mirror`` and ``ladder`` with each kit's limits file, at commit d19d999
+   :header-rows: 1
+
+   * - Kit
+     - Each device
+     - Array
+     - Width x height
+     - ``mirror.area_um2``
+   * - sky130A
+     - 3 fingers of 8 um x 1.5 um
+     - one row of 9, as in the table above
+     - 27.6 um x 14.3 um
+     - 394.0
+   * - ihp-sg13g2
+     - 4 fingers of 8 um x 3 um
+     - two rows of 6 (M2 M1 M0 M0 M1 M2)
+     - 33.0 um x 25.8 um
+     - 850.9
+
+Reference ladder
+----------------
+
+``eucrest.primitives.resistor.ladder`` draws the ladder as one row of resistor strips on a 1 um pitch: ``res_high_po_0p35`` on sky130A and ``rppd`` 0.5 um wide on ihp-sg13g2. Twelve strips in parallel form a segment, and 32 segments run from ``refn`` to ``refp``. Tap k is the boundary above segment k counted from ``refn``, so segment k lies between tap k-1 and tap k, with ``refn`` as tap 0 and ``refp`` as tap 32. Two dummy strips with both heads on ``vss`` end the row at each side.
+
+Segments run up and down in turn. Segment 1 has ``refn`` on its lower heads and tap 1 on its upper heads, segment 2 has tap 1 on its upper heads and tap 2 on its lower heads, and so on. The two segments that meet at a tap therefore have their heads on the same side of the row, and one third-metal track joins all 24 of them. The tracks of the odd taps lie above the row, and those of ``refn``, ``refp`` and the even taps below it. The ladder current never passes through a fourth-metal column, and each strip has its own via stack, so no via carries more than one strip's current. Each tap is labelled on its track, which is centred on the boundary between its two segments.
+
+The taps repeat every 12 um, the comparator pitch of the floorplan. ``tap_pitch`` sets it, and the strip pitch is ``tap_pitch`` over ``strips``, which must be a whole number of nm and at least the kit's resistor pitch (0.83 um on sky130A, 0.68 um on ihp-sg13g2). Tap k lies 3.445 + 12 k um from the left edge of the sky130A cell and 2.83 + 12 k um on ihp-sg13g2. The row is about 390 um long, 18 um more than 31 comparators at 12 um, because it holds 32 segments, four dummies and the margins at each end. The ihp-sg13g2 comparator is 16.1 um wide, so a block on that kit would need ``tap_pitch: 16.2`` (a strip pitch of 1.35 um), which leaves the segment resistance as it is and makes the row 526 um long.
+
+.. list-table:: Ladder sizes (``specs/flash5.yaml``) and extracted figures, at commit d19d999
+   :header-rows: 1
+
+   * - Figure
+     - sky130A
+     - ihp-sg13g2
+   * - Strip
+     - ``res_high_po_0p35``, 0.35 um x 0.55 um
+     - ``rppd``, 0.5 um x 2.0 um
+   * - Segment resistance by hand at tt
+     - 125.9 Ohm
+     - 96.3 Ohm
+   * - Segment resistance, extracted, at tt
+     - 125.88 Ohm
+     - 96.30 Ohm
+   * - Segment resistance, extracted, at ss_hot_low and ff_cold_high
+     - 143.02 and 110.17 Ohm
+     - 105.59 Ohm at ss_hot_low
+   * - Ladder current and power at tt
+     - 119 uA, 57 uW
+     - 130 uA, 52 uW
+   * - Width x height, ``ladder.area_um2``
+     - 391.5 um x 9.3 um, 3645.2 um2
+     - 390.2 um x 7.2 um, 2805.3 um2
+
+The extracted figures are the largest and smallest segment of the settling bench below, from its operating point on the ladder that sign-off extracts (every segment agrees within 0.01 Ohm). The sizes are from the same configuration as the mirror's.
+
+Segment resistance by hand
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On sky130A, ``res_high_po_0p35`` calls the kit's ``sky130_fd_pr__res_high_po`` model at w = 0.35 um. That model puts one head of 345.83 Ohm/sq, 1 um long and w_eff + 0.1558 um wide, in series with a body of 325 Ohm/sq (at tt), l + 0.247 um long and w_eff wide, where w_eff = w - 0.001 - 0.0672 (0.69 - w) = 0.3262 um. For l = 0.55 um the head is 717.6 Ohm and the body 794.2 Ohm at the model's 30 C, 1511.8 Ohm a strip, and twelve strips give 126.0 Ohm. The body's temperature coefficient (0.514e-3 /K) makes that 125.9 Ohm at 27 C. At ss_hot_low the head rises by 12.5 %, the body sheet to 370 Ohm/sq and the body by about 6 % with temperature, which gives 143.0 Ohm. The head alone is 718 Ohm, more than the 590 Ohm that review finding R2 quotes, so twelve strips are needed where the plan's figure would suggest fewer.
+
+The body is 0.55 um long because Magic treats 0.08 um of the body next to each head (the licon surround) as terminal, and the rest must be at least as long as the strip is wide (its rule P+ poly.1a). The shortest body that passes is therefore 0.51 um, and ``check_length`` refuses a shorter one on sky130A.
+
+On ihp-sg13g2 the ``rppd`` subcircuit passes a width of w + 0.006 um to its r3_cmc card, which adds another 0.006 um, and gives each end a contact resistance of 35 Ohm um over w. At 260 Ohm/sq a 2 um strip is 260 x 2 / 0.512 + 2 x 70 = 1155.6 Ohm, and twelve give 96.3 Ohm. At ss_hot_low the sheet is 286 Ohm/sq, the body rises by 2.0 % at 125 C (tc1 170e-6 and tc2 0.4e-6 /K) and the contacts fall by 9.3 % (tc1rc -950e-6 /K), which gives 1267.1 Ohm a strip and 105.6 Ohm a segment.
+
+Ladder settling
+~~~~~~~~~~~~~~~
+
+``benches/ladder_settling.sp`` (``benches/sg13g2/ladder_settling.sp`` on ihp-sg13g2) loads the extracted ladder with 31 extracted comparators, each with ``vinp`` on ``vin`` and ``vinn`` on its tap. One bias diode of the tail's size feeds all 31 tails, as in the block, ``refp`` and ``refn`` come from ideal sources, and the clock runs at 50 MS/s with rising edges at 1 ns and every 20 ns after. ``vin`` rests at ``refn``, steps to ``refp`` at 22 ns (1 ns after a sampling edge) and back to ``refn`` at 62 ns. No DC current flows into a comparator input, so each tap's operating point is its settled value. The deck prints the largest error over the 31 taps, and its tap, at 21 ns (the sampling edge before the first step) and 10 and 19 ns after each step. The point 19 ns after a step is the next sampling edge, and the point 10 ns after is 1 ns after the clock falls. The limit is 1/16 LSB, the resolution of the trip search (0.94 mV on sky130A, 0.78 mV on ihp-sg13g2). Taps out of order, such as a tap that the ladder does not reach, print no number. ``tests/test_ladder_settling.py`` checks the deck on an ideal ladder with currents drawn from chosen taps, against the transfer resistances worked by hand.
+
+The deck is in no configuration, so CI does not run it. The runs below used ``signoff sim CONFIG ladder_settling --corner CORNER`` on a private copy of each configuration that adds the bench (``name = "ladder_settling"`` and the deck's path under ``[[bench]]``), at commit d19d999. A sky130A run takes about 2 minutes.
+
+.. list-table:: sky130A tap error in mV (tap in brackets), limit 0.94 mV, commit d19d999
+   :header-rows: 1
+
+   * - Corner
+     - Before the step
+     - Up, 10 ns
+     - Up, 19 ns
+     - Down, 10 ns
+     - Down, 19 ns
+   * - tt
+     - 0.49 (19)
+     - 21.73 (16)
+     - 3.04 (15)
+     - 5.92 (16)
+     - 2.39 (20)
+   * - ss_hot_low
+     - 0.61 (16)
+     - 17.64 (17)
+     - 2.02 (11)
+     - 3.12 (12)
+     - 8.15 (19)
+   * - ff_cold_high
+     - 0.06 (12)
+     - 16.95 (17)
+     - 0.40 (15)
+     - 4.73 (15)
+     - 0.66 (16)
+
+A copy of the ss_hot_low run with a 20 ps maximum step instead of 100 ps gave the same figures within 0.11 mV.
+
+.. list-table:: ihp-sg13g2 tap error in mV (tap in brackets), limit 0.78 mV, commit d19d999
+   :header-rows: 1
+
+   * - Corner
+     - Before the step
+     - Up, 10 ns
+     - Up, 19 ns
+     - Down, 10 ns
+     - Down, 19 ns
+   * - tt
+     - 0.52 (15)
+     - 43.72 (16)
+     - 1.09 (16)
+     - 42.97 (16)
+     - 0.62 (16)
+   * - ss_hot_low
+     - 2.07 (19)
+     - 28.84 (16)
+     - 2.97 (16)
+     - 29.98 (18)
+     - 2.77 (21)
+
+An ihp-sg13g2 run takes about 22 minutes. Over the first 5 ns at tt with a 20 ps step, the whole deck took about 1.1 s a time point and the ladder alone (388 ``rppd`` instances) about 0.2 s. We have not examined its waveforms. The taps there are already 2.1 mV off at the sampling edge before the step, so the clock kick alone misses the limit on this kit.
+
+**The taps miss 1/16 LSB at the next sampling edge.** On sky130A at ss_hot_low the worst tap is 2.0 mV off after the step up and 8.1 mV (0.54 LSB) off after the step down, and only ff_cold_high meets the limit. On ihp-sg13g2 at ss_hot_low the worst tap is 3.0 and 2.8 mV off (0.24 and 0.22 LSB), and at tt only the step down meets the limit. The ladder itself recovers quickly: after the step up the middle taps jump by about 175 mV and are within 6 mV 5 ns later. What remains comes from the comparators. On sky130A, a copy of the ss_hot_low run that printed the waveforms every nanosecond, and a scratch deck of one extracted comparator with its tap held by an ideal source (neither in the repository), show two effects.
+
+* After the step down the tap-side input device of each preamp carries the whole tail current, its drain falls to 0.3 to 0.4 V, within 40 mV of its source, and the device goes into triode. Its source and drain then drift down by 5 to 10 mV/ns for more than 15 ns, because they recover through the 111 kOhm loads, and the gate (the tap) supplies the channel charge, about 130 fF times that slope. The comparator of the scratch deck draws 0.79 uA from its tap on average from 2 to 9 ns after the step, and 0.80 uA from 12 to 19 ns. A current i drawn from every tap lowers the middle tap by 16 x 16 / 2 = 128 times i R, with R the segment, so 31 such comparators put it about 128 x 143 Ohm x 0.8 uA = 15 mV low. The run shows 14 to 18 mV there for most of the period after the step.
+* Each clock edge kicks every tap by 12 to 18 mV through the latch and the preamp. The kick decays in a few nanoseconds, but it leaves an undershoot that recovers as slowly as the preamp outputs. Even with ``vin`` held still, the middle taps are 0.6 to 1.0 mV low at the sampling edge at ss_hot_low (0.61 mV at 21 ns, 0.95 mV at 61 ns). The points 10 ns after a step fall 1 ns after the falling edge, which is why they are so large.
+
+The error scales with the ladder's resistance, so lower segments alone would need about nine times fewer ohms (over 100 strips a segment) to close the step down, at nine times the ladder power. The cheaper fixes are in the preamp: keep the input pair in saturation after a full-scale step (clamp the output swing, for example with a resistor or clamp devices between ``pre_p`` and ``pre_n``), and make the outputs recover faster, which the preamp time constant of 4.11 ns at ss_hot_low against its 2.5 ns budget (``misses:preamp_tau``) already asks for. The listed miss ``misses:ladder_settling`` holds these figures until a run meets the limit.

@@ -21,7 +21,7 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - high
      - With 1 to 3 kOhm ladder units, the 31 input pairs pull charge through the taps after a full-scale step of ``vin``, and tap 16 is still 1.2 to 7 LSB off one period later.
      - Every ladder segment is at most 150 Ohm and is made of several unit strips in parallel. The trip search moves ``vin`` by about 1 LSB a cycle, up and then down, and the speed bench steps both ways.
-     - Not built yet. The ladder comes with the mirror and ladder work and the structure check. The trip search order and the speed bench come with the flash5 block and its benches.
+     - The ladder has 32 segments of 12 parallel strips, 125.9 Ohm each on sky130A and 96.3 Ohm on ihp-sg13g2 at tt (extracted figures in the design document, section "Reference ladder"). ``benches/ladder_settling.sp`` steps ``vin`` full scale both ways over the extracted ladder and 31 extracted comparators. At ss_hot_low on sky130A the worst tap is 2.0 mV (up) and 8.1 mV (down) off at the next sampling edge, against 1/16 LSB (0.94 mV), now set by the comparators' input charge rather than the ladder, and stands as the listed miss ``misses:ladder_settling``. The trip search order and the speed bench come with the flash5 block and its benches.
    * - R3
      - high
      - A minimum StrongARM pair behind a preamp gain of 4 gives 7.7 mV (sky130A) and 4.1 mV (ihp-sg13g2) of offset against budgets of 1.8 and 1.1 mV. A diode PMOS load gives a gain of 0.57 on ihp-sg13g2 and leaves no headroom on sky130A.

@@ -1,6 +1,6 @@
 # Eucrest
 
-Eucrest draws the front end of a 5-bit flash ADC from each kit's own design rules. The front end has 31 comparators on a resistor ladder, and each comparator is a resistor-loaded preamp followed by a StrongARM latch and an SR latch. Every cell is built from the `eucrest` library of layout primitives (fingered transistors, differential pairs, resistors, guard rings, tap and well strips), which draws with gdstk and checks geometry with klayout.db. The schematic of each cell is written from its device list, never from the layout, so LVS compares two independent descriptions.
+Eucrest draws the front end of a 5-bit flash ADC from each kit's own design rules. The front end has 31 comparators on a resistor ladder, and each comparator is a resistor-loaded preamp followed by a StrongARM latch and an SR latch. Every cell is built from the `eucrest` library of layout primitives (fingered transistors, differential pairs, current mirrors, resistors and the reference ladder, guard rings, tap and well strips), which draws with gdstk and checks geometry with klayout.db. The schematic of each cell is written from its device list, never from the layout, so LVS compares two independent descriptions.
 
 The same code draws both kits, sky130A and ihp-sg13g2. Only the rule file in `eucrest/kits/`, the device names and the sizes in `specs/flash5.yaml` differ. The plan is in the Eucrest architecture, sections "Primitives" and "Build".
 

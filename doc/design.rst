@@ -1131,7 +1131,7 @@ Segments run up and down in turn. Segment 1 has ``refn`` on its lower heads and 
 
 The taps repeat every 12 um, the comparator pitch of the floorplan. ``tap_pitch`` sets it, and the strip pitch is ``tap_pitch`` over ``strips``, which must be a whole number of nm and at least the kit's resistor pitch (0.83 um on sky130A, 0.68 um on ihp-sg13g2). Tap k lies 3.445 + 12 k um from the left edge of the sky130A cell and 2.83 + 12 k um on ihp-sg13g2. The row is about 390 um long, 18 um more than 31 comparators at 12 um, because it holds 32 segments, four dummies and the margins at each end. The ihp-sg13g2 comparator is 16.1 um wide, so a block on that kit would need ``tap_pitch: 16.2`` (a strip pitch of 1.35 um), which leaves the segment resistance as it is and makes the row 526 um long.
 
-.. list-table:: Ladder sizes (``specs/flash5.yaml``) and extracted figures, at commit d19d999
+.. list-table:: Ladder sizes (``specs/flash5.yaml``) and extracted figures
    :header-rows: 1
 
    * - Figure
@@ -1148,7 +1148,7 @@ The taps repeat every 12 um, the comparator pitch of the floorplan. ``tap_pitch`
      - 96.30 Ohm
    * - Segment resistance, extracted, at ss_hot_low and ff_cold_high
      - 143.02 and 110.17 Ohm
-     - 105.59 Ohm at ss_hot_low
+     - 105.59 and 87.85 Ohm
    * - Ladder current and power at tt
      - 119 uA, 57 uW
      - 130 uA, 52 uW
@@ -1156,7 +1156,7 @@ The taps repeat every 12 um, the comparator pitch of the floorplan. ``tap_pitch`
      - 391.5 um x 9.3 um, 3645.2 um2
      - 390.2 um x 7.2 um, 2805.3 um2
 
-The extracted figures are the largest and smallest segment of the settling bench below, from its operating point on the ladder that sign-off extracts (every segment agrees within 0.01 Ohm). The sizes are from the same configuration as the mirror's.
+The extracted figures are the largest and smallest segment from the operating point of ``benches/ladder.sp`` (``benches/sg13g2/ladder.sp``), which holds the extracted ladder between ``refp`` and ``refn`` and nothing else, run with ``signoff sim`` on each configuration at the three binding corners, at the commit that adds the row below. The settling runs at commit d19d999 gave the same figures at tt and ss_hot_low, and the ladder has not changed in between. Every segment agrees with the others within 0.01 Ohm. The row ``ladder_segment`` of both configurations holds the largest segment at 150 Ohm or less at those corners, with ss_hot_low, where the resistors are high and hot, the hardest. The width, height and area are from the same run at commit d19d999 as the mirror's.
 
 Segment resistance by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,4 +1,4 @@
-"""The settling deck's figures on an ideal ladder with known currents injected at the taps."""
+"""The ladder decks' figures on an ideal ladder, with known segments and currents drawn from its taps."""
 import re
 import subprocess
 from pathlib import Path
@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"sky130A": ROOT / "benches/ladder_settling.sp", "ihp-sg13g2": ROOT / "benches/sg13g2/ladder_settling.sp"}
+RESISTANCE = {"sky130A": ROOT / "benches/ladder.sp", "ihp-sg13g2": ROOT / "benches/sg13g2/ladder.sp"}
 LSB_MV = {"sky130A": 15.0, "ihp-sg13g2": 12.5}
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 TAPS = 31
@@ -39,8 +40,8 @@ def injection(tap, amps, start, stop):
             f"{stop}n {amps} {stop + 0.01}n 0)\n")
 
 
-def run(folder, kitname, segments, injections, ladder_text=None):
-    text = DECKS[kitname].read_text().replace(".end\n", "")
+def run(folder, kitname, segments, injections, ladder_text=None, decks=DECKS):
+    text = decks[kitname].read_text().replace(".end\n", "")
     text += STAND_INS + (ladder(segments) if ladder_text is None else ladder_text) + "".join(injections) + ".end\n"
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -117,3 +118,25 @@ def test_a_ladder_without_a_tap_prints_no_figures(tmp_path, kitname):
     result, figures = run(tmp_path, kitname, [], [], ladder_text=text)
     assert result.returncode != 0 or all(figures.get(name) != figures.get(name) for name in
                                          ("segment_max_ohm", "up_19ns_mv", "down_19ns_mv"))
+
+
+@pytest.mark.parametrize("kitname", sorted(RESISTANCE))
+@pytest.mark.parametrize("high, low", [(2, 31), (31, 2)])
+def test_resistance_deck_in_either_order(tmp_path, kitname, high, low):
+    segments = [100.0] * 32
+    segments[high - 1] = 150.5
+    segments[low - 1] = 90.0
+    result, figures = run(tmp_path, kitname, segments, [], decks=RESISTANCE)
+    assert result.returncode == 0, result.stdout[-2000:]
+    # just past the 150 Ohm of the ladder_segment row
+    assert figures["segment_max_ohm"] == pytest.approx(150.5, rel=1e-5) and figures["segment_max_ohm"] > 150
+    assert figures["segment_min_ohm"] == pytest.approx(90.0, rel=1e-5)
+    assert figures["ladder_ohm"] == pytest.approx(3240.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("kitname", sorted(RESISTANCE))
+def test_resistance_deck_without_a_tap_prints_no_figures(tmp_path, kitname):
+    text = ladder([100.0] * 32).replace(" tap20 ", " tap20x ", 1)
+    result, figures = run(tmp_path, kitname, [], [], ladder_text=text, decks=RESISTANCE)
+    assert result.returncode != 0 or all(figures.get(name) != figures.get(name) for name in
+                                         ("segment_max_ohm", "segment_min_ohm", "ladder_ohm"))

@@ -1156,7 +1156,7 @@ The taps repeat every 12 um, the comparator pitch of the floorplan. ``tap_pitch`
      - 391.5 um x 9.3 um, 3645.2 um2
      - 390.2 um x 7.2 um, 2805.3 um2
 
-The extracted figures are the largest and smallest segment from the operating point of ``benches/ladder.sp`` (``benches/sg13g2/ladder.sp``), which holds the extracted ladder between ``refp`` and ``refn`` and nothing else, run with ``signoff sim`` on each configuration at the three binding corners, at the commit that adds the row below. The settling runs at commit d19d999 gave the same figures at tt and ss_hot_low, and the ladder has not changed in between. Every segment agrees with the others within 0.01 Ohm. The row ``ladder_segment`` of both configurations holds the largest segment at 150 Ohm or less at those corners, with ss_hot_low, where the resistors are high and hot, the hardest. The width, height and area are from the same run at commit d19d999 as the mirror's.
+The extracted figures are the largest and smallest segment from the operating point of ``benches/ladder.sp`` (``benches/sg13g2/ladder.sp``), which holds the extracted ladder between ``refp`` and ``refn`` and nothing else, run with ``signoff sim`` on each configuration at the three binding corners, at commit edb962a. The settling runs at commit d19d999 gave the same figures at tt and ss_hot_low, and the ladder has not changed in between. Every segment agrees with the others within 0.01 Ohm. The row ``ladder_segment`` of both configurations holds the largest segment at 150 Ohm or less at those corners, with ss_hot_low, where the resistors are high and hot, the hardest. The width, height and area are from the same run at commit d19d999 as the mirror's.
 
 Segment resistance by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,10 +1,4 @@
-"""Current mirror: a diode reference and its outputs interdigitated finger by finger on one
-centroid, with dummy fingers at each row end and one common gate line.
-
-Every finger is an island of its own (source, gate, drain), so each finger of every device
-sees the same diffusion edges. Each row holds the same share of every device, so the channel
-heights between rows cannot move one device's centroid against another's, and within the rows
-the finger positions of each device sum to zero about the middle."""
+"""Current mirror: a diode reference and its outputs finger by finger on one centroid."""
 from math import gcd
 
 from eucrest.netlist import Subckt
@@ -145,6 +139,8 @@ def mirror(kit, ratios=(1, 1), w=2.0, l=1.0, fingers=2, kind="n", dummies=1, row
     stack = Stack(kit, name, ports)
     tap = "p" if kind == "n" else "n"
     bottom = stack.add(TapBar(tap, rail))
+    # Every finger is an island of its own, so each sees the same diffusion ends. Every row
+    # holds the same share of each device, so uneven channels between rows move no centroid.
     for row in range(rows):
         # alternate rows run mirrored, which keeps every centroid and evens out a gradient along the row
         sequence = order if row % 2 == 0 else order[::-1]

@@ -1,14 +1,18 @@
-* clock buffer driving the clk inputs of 31 comparators over the column wire
+* clock buffer driving the clk inputs of 31 comparators over the feed and the clk strap
 .param vdd=1.8
 .param ibias=15u
 .param refn=0.80 refp=1.28
 .param lsb={(refp - refn) / 32}
-* column wire: met5, 1.6 um wide, over met4 for its whole length; typical sheet
-* resistance and capacitance to met4 (area and each edge) from the kit's Magic tech file
+* wire as flash5 draws it: a met5 feed from the buffer past the row's end to the
+* clk strap at comparator 16, and the strap both ways from there, all 1.6 um wide and over
+* met4; typical sheet resistance and capacitance to met4 (area and each edge) from the
+* kit's Magic tech file
 .param sheet=0.029 width=1.6 area=68.33e-18 fringe=82.82e-18
-.param pitch=12
+.param pitch=12 feed=196.5
 .param rseg={sheet * pitch / width}
 .param cseg={(area * width + 2 * fringe) * pitch}
+.param rfeed={sheet * feed / 4 / width}
+.param cfeed={(area * width + 2 * fringe) * feed / 4}
 
 * the buffer has a supply of its own, so its power is read alone
 Vdd vdd 0 {vdd}
@@ -57,8 +61,15 @@ Vtap29 tap29 0 {refn + 29 * lsb}
 Vtap30 tap30 0 {refn + 30 * lsb}
 Vtap31 tap31 0 {refn + 31 * lsb}
 
-* wire: the buffer sits between comparators 15 and 16, so comparator 31 is the farthest
-Rwire16 column clk16 {rseg}
+* feed in four sections, then the strap; comparators 1 and 31 are the farthest
+Rfeed1 column feed1 {rfeed}
+Cfeed1 feed1 0 {cfeed}
+Rfeed2 feed1 feed2 {rfeed}
+Cfeed2 feed2 0 {cfeed}
+Rfeed3 feed2 feed3 {rfeed}
+Cfeed3 feed3 0 {cfeed}
+Rfeed4 feed3 clk16 {rfeed}
+Cfeed4 clk16 0 {cfeed}
 Cwire16 clk16 0 {cseg}
 Rwire17 clk16 clk17 {rseg}
 Cwire17 clk17 0 {cseg}
@@ -90,7 +101,7 @@ Rwire30 clk29 clk30 {rseg}
 Cwire30 clk30 0 {cseg}
 Rwire31 clk30 clk31 {rseg}
 Cwire31 clk31 0 {cseg}
-Rwire15 column clk15 {rseg}
+Rwire15 clk16 clk15 {rseg}
 Cwire15 clk15 0 {cseg}
 Rwire14 clk15 clk14 {rseg}
 Cwire14 clk14 0 {cseg}
@@ -166,9 +177,12 @@ meas tran rise_s trig v(clk31) val=$&low rise=2 targ v(clk31) val=$&high rise=2
 meas tran fall_s trig v(clk31) val=$&high fall=1 targ v(clk31) val=$&low fall=1
 meas tran delay_rise_s trig v(clk) val=$&half rise=2 targ v(clk31) val=$&half rise=2
 meas tran delay_fall_s trig v(clk) val=$&half fall=1 targ v(clk31) val=$&half fall=1
-meas tran near_s when v(clk16)=$&half rise=2
-meas tran far_s when v(clk31)=$&half rise=2
 meas tran high_s trig v(clk31) val=$&half rise=1 targ v(clk31) val=$&half fall=1
+
+* skew: the area between the edges at comparators 16 and 31 over the supply, which is their
+* mean lag; a crossing time at half supply moved by half a picosecond with the time step
+let lag = v(clk16) - v(clk31)
+meas tran lag_area integ lag from=20.9n to=22.5n
 
 * load: charge into the wire over the rising edge; power: the buffer's supply over one period
 meas tran charge integ i(vsense) from=20.9n to=23n
@@ -178,7 +192,7 @@ let rise_ns = rise_s * 1e9
 let fall_ns = fall_s * 1e9
 let delay_rise_ns = delay_rise_s * 1e9
 let delay_fall_ns = delay_fall_s * 1e9
-let skew_ps = (far_s - near_s) * 1e12
+let skew_ps = lag_area / supply * 1e12
 let duty_pct = high_s / 20n * 100
 let load_ff = charge / supply * 1e15
 let power_uw = -current * supply * 1e6

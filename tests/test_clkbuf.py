@@ -232,17 +232,19 @@ def test_edges_match_hand_calculation(tmp_path, change):
               f"load {figures['load_ff']:.0f} fF")
         assert 0.9 <= ratio <= 1.6, (edge, figures[f"{edge}_ns"], hand[edge])
 
-    # Skew: the wire is a ladder of 16 equal sections out to comparator 31, each loaded with
-    # one comparator and its piece of wire, and the edge is slow beside the wire's time
-    # constant, so the delay from comparator 16 to 31 is the Elmore difference R C (n(n+1)/2 - n).
+    # Skew: the strap from comparator 16, where the feed joins it, out to comparator 31 is a
+    # ladder of 15 equal sections, each loaded with one comparator and its piece of strap. The
+    # edge is slow beside the strap's time constant, so the delay between the two is the
+    # Elmore difference R C x 15 x 16 / 2.
     wire = deck_params(body)
     section = wire["sheet"] * wire["pitch"] / wire["width"]
-    node = load / 31
-    elmore = section * node * (16 * 17 / 2 - 16) * 1e12
+    feed = (wire["area"] * wire["width"] + 2 * wire["fringe"]) * wire["feed"]
+    node = (load - feed) / 31
+    elmore = section * node * (15 * 16 / 2) * 1e12
     ratio = figures["skew_ps"] / elmore
     print(f"clkbuf {change or 'specified'} skew: bench {figures['skew_ps']:.2f} ps, Elmore {elmore:.2f} ps, "
-          f"ratio {ratio:.2f} (limit 0.8 to 1.6)")
-    assert 0.8 <= ratio <= 1.6, (figures["skew_ps"], elmore)
+          f"ratio {ratio:.2f} (limit 0.8 to 1.25)")
+    assert 0.8 <= ratio <= 1.25, (figures["skew_ps"], elmore)
 
 
 def deck_params(text):

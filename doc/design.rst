@@ -738,7 +738,7 @@ The clock buffer ``clkbuf`` takes the block's sampling clock and drives the ``cl
      - sampling clock from the block's ``clk`` port
    * - ``clkout``
      - out
-     - buffered clock to the column wire and the 31 latch clocks
+     - buffered clock to the feed, the strap and the 31 latch clocks
    * - ``vdd``, ``vss``
      - supply
      - the block's supplies
@@ -764,14 +764,12 @@ Every stage has the same number of fingers in its nfet and its pfet, and all fin
      - 32 um, 80 um
      - 10.7 um x 31.8 um
 
-The buffer fits in one 12 um slot of the column and is a third of the comparator's length.
-
 Load
 ~~~~
 
-The load is the ``clk`` input of 31 extracted comparators and the column wire. We measured one extracted comparator's input as the charge that a ``clk`` source delivers over one edge, divided by the supply, with ``vinp`` 5 mV above ``vinn`` and the tail biased from ``ibias`` (scratch deck under ``signoff sim``, not in the repository, on the comparator of commit 176bf30). Half of it is the gates of the tail switch and the four reset devices (about 8 fF on the sky130A schematic), and the rest is the comparator's own wiring.
+The load is the ``clk`` input of 31 extracted comparators, the ``clk`` strap along the row and the feed from the buffer to the strap. We measured one extracted comparator's input as the charge that a ``clk`` source delivers over one edge, divided by the supply, with ``vinp`` 5 mV above ``vinn`` and the tail biased from ``ibias`` (scratch deck under ``signoff sim``, not in the repository, on the comparator of commit 176bf30). Half of it is the gates of the tail switch and the four reset devices (about 8 fF on the sky130A schematic), and the rest is the comparator's own wiring.
 
-The wire is taken as fifth metal, 12 um of it for each comparator, lying over fourth metal for its whole length, which is the upper bound on its capacitance. On sky130A it is 1.6 um of met5, the width of the ``clk`` strap that ``flash5`` draws. On ihp-sg13g2 it is 1.0 um of Metal5, because no block is drawn there yet. The sheet resistance and the area and edge capacitance to fourth metal are the typical values of the kits' Magic extraction rules.
+The wire is taken as ``flash5`` draws it on sky130A: fifth metal 1.6 um wide, 12 um of strap for each comparator, and a feed of 196.5 um from the buffer past the row's end to the strap at comparator 16. It is taken to lie over fourth metal for its whole length, which is the upper bound on its capacitance. ``flash5`` is not built on ihp-sg13g2, and the same geometry is assumed there on Metal5. The sheet resistance and the area and edge capacitance to fourth metal are the typical values of the kits' Magic extraction rules.
 
 .. list-table:: Load worked by hand, per kit
    :header-rows: 1
@@ -785,29 +783,35 @@ The wire is taken as fifth metal, 12 um of it for each comparator, lying over fo
    * - 31 comparators
      - 490 to 502 fF
      - 607 to 651 fF
-   * - Wire per 12 um (sheet, area and edge capacitance)
-     - 0.22 Ohm, 3.3 fF (29 mOhm/sq, 68.33 aF/um2, 82.82 aF/um)
-     - 1.06 Ohm, 2.0 fF (88 mOhm/sq, 67.225 aF/um2, 49.517 aF/um)
-   * - Wire, 31 pieces
+   * - Sheet resistance, area and edge capacitance to fourth metal
+     - 29 mOhm/sq, 68.33 aF/um2, 82.82 aF/um
+     - 88 mOhm/sq, 67.225 aF/um2, 49.517 aF/um
+   * - Strap per 12 um
+     - 0.22 Ohm, 3.30 fF
+     - 0.66 Ohm, 2.48 fF
+   * - Strap, 31 pieces
      - 102 fF
-     - 62 fF
+     - 77 fF
+   * - Feed, 196.5 um
+     - 3.6 Ohm, 54 fF
+     - 10.8 Ohm, 41 fF
    * - Total
-     - about 600 fF
-     - about 690 fF
+     - 646 to 658 fF
+     - 725 to 769 fF
 
-The bench measures the same load as the charge into the wire over a rising edge (``load_ff``) and finds 603 fF on sky130A and 696 fF on ihp-sg13g2 at tt.
+The bench measures the same load as the charge into the feed over a rising edge (``load_ff``), 656 fF on sky130A and 751 fF on ihp-sg13g2 at tt. The feed's resistance adds about 2 ps (sky130A) and 7 ps (ihp-sg13g2) to the delay and leaves the edges as they are.
 
 Sizing
 ~~~~~~
 
-We aimed for a 10 % to 90 % edge of about 0.15 ns at the farthest comparator at ss_hot_low, which is under 1 % of the 20 ns period, with the rise and fall equal. For an edge time of 2.2 R C with C of about 0.7 pF (the load and the buffer's own drains), the last stage may have at most about 97 Ohm. The effective resistance of a device over the swing, the integral of dV / I from 10 % to 90 % divided by 2.2 (a DC sweep of the extracted buffer at ss_hot_low), is 6.2 kOhm um for the sky130A pfet and 2.4 kOhm um for the nfet, and 4.8 and 2.1 kOhm um on ihp-sg13g2. The last stage therefore needs at least 64 um of pfet and 25 um of nfet on sky130A, and 50 um and 22 um on ihp-sg13g2. We drew about 1.5 times that, because the hand figure leaves out the input slope, the crowbar current and part of the buffer's own capacitance.
+We aimed for a 10 % to 90 % edge of about 0.15 ns at the farthest comparator at ss_hot_low, which is under 1 % of the 20 ns period, with the rise and fall equal. An edge of 2.2 R C with C of about 0.7 pF on sky130A and 0.8 pF on ihp-sg13g2 (the load and the buffer's own drains) allows the last stage about 97 Ohm and 85 Ohm. The effective resistance of a device over the swing, the integral of dV / I from 10 % to 90 % divided by 2.2 (a DC sweep of the extracted buffer at ss_hot_low), is 6.2 kOhm um for the sky130A pfet and 2.4 kOhm um for the nfet, and 4.8 and 2.1 kOhm um on ihp-sg13g2. The last stage therefore needs at least 64 um of pfet and 25 um of nfet on sky130A, and 56 um and 25 um on ihp-sg13g2. We drew 1.3 to 1.5 times that, because the hand figure leaves out the input slope, the crowbar current and part of the buffer's own capacitance.
 
-The first stage has one finger a device, about 10 fF of input. From there to the 0.7 pF load is a fanout of about 70, which four stages cover at about 2.9 each, and the chain of 1, 3, 6 and 16 fingers is close to that.
+The first stage has one finger a device, about 10 fF of input. From there to the load is a fanout of 70 to 80, which four stages cover at about 3 each, and the chain of 1, 3, 6 and 16 fingers is close to that.
 
 Bench
 ~~~~~
 
-``benches/clkbuf.sp`` (and ``benches/sg13g2/clkbuf.sp``) drives the extracted buffer from a 50 MS/s clock with 100 ps edges. ``clkout`` feeds the wire, a ladder of one resistor and one capacitor for each 12 um, with 16 comparators on one branch and 15 on the other. Each comparator is the extracted cell, repeated 31 times, with ``vinn`` on its own ladder tap and ``vin`` half an LSB above mid-scale, so comparators 1 to 16 decide high. The buffer has a supply of its own, so its power is read alone.
+``benches/clkbuf.sp`` (and ``benches/sg13g2/clkbuf.sp``) drives the extracted buffer from a 50 MS/s clock with 100 ps edges. ``clkout`` drives the feed in four sections and then the strap, one resistor and one capacitor for each 12 um, from comparator 16 out to comparators 1 and 31. Each comparator is the extracted cell, repeated 31 times, with ``vinn`` on its own ladder tap and ``vin`` half an LSB above mid-scale, so comparators 1 to 16 decide high. The buffer has a supply of its own, so its power is read alone.
 
 .. list-table:: Figures of ``benches/clkbuf.sp``
    :header-rows: 1
@@ -815,23 +819,25 @@ Bench
    * - Figure
      - Meaning
    * - ``rise_ns``, ``fall_ns``
-     - 10 % to 90 % rise and 90 % to 10 % fall at comparator 31, the farthest
+     - 10 % to 90 % rise and 90 % to 10 % fall at comparator 31, at the end of the strap
    * - ``delay_rise_ns``, ``delay_fall_ns``
      - ``clk`` at the buffer input to comparator 31, both at half supply
    * - ``duty_pct``
      - high time at comparator 31 over the 20 ns period, for an input of exactly 50 %
    * - ``skew_ps``
-     - rising edge at comparator 31 after comparator 16, the nearest on the same branch
+     - mean lag of the rising edge at comparator 31 behind comparator 16, where the feed meets the strap (the area between the two edges over the supply)
    * - ``load_ff``
-     - charge into the wire over a rising edge, over the supply
+     - charge into the feed over a rising edge, over the supply
    * - ``power_uw``
      - average power of the buffer's supply over one period, the load's switching included
 
 The rows ``clkbuf_rise`` and ``clkbuf_fall`` (at most 0.25 ns), ``clkbuf_delay`` (at most 0.5 ns), ``clkbuf_duty`` (49 % to 51 %) and ``clkbuf_skew`` (at most 10 ps) are our own and bind at tt, ss_hot_low and ff_cold_high. The delay limit holds the sampling edge well inside the 1 ns after which the speed test moves ``vin``.
 
-The figures below are from ``signoff run`` of ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` at commit 176bf30 (``spec/values.csv`` and each corner's ``run.log``).
+The skew is taken from the area between the two edges, not from their crossings at half supply, because the crossing times moved by more than 0.5 ps with the simulator's time step while the area did not (1.895 ps with the bench's 50 ps step and 1.894 ps with a 5 ps step, ihp-sg13g2 at ff_cold_high). The same tight-step run gave edges 5 % and 6 % shorter than the bench (0.069 and 0.062 ns against 0.072 and 0.065 ns), which the rows' margin covers.
 
-.. list-table:: Extracted clock buffer driving 31 extracted comparators, at commit 176bf30
+The figures below are from ``signoff sim CONFIG clkbuf --corner CORNER`` on ``signoff/flash5_sky130.toml`` and ``signoff/flash5_sg13g2.toml`` at commit 24dcbf6, read from each run's log.
+
+.. list-table:: Extracted clock buffer driving 31 extracted comparators, at commit 24dcbf6
    :header-rows: 1
 
    * - Figure
@@ -839,45 +845,45 @@ The figures below are from ``signoff run`` of ``signoff/flash5_sky130.toml`` and
      - ihp-sg13g2, tt / ss_hot_low / ff_cold_high
      - Limit
    * - Rise, 10 % to 90 %
-     - 0.102 / 0.128 / 0.078 ns
-     - 0.087 / 0.129 / 0.059 ns
+     - 0.110 / 0.136 / 0.087 ns
+     - 0.098 / 0.138 / 0.072 ns
      - 0.25 ns
    * - Fall, 90 % to 10 %
-     - 0.085 / 0.133 / 0.069 ns
-     - 0.079 / 0.125 / 0.058 ns
+     - 0.097 / 0.140 / 0.074 ns
+     - 0.091 / 0.134 / 0.065 ns
      - 0.25 ns
    * - Delay, rising edge
-     - 0.234 / 0.318 / 0.177 ns
-     - 0.190 / 0.290 / 0.133 ns
+     - 0.237 / 0.323 / 0.180 ns
+     - 0.194 / 0.295 / 0.137 ns
      - 0.5 ns
    * - Delay, falling edge
-     - 0.239 / 0.323 / 0.181 ns
-     - 0.190 / 0.288 / 0.132 ns
+     - 0.243 / 0.329 / 0.185 ns
+     - 0.194 / 0.294 / 0.136 ns
      -
    * - Duty cycle
      - 50.03 / 50.03 / 50.02 %
      - 50.00 / 49.99 / 49.99 %
      - 49 % to 51 %
    * - Skew, comparator 16 to 31
-     - 0.48 / 0.61 / 0.61 ps
-     - 2.45 / 2.63 / 2.60 ps
+     - 0.51 / 0.53 / 0.52 ps
+     - 1.83 / 1.69 / 1.90 ps
      - 10 ps
    * - Load
-     - 603 / 634 / 613 fF
-     - 696 / 633 / 720 fF
+     - 656 / 683 / 669 fF
+     - 751 / 692 / 777 fF
      -
    * - Power of the buffer and its load
-     - 180 / 146 / 218 uW
-     - 87 / 69 / 109 uW
+     - 189 / 153 / 229 uW
+     - 91 / 72 / 113 uW
      -
 
-Every row is met with margin at every corner. The edges at ss_hot_low are within 0.13 ns and rise and fall differ by at most 5 ps, so the duty cycle stays within 0.03 % of the input's. The skew is the wire's alone and is a few picoseconds at most.
+Every row is met with margin at every corner. The edges at ss_hot_low are within 0.14 ns, and rise and fall differ by at most 14 ps at these corners, so the duty cycle stays within 0.03 % of the input's. The skew is the strap's alone and is a few picoseconds at most.
 
-The power figure counts the load's switching (C V^2 f, 120 uW on sky130A at ff_cold_high) and the buffer's own, which is another 98 uW there. The power split in *Eucrest architecture* (section "The converter") gives latches and clock together about 0.35 mW at 1.98 V on sky130A, so the buffer and its load take most of that share. A larger taper with a smaller third stage is the first saving to try if the block's power row comes close to its limit, at the cost of slower edges.
+The power figure counts the load's switching (C V^2 f, 131 uW on sky130A at ff_cold_high) and the buffer's own, which is another 98 uW there. The power split in *Eucrest architecture* (section "The converter") gives latches and clock together about 0.35 mW at 1.98 V on sky130A, so the buffer and its load take most of that share. A larger taper with a smaller third stage is the first saving to try if the block's power row comes close to its limit, at the cost of slower edges.
 
-The current into the wire peaks at 17.8 mA and has an rms value of 1.26 mA over one period on sky130A at ff_cold_high, and 16.3 mA and 0.99 mA on ihp-sg13g2 (a scratch copy of the bench with three more measures, ``signoff sim`` at commit e8861c6). The stack brings ``clkout`` out on one third-metal track and one fourth-metal column with single via cuts. Sign-off does not check current density, so the cuts on ``clkout`` must be checked against the kits' current rules, and multiplied where needed, before the block connects the buffer.
+The current into the feed peaks at 18.0 mA and has an rms value of 1.30 mA over one period on sky130A at ff_cold_high, and 16.1 mA and 1.00 mA on ihp-sg13g2 (a scratch copy of the bench with three more measures, ``signoff sim`` at commit 24dcbf6). The stack brings ``clkout`` out on one third-metal track and one fourth-metal column with single via cuts. Sign-off does not check current density, so the cuts on ``clkout`` and on the feed's landing must be checked against the kits' current rules, and multiplied where needed.
 
-The crossing corners were run once outside CI, with ``signoff sim CONFIG clkbuf --corner CORNER`` on both configurations at commit e061179, whose buffer, comparator and bench are those of commit 176bf30. Every row holds there too.
+The crossing corners were run once outside CI, with ``signoff sim CONFIG clkbuf --corner CORNER`` on both configurations at commit 24dcbf6. Every row holds there too.
 
 .. list-table:: Crossing corners, outside CI
    :header-rows: 1
@@ -888,55 +894,57 @@ The crossing corners were run once outside CI, with ``signoff sim CONFIG clkbuf 
      - ihp-sg13g2 rise / fall / delay
      - ihp-sg13g2 duty, power
    * - ss_cold_low
-     - 0.133 / 0.102 / 0.308 ns
-     - 50.09 %, 139 uW
-     - 0.114 / 0.114 / 0.284 ns
-     - 50.00 %, 68 uW
+     - 0.146 / 0.111 / 0.313 ns
+     - 50.09 %, 146 uW
+     - 0.123 / 0.121 / 0.289 ns
+     - 50.00 %, 72 uW
    * - ff_hot_low
-     - 0.108 / 0.105 / 0.250 ns
-     - 50.03 %, 160 uW
-     - 0.087 / 0.090 / 0.194 ns
-     - 49.98 %, 73 uW
+     - 0.116 / 0.109 / 0.254 ns
+     - 50.03 %, 167 uW
+     - 0.103 / 0.100 / 0.198 ns
+     - 49.98 %, 76 uW
    * - ff_hot_high
-     - 0.087 / 0.089 / 0.200 ns
-     - 50.00 %, 257 uW
-     - 0.072 / 0.072 / 0.146 ns
-     - 49.99 %, 112 uW
+     - 0.097 / 0.096 / 0.203 ns
+     - 50.00 %, 267 uW
+     - 0.083 / 0.081 / 0.151 ns
+     - 49.99 %, 117 uW
    * - ss_passives_low
-     - 0.129 / 0.133 / 0.318 ns
-     - 50.03 %, 146 uW
-     - 0.129 / 0.125 / 0.290 ns
-     - 49.99 %, 69 uW
+     - 0.137 / 0.140 / 0.323 ns
+     - 50.03 %, 154 uW
+     - 0.137 / 0.134 / 0.295 ns
+     - 49.99 %, 72 uW
    * - ff_passives_high
-     - 0.078 / 0.069 / 0.177 ns
-     - 50.02 %, 218 uW
-     - 0.059 / 0.058 / 0.133 ns
-     - 49.99 %, 109 uW
+     - 0.087 / 0.074 / 0.180 ns
+     - 50.02 %, 228 uW
+     - 0.072 / 0.065 / 0.137 ns
+     - 49.99 %, 113 uW
 
-The skew stays between 0.47 and 0.61 ps on sky130A and between 2.34 and 2.63 ps on ihp-sg13g2. The largest power, 257 uW on sky130A at ff_hot_high, is the figure to carry into the block's power budget.
+The skew stays between 0.49 and 0.54 ps on sky130A and between 1.69 and 1.90 ps on ihp-sg13g2. At ss_cold_low on sky130A the rise is 35 ps slower than the fall, the largest difference of any corner, and the duty cycle moves by 0.09 %. The largest power, 267 uW on sky130A at ff_hot_high, is the figure to carry into the block's power budget.
 
 Hand check
 ~~~~~~~~~~
 
-``tests/test_clkbuf.py`` runs the bench deck on the schematics of the buffer and the comparator at tt, so the figures there are lower than the extracted ones. It then sweeps the buffer's output at DC with ``clk`` held, so that only the pfet (or the nfet) of the last stage conducts, and reads the buffer's own capacitance on ``clkout`` from a small-signal run at half supply. The hand edge time is the sum of ``load_ff`` and that capacitance times the integral of dV / I from 10 % to 90 % of the supply, which is 2.2 R C for a linear resistor. The bench's edge must lie between 0.9 and 1.6 times the hand figure, because the input slope and the crowbar current only slow it. A second case has a weak pull-up (``p_w`` of 2 um), where the rise is about three times the fall, so a bench that swapped its edges would fail it. The same run checks ``skew_ps`` against the Elmore delay of the wire from comparator 16 to comparator 31, R C (16 x 17 / 2 - 16) with R the resistance of one 12 um piece and C the load over 31, within 0.8 to 1.6.
+``tests/test_clkbuf.py`` runs the bench deck on the schematics of the buffer and the comparator at tt, so the figures there are lower than the extracted ones. It then sweeps the buffer's output at DC with ``clk`` held, so that only the pfet (or the nfet) of the last stage conducts, and reads the buffer's own capacitance on ``clkout`` from a small-signal run at half supply. The hand edge time is the sum of ``load_ff`` and that capacitance times the integral of dV / I from 10 % to 90 % of the supply, which is 2.2 R C for a linear resistor. The bench's edge must lie between 0.9 and 1.6 times the hand figure, because the input slope and the crowbar current only slow it. A second case has a weak pull-up (``p_w`` of 2 um), where the rise is about three times the fall, so a bench that swapped its edges would fail it.
 
-.. list-table:: ``pytest tests/test_clkbuf.py`` at commit 17cb153 (CI prints the figures of every run)
+The same run checks ``skew_ps`` against the Elmore delay of the strap from comparator 16 to comparator 31, R C x 15 x 16 / 2, with R the resistance of one 12 um piece and C the load less the feed, over 31. For a linear RC ladder the mean lag between two nodes is exactly that difference, so the limit is 0.8 to 1.25.
+
+.. list-table:: ``pytest tests/test_clkbuf.py`` at commit 24dcbf6 (CI prints the figures of every run)
    :header-rows: 1
 
    * - Case
      - Rise, bench / hand
      - Fall, bench / hand
      - Skew, bench / Elmore
-   * - specified sizes, 346 fF load
-     - 62.0 / 45.9 ps (1.35)
-     - 52.1 / 44.4 ps (1.17)
-     - 0.37 / 0.29 ps (1.27)
+   * - specified sizes, 401 fF load
+     - 69.8 / 52.4 ps (1.33)
+     - 60.1 / 50.5 ps (1.19)
+     - 0.30 / 0.29 ps (1.01)
    * - weak pull-up
-     - 147.9 / 137.0 ps (1.08)
-     - 65.1 / 45.8 ps (1.42)
-     - 0.35 / 0.29 ps (1.19)
+     - 170.2 / 156.2 ps (1.09)
+     - 72.1 / 51.6 ps (1.40)
+     - 0.29 / 0.29 ps (1.00)
 
-On the extracted netlists the Elmore difference is 0.51 ps on sky130A and 2.8 ps on ihp-sg13g2 at tt, against 0.48 ps and 2.45 ps from the bench.
+On the extracted netlists at tt the Elmore difference is 0.51 ps on sky130A and 1.81 ps on ihp-sg13g2, against 0.51 ps and 1.83 ps from the bench.
 
 flash5 floorplan
 ----------------

@@ -1234,11 +1234,13 @@ A copy of the ss_hot_low run with a 20 ps maximum step instead of 100 ps gave th
      - 29.98 (18)
      - 2.77 (21)
 
-An ihp-sg13g2 run takes about 22 minutes. Over the first 5 ns at tt with a 20 ps step, the whole deck took about 1.1 s a time point and the ladder alone (388 ``rppd`` instances) about 0.2 s. We have not examined its waveforms. The taps there are already 2.1 mV off at the sampling edge before the step, so the clock kick alone misses the limit on this kit.
+An ihp-sg13g2 run takes about 22 minutes. Over the first 5 ns at tt with a 20 ps step, the whole deck took about 1.1 s a time point and the ladder alone (388 ``rppd`` instances) about 0.2 s. A copy of the ss_hot_low run that printed the waveforms every nanosecond (not in the repository) shows that on this kit the clock does most of the harm. Each clock edge moves the middle taps by 30 to 37 mV, about twice as much as on sky130A, and after the falling edge the taps undershoot by about 11 mV and recover with the preamp outputs to 2 to 3 mV at the next sampling edge, with or without a step of ``vin``. The full-scale steps add little to that here.
 
 **The taps miss 1/16 LSB at the next sampling edge.** On sky130A at ss_hot_low the worst tap is 2.0 mV off after the step up and 8.1 mV (0.54 LSB) off after the step down, and only ff_cold_high meets the limit. On ihp-sg13g2 at ss_hot_low the worst tap is 3.0 and 2.8 mV off (0.24 and 0.22 LSB), and at tt only the step down meets the limit. The ladder itself recovers quickly: after the step up the middle taps jump by about 175 mV and are within 6 mV 5 ns later. What remains comes from the comparators. On sky130A, a copy of the ss_hot_low run that printed the waveforms every nanosecond, and a scratch deck of one extracted comparator with its tap held by an ideal source (neither in the repository), show two effects.
 
 * After the step down the tap-side input device of each preamp carries the whole tail current, its drain falls to 0.3 to 0.4 V, within 40 mV of its source, and the device goes into triode. Its source and drain then drift down by 5 to 10 mV/ns for more than 15 ns, because they recover through the 111 kOhm loads, and the gate (the tap) supplies the channel charge, about 130 fF times that slope. The comparator of the scratch deck draws 0.79 uA from its tap on average from 2 to 9 ns after the step, and 0.80 uA from 12 to 19 ns. A current i drawn from every tap lowers the middle tap by 16 x 16 / 2 = 128 times i R, with R the segment, so 31 such comparators put it about 128 x 143 Ohm x 0.8 uA = 15 mV low. The run shows 14 to 18 mV there for most of the period after the step.
 * Each clock edge kicks every tap by 12 to 18 mV through the latch and the preamp. The kick decays in a few nanoseconds, but it leaves an undershoot that recovers as slowly as the preamp outputs. Even with ``vin`` held still, the middle taps are 0.6 to 1.0 mV low at the sampling edge at ss_hot_low (0.61 mV at 21 ns, 0.95 mV at 61 ns). The points 10 ns after a step fall 1 ns after the falling edge, which is why they are so large.
 
-The error scales with the ladder's resistance, so lower segments alone would need about nine times fewer ohms (over 100 strips a segment) to close the step down, at nine times the ladder power. The cheaper fixes are in the preamp: keep the input pair in saturation after a full-scale step (clamp the output swing, for example with a resistor or clamp devices between ``pre_p`` and ``pre_n``), and make the outputs recover faster, which the preamp time constant of 4.11 ns at ss_hot_low against its 2.5 ns budget (``misses:preamp_tau``) already asks for. The listed miss ``misses:ladder_settling`` holds these figures until a run meets the limit.
+The trip search moves ``vin`` by about 1 LSB a cycle, and a copy of the sky130A deck at ss_hot_low with ``vin`` stepping between 1.0325 V and 1.0475 V instead (one LSB across tap 16, not in the repository) left the worst tap 0.71 mV (up) and 0.76 mV (down) off at the next sampling edge, within the limit. Most of that is the clock kick, since the same run gave 0.69 mV before the step. The full-scale miss therefore matters for the speed bench, which steps from either end of the range, more than for the trip search.
+
+The error scales with the ladder's resistance, so lower segments alone would need about nine times fewer ohms (over 100 strips a segment) to close the step down, at nine times the ladder power. The cheaper fixes are in the comparator: keep the input pair in saturation after a full-scale step (clamp the output swing with devices between ``pre_p`` and ``pre_n``, because a resistor small enough to hold the swing would take most of the gain as well), make the outputs recover faster, which the preamp time constant of 4.11 ns at ss_hot_low against its 2.5 ns budget (``misses:preamp_tau``) already asks for, and, on ihp-sg13g2 above all, let less of the clock edge reach the preamp outputs from the latch. The listed miss ``misses:ladder_settling`` holds these figures until a run meets the limit.

@@ -1109,7 +1109,7 @@ Each finger is a diffusion island of its own, with the source on its left and th
 
 An empty ratio list, a ratio that is not a whole number of at least 1, a size under the kit's minimum, a row count that does not divide every device's fingers, and two devices with a single finger in a row (which have no common centroid) are refused with a ``ValueError`` before anything is written.
 
-In ``flash5`` the outputs of the bias line are the 31 preamp tails, which sit in the comparators, so the block needs the diode alone. A mirror without outputs has no centroid to judge, so the configured cell ``mirror`` is a representative cut at the block's bias sizes: a diode of the preamp tail's size (the ``preamp`` tail entries of ``specs/flash5.yaml``) and two outputs of the same size, standing for two of the tails it feeds. ``flash5`` places this cell at the end of the comparator row and ties the two outputs to ``vss``. ``python3 -m eucrest.checks.structure`` passes the mirror's ring, dummies and centroids on both kits.
+In ``flash5`` the outputs of the bias line are the 31 preamp tails, which sit in the comparators, so the block needs the diode alone. A mirror without outputs has no centroid to judge, so the configured cell ``mirror`` is a representative cut at the block's bias sizes: a diode of the preamp tail's size (the ``preamp`` tail entries of ``specs/flash5.yaml``) and two outputs of the same size, standing for two of the tails it feeds. ``flash5`` places this cell at the end of the comparator row and ties the two outputs to ``vss``. ``python3 -m eucrest.checks.structure`` passes the mirror's ring, dummies and centroids on both kits. Three other mirrors drawn with ``eucrest prim mirror`` also passed drc, lvs and pex and the structure check on both kits at commit c697362, in a private configuration: a p mirror with ratios 1 and 2, two devices of three fingers (with a filler finger in the middle), and two rows holding ratios 1, 1 and 2 at four fingers.
 
 .. list-table:: Configured mirror, ``signoff run --only drc,lvs,pex`` on a configuration that lists only ``mirror`` and ``ladder`` with each kit's limits file, at commit d19d999
    :header-rows: 1

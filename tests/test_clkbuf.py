@@ -96,6 +96,13 @@ def test_bad_parameters_fail(params, word):
         clkbuf.clkbuf(kits.load("sky130A"), **params)
 
 
+def test_minimum_sizes_draw():
+    kit = kits.load("sky130A")
+    width, length = kit.rule("gate_width_min"), kit.rule("gate_length_min")
+    cell = clkbuf.clkbuf(kit, fingers=[1, 2], n_w=width, p_w=width, l=length)
+    assert len(devices(cell)) == 4
+
+
 def test_rows_at_the_finger_count_draw():
     cell = clkbuf.clkbuf(kits.load("sky130A"), fingers=[1, 4], rows=5)
     assert len(devices(cell)) == 4

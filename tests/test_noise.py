@@ -18,13 +18,13 @@ KITS = {
     "sky130A": dict(
         bench="benches/noise.sp", vdd=1.8,
         models=[PDK / "sky130A/libs.tech/combined/sky130.lib.spice"],
-        header=".lib {0} tt", osdi=[],
+        header=".lib {0} tt", osdi=[], init=["set ngbehavior=hsa"],
         probe="@m.xdut.xpre_{device}.msky130_fd_pr__nfet_01v8[{param}]", current="id"),
     "ihp-sg13g2": dict(
         bench="benches/sg13g2/noise.sp", vdd=1.2,
         models=[IHP_MODELS / "models/cornerMOSlv.lib", IHP_MODELS / "models/cornerRES.lib"],
         header=".lib {0} mos_tt\n.lib {1} res_typ",
-        osdi=[IHP_MODELS / "osdi/psp103.osdi", IHP_MODELS / "osdi/r3_cmc.osdi"],
+        osdi=[IHP_MODELS / "osdi/psp103.osdi", IHP_MODELS / "osdi/r3_cmc.osdi"], init=[],
         probe="@n.xdut.xpre_{device}.nsg13_lv_nmos[{param}]", current="ids"),
 }
 BOLTZMANN = 1.380649e-23
@@ -73,8 +73,9 @@ def test_noise_matches_hand_calculation(tmp_path, kitname):
     setup = KITS[kitname]
     for model in setup["models"] + setup["osdi"]:
         assert model.is_file(), f"no model file {model}"
-    if setup["osdi"]:
-        (tmp_path / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in setup["osdi"]))
+    # the kits' own ngspice settings, as sign-off runs them
+    lines = setup["init"] + [f"osdi {path}" for path in setup["osdi"]]
+    (tmp_path / ".spiceinit").write_text("".join(line + "\n" for line in lines))
     netlist = comparator_netlist(kitname, tmp_path)
     title, body = (ROOT / setup["bench"]).read_text().split("\n", 1)
     probe = setup["probe"]

@@ -193,6 +193,52 @@ The first cut we would make is to let the speed bench take the trip bench's tran
 
 On 2 cores the 864 core-minutes of both kits take about 430 minutes, well over the 60 allowed, and the cuts above on both kits would still leave 397 core-minutes, or about 200 minutes. A 2-core machine therefore needs the mismatch or speed work moved out of CI, which changes the locked limits and is decided there.
 
+Extracted flash5 block on sky130A
+---------------------------------
+
+The block is now drawn, so we timed the netlist that sign-off extracts from it, with ``benches/timing/flash5_tran.sh``, which runs outside CI. The deck holds the block at tt with 1.28 V and 0.80 V on the ladder, 15 uA into ``ibias``, a 50 MS/s clock and ``vin`` stepping 1 ns after each rising edge between 0.81 V and 1.27 V, so every comparator decides both ways every cycle. It runs the operating point alone (the start) and then 10 cycles with ``.tran 50p 200n 0 500p``, one thread each. The seconds a cycle are the difference over 10.
+
+.. list-table:: Instances in the extracted block, from ``signoff run signoff/flash5_sky130.toml`` at commit 8786721
+   :header-rows: 1
+
+   * - Kind
+     - RC netlist (``parasitics = "rc"``, as configured)
+     - C netlist (the default, ``signoff extract`` in a private configuration)
+   * - ``nfet_01v8`` and ``pfet_01v8``
+     - 1086
+     - 1086
+   * - ``res_high_po_0p35``
+     - 698 (388 ladder strips, 310 preamp load strips)
+     - 698
+   * - wiring resistors
+     - 136172 (123541 on ``vss``, 4377 on ``vdd``, 824 on the buffered clock)
+     - 0
+   * - capacitors
+     - 16371 (4754 fF of wiring)
+     - 4364
+
+The extraction keeps every strip as its own instance. Each ladder segment comes out as 12 strips in parallel and the four dummies stay, so the ladder alone gives 388 resistor instances, against the 450 of the plan's whole representative deck.
+
+.. list-table:: Seconds at tt, one thread
+   :header-rows: 1
+
+   * - Figure
+     - RC netlist
+     - C netlist
+     - Plan, representative deck
+   * - start (models, netlist, operating point)
+     - 987
+     - 9.1
+     - 17 to 20
+   * - one 50 MS/s cycle
+     - 861 to 921
+     - 5.7
+     - 4.6 to 4.9
+
+**The RC netlist of the block cannot be simulated in CI.** Its operating point took 16.5 minutes, and a cycle about 15 minutes, so the 10-cycle run would have taken about 2.7 hours. We stopped it after 62 ns, 67 minutes into the transient run. The cycle figures come from the transient's progress, read every 20 s: 41 ns to 61 ns took 861 s and 22.8 ns to 42.8 ns took 921 s. The C netlist ran all 10 cycles with every sampled decision right (``d1`` and ``d31`` high after a step to 1.27 V, ``d16`` low after a step to 0.81 V). Other single-thread ngspice jobs ran on the machine during both runs.
+
+The C netlist costs about what the plan measured, so the estimate above still holds for it. The RC netlist is about 150 times slower a cycle, and a trip run of 160 cycles would take about 40 hours a corner. Nine tenths of its wiring resistors sit on ``vss``, where they matter least to the figures, so the ``vss`` network of the layout is where we would look first. Until that is settled, the trip, speed and power benches cannot run on the block as the specification requires.
+
 How the figures were made
 -------------------------
 
@@ -217,5 +263,18 @@ How the figures were made
    * - Speed bench cost
      - ``signoff sim CONFIG speed_comparator --corner tt,ss_hot_low,ff_cold_high --samples 0 -j 3``
      - extracted, no mismatch
+
+.. list-table:: Runs of the block
+   :header-rows: 1
+
+   * - Figure
+     - Command
+     - Netlist and corner
+   * - RC netlist
+     - ``benches/timing/flash5_tran.sh RUN``, where ``RUN`` is a copy of ``build/signoff/flash5_sky130`` after ``signoff run signoff/flash5_sky130.toml`` at commit 8786721
+     - ``netlists/flash5.spice`` of that run, tt, no mismatch
+   * - C netlist
+     - ``signoff extract`` of ``flash5`` in a private configuration without the ``[[cell]]`` entry, then the script on a folder holding that netlist and the same tt deck
+     - ``build/extracted/flash5.spice``, tt, no mismatch
 
 ``CONFIG`` is a configuration that lists the ``offset`` and ``speed_comparator`` benches. ``signoff/dev_timing.toml`` was a private copy of ``signoff/flash5_sg13g2.toml``, taken before that file listed any bench, with a single bench ``hold`` that holds the comparator 5 mV above 0.75 V behind the bias diode above. It has since been removed. The timing script finds the kit from the model paths in the run's deck and takes the bias diode and ``ibias`` from the same deck, so they follow the tail when the sizes change. It writes its decks and logs to a new scratch folder (``/tmp/eucrest_timing.*`` unless one is given), prints the device counts with their dummies and the figures above, and exits non-zero if any ngspice run fails. It takes about 2 minutes on 8 cores for sky130A and 6.5 minutes for ihp-sg13g2.

@@ -237,7 +237,7 @@ The extraction keeps every strip as its own instance. Each ladder segment comes 
 
 **The RC netlist of the block cannot be simulated in CI.** Its operating point took 16.5 minutes, and a cycle about 15 minutes, so the 10-cycle run would have taken about 2.7 hours. We stopped it after 62 ns, 67 minutes into the transient run. The cycle figures come from the transient's progress, read every 20 s: 41 ns to 61 ns took 861 s and 22.8 ns to 42.8 ns took 921 s. The C netlist ran all 10 cycles with every sampled decision right (``d1`` and ``d31`` high after a step to 1.27 V, ``d16`` low after a step to 0.81 V). Other single-thread ngspice jobs ran on the machine during both runs.
 
-The C netlist costs about what the plan measured, so the estimate above still holds for it. The RC netlist is about 150 times slower a cycle, and a trip run of 160 cycles would take about 40 hours a corner. Nine tenths of its wiring resistors sit on ``vss``, where they matter least to the figures, so the ``vss`` network of the layout is where we would look first. The first-metal joints between the comparators' rails are not the cause: a build without them (not committed) extracted to 119059 wiring resistors, 107279 of them on ``vss``. The parts extracted alone with ``rc`` in a private configuration have 1026 on ``vss`` a comparator, 9783 in the ladder, 235 in the mirror and 258 in the clock buffer, about 42000 in all, so the block has more than twice the sum of its parts, for a reason we have not found. Until that is settled, the trip, speed and power benches cannot run on the block as the specification requires.
+The C netlist costs about what the plan measured, so the estimate above still holds for it. The RC netlist is about 150 times slower a cycle, and a trip run of 160 cycles would take about 40 hours a corner. Nine tenths of its wiring resistors sit on ``vss``, where they matter least to the figures, so the ``vss`` network of the layout is where we would look first. The first-metal joints between the comparators' rails are not the cause: a build without them (not committed) extracted to 119059 wiring resistors, 107279 of them on ``vss``. The parts extracted alone with ``rc`` in a private configuration have 1026 on ``vss`` a comparator, 9783 in the ladder, 235 in the mirror and 258 in the clock buffer, about 42000 in all, so the block has more than twice the sum of its parts, for a reason we have not found. In the comparator's own ``rc`` netlist (a private configuration at commit 2663558), 705 of the 1026 ``vss`` resistors are above 10 kOhm and 55 above 1 GOhm, and most of them end on transistor body terminals. They look like the substrate under the devices rather than wiring, and they carry no current that matters to these benches, but we have not confirmed that reading in Magic's extraction. Until that is settled, the trip, speed and power benches cannot run on the block as the specification requires.
 
 How the figures were made
 -------------------------

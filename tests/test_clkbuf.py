@@ -1,7 +1,6 @@
 """Clock buffer: drawing on both kits, parameter errors, and the bench's edges against a hand calculation."""
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,10 +8,10 @@ import pytest
 from eucrest import kit as kits
 from eucrest import library
 from eucrest.cells import clkbuf
+from spice_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 DEVICE = re.compile(r"^XM([NP])(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) (?:nf|ng)=(\d+)$")
 
 
@@ -172,21 +171,7 @@ def test_edge_time_needs_the_sweep_to_reach_90_percent(top, spans):
 def run_ngspice(folder, text):
     # the kit's own ngspice start-up: nf devices in the same compatibility mode as sign-off
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            timeout=600, stdin=subprocess.DEVNULL)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert "Fatal" not in result.stdout + result.stderr, result.stdout[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
+    return run_deck(folder, text)
 
 
 def last_stage(folder, netlist, clk, vdd):

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,6 +9,7 @@ import pytest
 from eucrest import kit as kits
 from eucrest import library
 from eucrest.benches import levels
+from spice_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -30,24 +30,6 @@ KITS = {
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 300.15
-FIGURE = re.compile(r"^([@A-Za-z_][\w@.\[\]]*)\s*=\s*(\S+)\s*$")
-
-
-def run_deck(folder, text):
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
 
 
 def hand_noise_uv(gm, drain_current, load, bandwidth):

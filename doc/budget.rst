@@ -239,6 +239,31 @@ The extraction keeps every strip as its own instance. Each ladder segment comes 
 
 The C netlist costs about what the plan measured, so the estimate above still holds for it. The RC netlist is about 150 times slower a cycle, and a trip run of 160 cycles would take about 40 hours a corner. Nine tenths of its wiring resistors sit on ``vss``, where they matter least to the figures, so the ``vss`` network of the layout is where we would look first. The first-metal joints between the comparators' rails are not the cause: a build without them (not committed) extracted to 119059 wiring resistors, 107279 of them on ``vss``. The parts extracted alone with ``rc`` in a private configuration have 1026 on ``vss`` a comparator, 9783 in the ladder, 235 in the mirror and 258 in the clock buffer, about 42000 in all, so the block has more than twice the sum of its parts, for a reason we have not found. In the comparator's own ``rc`` netlist (a private configuration at commit 2663558), 705 of the 1026 ``vss`` resistors are above 10 kOhm and 55 above 1 GOhm, and most of them end on transistor body terminals. They look like the substrate under the devices rather than wiring, and they carry no current that matters to these benches, but we have not confirmed that reading in Magic's extraction. Until that is settled, the trip, speed and power benches cannot run on the block as the specification requires.
 
+The RC netlist with KLU
+-----------------------
+
+The figures above use ngspice's default solver, Sparse 1.3. With ``.option klu`` the same kind of netlist runs about twenty times faster, and the trip bench asks for it. In the extraction of commit 5571d18 (the ``cells.spice`` of a trip run), 123,541 resistors join the 3996 pieces of ``vss``, 44,697 resistors are above 10 MOhm and the largest is 1.0e15 Ohm, so the matrix holds one dense mesh on the ground net.
+
+.. list-table:: Cost of the RC-extracted block at tt, one ngspice thread
+   :header-rows: 1
+
+   * - Run
+     - Figure
+   * - Operating point, Sparse 1.3
+     - not finished after 19 minutes, stopped by hand
+   * - Operating point, KLU
+     - 43 s, 391 iterations, 33.7 s of it in LU factoring
+   * - Transient of 3 cycles, KLU, ``.tran 50p 61n 0 500p``
+     - 253 accepted and 9 rejected time points, 123 s (41 s a cycle), 100 s of it in LU factoring
+   * - The trip run at tt (``benches/trip.sp``, KLU)
+     - 159 cycles in 122 minutes with the extraction and operating point, about 44 s a cycle
+
+Each Newton iteration factors the whole matrix again, which takes about 86 ms with KLU, and a cycle needs about 390 of them. The first three rows used the extraction of commit d12c4b8, before the clock buffer joined the block, and the last the extraction of commit 5571d18. The load average of the machine was 3.5 to 7 during all of them, since other work ran beside.
+
+A full trip run of 159 cycles thus takes about two hours a corner. The three binding corners and the two fault runs come to about 10 core-hours, against 6 core-hours for the whole of CI (45 minutes on 8 cores), and every single run is longer than those 45 minutes. Fewer bisection rounds do not close the gap. The staircase alone is 34 cycles, or about 30 minutes a run with the operating point, and leaves brackets 1 LSB wide. Two rounds (97 cycles, brackets of 1/4 LSB) took 68 minutes at ss_hot_low.
+
+We therefore keep the trip bench out of ``signoff/flash5_sky130.toml``. Its rows stay in ``signoff/pending`` with the figures of the runs made outside CI (see the results document), and the two block faults stay listed as not built, with their patches in ``tests/faults/``. The mesh on ``vss`` sets the cost, and we have found no change to the bench that keeps the search and fits the budget.
+
 How the figures were made
 -------------------------
 
@@ -263,6 +288,12 @@ How the figures were made
    * - Speed bench cost
      - ``signoff sim CONFIG speed_comparator --corner tt,ss_hot_low,ff_cold_high --samples 0 -j 3``
      - extracted, no mismatch
+   * - Block operating point and 3 cycles, Sparse 1.3 and KLU
+     - ``ngspice -b`` on scratch decks of the header of a sign-off run, ``build/extracted/flash5.spice`` from ``signoff extract signoff/dev_trip.toml flash5``, and either the trip bench with 12 cycles or a fixed three-level input with ``rusage all`` after the operating point and the transient
+     - RC-extracted ``flash5`` of commit d12c4b8, tt
+   * - Trip runs at tt and ss_hot_low
+     - ``signoff sim signoff/dev_trip.toml trip --corner tt`` (and ``ss_hot_low`` with two rounds), as the results document gives them
+     - RC-extracted ``flash5`` of commit 5571d18
 
 .. list-table:: Runs of the block
    :header-rows: 1
@@ -277,4 +308,4 @@ How the figures were made
      - ``signoff extract`` of ``flash5`` in a private configuration without the ``[[cell]]`` entry, then the script on a folder holding that netlist and the same tt deck
      - ``build/extracted/flash5.spice``, tt, no mismatch
 
-``CONFIG`` is a configuration that lists the ``offset`` and ``speed_comparator`` benches. ``signoff/dev_timing.toml`` was a private copy of ``signoff/flash5_sg13g2.toml``, taken before that file listed any bench, with a single bench ``hold`` that holds the comparator 5 mV above 0.75 V behind the bias diode above. It has since been removed. The timing script finds the kit from the model paths in the run's deck and takes the bias diode and ``ibias`` from the same deck, so they follow the tail when the sizes change. It writes its decks and logs to a new scratch folder (``/tmp/eucrest_timing.*`` unless one is given), prints the device counts with their dummies and the figures above, and exits non-zero if any ngspice run fails. It takes about 2 minutes on 8 cores for sky130A and 6.5 minutes for ihp-sg13g2.
+``CONFIG`` is a configuration that lists the ``offset`` and ``speed_comparator`` benches. ``signoff/dev_trip.toml`` was a private configuration that included the locked sky130A limits, listed ``flash5`` alone with ``parasitics = "rc"`` and the ``trip`` bench, and has since been removed. ``signoff/dev_timing.toml`` was a private copy of ``signoff/flash5_sg13g2.toml``, taken before that file listed any bench, with a single bench ``hold`` that holds the comparator 5 mV above 0.75 V behind the bias diode above. It has since been removed. The timing script finds the kit from the model paths in the run's deck and takes the bias diode and ``ibias`` from the same deck, so they follow the tail when the sizes change. It writes its decks and logs to a new scratch folder (``/tmp/eucrest_timing.*`` unless one is given), prints the device counts with their dummies and the figures above, and exits non-zero if any ngspice run fails. It takes about 2 minutes on 8 cores for sky130A and 6.5 minutes for ihp-sg13g2.

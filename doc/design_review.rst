@@ -111,7 +111,7 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
      - high
      - A segment of n parallel strips with one strip at half width rises only by n/(n - 0.5), so its code moves by at most 1/(2n - 1) LSB (0.04 LSB at n = 12), and a half-width ladder fault would pass ``dnl_tt``.
      - The ladder's unit is the whole segment, and the fault patch halves the body of every strip of segment 16 in the layout only. The extracted unit must be at least 1.86 times its neighbours.
-     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, waits for the trip bench (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
+     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, has no entry yet, because the trip bench runs outside CI only, and no trip run with the patch has been made (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
    * - R15
      - high
      - Without mismatch the trip bench's INL is a few hundredths of an LSB, so an estimator that returns a straight line meets ``bist_l2`` and ``bist_alpha`` although it misses at the mismatch samples' INL of about 0.33 LSB.
@@ -126,9 +126,9 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
      - medium
      - A DNL read at the bracket midpoints hides up to a bracket: with 1/16 LSB brackets a DNL of 0.80 reads 0.74, and 128 cycles give only 1/8 LSB brackets.
      - The trip figures are bounds over the bracket edges, a code is missing when its smallest possible width is zero or less, and the search is budgeted at about 160 cycles.
-     - Not built yet. The trip bench and its post script, with a test case 1/64 LSB past each limit at the worst point of its bracket, are the next piece of work. Pending row ``review:trip_bracket_bounds``.
+     - ``eucrest.benches.trip`` takes DNL and INL at the worst corner of the brackets and counts missing codes from the brackets first, and ``tests/test_trip.py`` places a case 1/64 LSB past and one 1/64 LSB inside each limit at the worst point of its bracket. The search of ``benches/trip.sp`` takes 159 cycles to 1/16 LSB. One run takes about two hours on the RC-extracted block, so the bench runs outside CI, and the results document gives its figures. Pending row ``review:trip_bracket_bounds``.
    * - R18
      - medium
      - At the offset budget most mismatch samples exceed 0.25 LSB of INL, yet ``inl_quarter`` reads as met from the mismatch-free trip bench.
      - The datasheet labels the trip-bench INL as mismatch-free, and the stretch row ``inl_quarter_mismatch`` holds 0.25 LSB in every mismatch sample.
-     - The stretch row is in the locked limits and prints as not measured until the mismatch bench exists. The datasheet is not written yet. Pending row ``review:inl_without_mismatch``.
+     - The stretch row is in the locked limits and prints as not measured until the mismatch bench exists. The results document labels the trip bench's INL as mismatch-free. The datasheet is not written yet. Pending row ``review:inl_without_mismatch``.

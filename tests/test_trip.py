@@ -194,6 +194,30 @@ def test_end_to_end_log(tmp_path, capsys):
     assert values["bist_alpha_lsb"] == pytest.approx(check.read_settings(ROOT / "specs/flash5.yaml")["shift_lsb"], abs=0.25)
 
 
+@pytest.mark.parametrize("wide", [4, 24])
+def test_widest_bracket_in_either_order(tmp_path, capsys, wide):
+    # comparator 5 and comparator 25 tested 1/16 LSB either side, the other one 1/32
+    points = ideal()
+    levels = staircase()
+    for index, point in enumerate(points):
+        half = GRID // 16 if index == wide else GRID // 32
+        levels += [int(point * GRID) - half, int(point * GRID) + half]
+    status, values = post(tmp_path, log(points, levels), capsys)
+    assert status == 0
+    assert values["widest_bracket_lsb"] == pytest.approx(1 / 8)
+
+
+def test_brackets_do_not_depend_on_the_order_of_the_records(tmp_path, capsys):
+    points = ideal()
+    points[12] += 0.3
+    levels = search(points)
+    forward = post(tmp_path, log(points, levels), capsys)
+    backward = post(tmp_path, log(points, levels[::-1]), capsys)
+    assert forward[0] == backward[0] == 0
+    assert forward[1] == backward[1]
+    assert forward[1]["widest_bracket_lsb"] == pytest.approx(1 / 16, abs=1 / GRID)
+
+
 @pytest.mark.parametrize("state", [0.0, SUPPLY])
 def test_no_comparator_changes_state(tmp_path, capsys, state):
     text = log(ideal(), staircase(), outputs=lambda cycle, level: [state] * 31)
@@ -294,5 +318,37 @@ def test_trip_inl_against_the_ramp_histogram():
     result = loop.measure(levels, settings["shift_lsb"] * lsb, np.random.default_rng(trip.SEED),
                           settings["margin_lsb"] * lsb, bits=settings["stimulus_bits"],
                           noise=trip.NOISE_V, per_code=256)
+    error, _ = histogram.largest_error(result.ramp_inl, histogram.endpoint_inl(levels))
+    assert error <= 1 / 32
+
+
+# records of the tt run of the results document: trip.txt as the deck wrote it and the lines of
+# run.log that start with trip_
+RUN = ROOT / "tests/fixtures/trip_tt"
+TT_FIGURES = {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.15593, "bist_l2_error_lsb": 0.080172,
+              "bist_alpha_error_lsb": 0.077731, "bist_alpha_lsb": 6.0038, "widest_bracket_lsb": 0.0625}
+
+
+def test_the_tt_run_gives_the_figures_of_the_results(capsys):
+    status = trip.main([str(RUN), str(ROOT / "specs/flash5.yaml")])
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    assert status == 0
+    for name, wanted in TT_FIGURES.items():
+        assert values[name] == pytest.approx(wanted, abs=5e-4), name
+
+
+def test_trip_inl_of_the_tt_run_against_the_ramp_histogram():
+    # the same comparison on the bracket midpoints of the tt run
+    run = trip.read_run((RUN / "run.log").read_text(), (RUN / "trip.txt").read_text())
+    low, high, _ = trip.brackets(run)
+    levels = (low + high) / 2
+    settings = check.read_settings(ROOT / "specs/flash5.yaml")
+    result = loop.measure(levels, settings["shift_lsb"], np.random.default_rng(trip.SEED),
+                          settings["margin_lsb"], bits=settings["stimulus_bits"],
+                          noise=trip.NOISE_V / run.lsb_v, per_code=256)
     error, _ = histogram.largest_error(result.ramp_inl, histogram.endpoint_inl(levels))
     assert error <= 1 / 32

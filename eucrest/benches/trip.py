@@ -55,22 +55,22 @@ def read_run(log, records):
     """The run from the figures the deck printed in run.log and its cycle records in trip.txt;
     TripError for anything missing, short or garbled."""
     header = {}
-    for number_, line in enumerate(log.splitlines(), 1):
+    for line_number, line in enumerate(log.splitlines(), 1):
         figure = FIGURE.match(line)
         if figure and figure.group(1) in HEADER:
-            header[figure.group(1)] = number(figure.group(2), f"run.log:{number_}: {figure.group(1)}")
+            header[figure.group(1)] = number(figure.group(2), f"run.log:{line_number}: {figure.group(1)}")
     rows = []
-    for number_, line in enumerate(records.splitlines(), 1):
+    for line_number, line in enumerate(records.splitlines(), 1):
         record = RECORD.match(line)
         if not record:
-            if number_ == 1 and line.lstrip('"').startswith("trip records"):
+            if line_number == 1 and line.lstrip('"').startswith("trip records"):
                 continue
-            raise TripError(f"trip.txt:{number_}: {line[:40]!r} is not a cycle record")
+            raise TripError(f"trip.txt:{line_number}: {line[:40]!r} is not a cycle record")
         fields = record.group(1).split()
         if len(fields) != 3 + COMPARATORS:
-            raise TripError(f"trip.txt:{number_}: a cycle record has {len(fields)} fields, "
+            raise TripError(f"trip.txt:{line_number}: a cycle record has {len(fields)} fields, "
                             f"not {3 + COMPARATORS}")
-        rows.append([number(field, f"trip.txt:{number_}") for field in fields])
+        rows.append([number(field, f"trip.txt:{line_number}") for field in fields])
 
     missing = [name for name in HEADER if name not in header]
     if missing:
@@ -108,17 +108,17 @@ def brackets(run):
     reasons = {}
     for index in range(COMPARATORS):
         share = run.outputs[:, index] / run.supply_v
-        number_ = index + 1
+        comparator = index + 1
         if np.any((share > UNDECIDED[0]) & (share < UNDECIDED[1])):
-            reasons[number_] = "an output did not decide"
+            reasons[comparator] = "an output did not decide"
             continue
         ones = levels[share >= UNDECIDED[1]]
         zeros = levels[share <= UNDECIDED[0]]
         if ones.size == 0 or zeros.size == 0:
-            reasons[number_] = "never changes state"
+            reasons[comparator] = "never changes state"
             continue
         if zeros.max() > ones.min():
-            reasons[number_] = "changes state more than once"
+            reasons[comparator] = "changes state more than once"
             continue
         low[index], high[index] = zeros.max(), ones.min()
     return low, high, reasons

@@ -262,7 +262,7 @@ Each Newton iteration factors the whole matrix again, which takes about 86 ms wi
 
 A full trip run of 159 cycles thus takes about two hours a corner. The three binding corners and the two fault runs come to about 10 core-hours, against 6 core-hours for the whole of CI (45 minutes on 8 cores), and every single run is longer than those 45 minutes. Fewer bisection rounds do not close the gap. The staircase alone is 34 cycles, or about 30 minutes a run with the operating point, and leaves brackets 1 LSB wide. Two rounds (97 cycles, brackets of 1/4 LSB) took 68 minutes at ss_hot_low.
 
-We therefore keep the trip bench out of ``signoff/flash5_sky130.toml``. Its rows stay in ``signoff/pending`` with the figures of the runs made outside CI (see the results document), and the two block faults stay listed as not built, with their patches in ``tests/faults/``. The mesh on ``vss`` sets the cost, and we have found no change to the bench that keeps the search and fits the budget.
+We therefore keep the trip bench out of ``signoff/flash5_sky130.toml``. Its rows stay in ``signoff/pending`` with the figures of the runs made outside CI (see *Static results of flash5*), and the two block faults stay listed as not built, with their patches in ``tests/faults/``. The mesh on ``vss`` sets the cost, and we have found no change to the bench that keeps the search and fits the budget.
 
 How the figures were made
 -------------------------
@@ -292,7 +292,7 @@ How the figures were made
      - ``ngspice -b`` on scratch decks of the header of a sign-off run, ``build/extracted/flash5.spice`` from ``signoff extract signoff/dev_trip.toml flash5``, and either the trip bench with 12 cycles or a fixed three-level input with ``rusage all`` after the operating point and the transient
      - RC-extracted ``flash5`` of commit d12c4b8, tt
    * - Trip runs at tt and ss_hot_low
-     - ``signoff sim signoff/dev_trip.toml trip --corner tt`` (and ``ss_hot_low`` with two rounds), as the results document gives them
+     - ``signoff sim signoff/dev_trip.toml trip --corner tt`` (and ``ss_hot_low`` with two rounds), as *Static results of flash5* gives them
      - RC-extracted ``flash5`` of commit 5571d18
 
 .. list-table:: Runs of the block

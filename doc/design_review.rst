@@ -126,9 +126,9 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
      - medium
      - A DNL read at the bracket midpoints hides up to a bracket: with 1/16 LSB brackets a DNL of 0.80 reads 0.74, and 128 cycles give only 1/8 LSB brackets.
      - The trip figures are bounds over the bracket edges, a code is missing when its smallest possible width is zero or less, and the search is budgeted at about 160 cycles.
-     - ``eucrest.benches.trip`` takes DNL and INL at the worst corner of the brackets and counts missing codes from the brackets first, and ``tests/test_trip.py`` places a case 1/64 LSB past and one 1/64 LSB inside each limit at the worst point of its bracket. The search of ``benches/trip.sp`` takes 159 cycles to 1/16 LSB. One run takes about two hours on the RC-extracted block, so the bench runs outside CI, and the results document gives its figures. Pending row ``review:trip_bracket_bounds``.
+     - ``eucrest.benches.trip`` takes DNL and INL at the worst corner of the brackets and counts missing codes from the brackets first, and ``tests/test_trip.py`` places a case 1/64 LSB past and one 1/64 LSB inside each limit at the worst point of its bracket. The search of ``benches/trip.sp`` takes 159 cycles to 1/16 LSB. One run takes about two hours on the RC-extracted block, so the bench runs outside CI, and *Static results of flash5* gives its figures. Pending row ``review:trip_bracket_bounds``.
    * - R18
      - medium
      - At the offset budget most mismatch samples exceed 0.25 LSB of INL, yet ``inl_quarter`` reads as met from the mismatch-free trip bench.
      - The datasheet labels the trip-bench INL as mismatch-free, and the stretch row ``inl_quarter_mismatch`` holds 0.25 LSB in every mismatch sample.
-     - The stretch row is in the locked limits and prints as not measured until the mismatch bench exists. The results document labels the trip bench's INL as mismatch-free. The datasheet is not written yet. Pending row ``review:inl_without_mismatch``.
+     - The stretch row is in the locked limits and prints as not measured until the mismatch bench exists. *Static results of flash5* labels the trip bench's INL as mismatch-free. The datasheet is not written yet. Pending row ``review:inl_without_mismatch``.

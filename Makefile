@@ -66,15 +66,17 @@ check-estimator:
 check-paper:
 	@OPENBLAS_NUM_THREADS=1 $(PYTHON) -m eucrest.bist.paper --limits signoff/flash5_sky130.limits.toml
 
-# every stage runs even after a failure, so one run shows all that is broken
+# every stage runs even after a failure, so one run shows all that is broken; each prints its time
 check:
 	@failed=""; \
-	$(MAKE) --no-print-directory test || failed="$$failed test"; \
-	$(MAKE) --no-print-directory check-estimator || failed="$$failed check-estimator"; \
-	$(MAKE) --no-print-directory check-paper || failed="$$failed check-paper"; \
-	if $(MAKE) --no-print-directory build; then \
-		$(MAKE) --no-print-directory structure || failed="$$failed structure"; \
-		$(MAKE) --no-print-directory signoff-only || failed="$$failed signoff"; \
+	stage() { start=$$(date +%s); $(MAKE) --no-print-directory $$1; status=$$?; \
+		echo "== make $$1 took $$(( $$(date +%s) - start )) s, exit $$status"; return $$status; }; \
+	stage test || failed="$$failed test"; \
+	stage check-estimator || failed="$$failed check-estimator"; \
+	stage check-paper || failed="$$failed check-paper"; \
+	if stage build; then \
+		stage structure || failed="$$failed structure"; \
+		stage signoff-only || failed="$$failed signoff"; \
 	else \
 		failed="$$failed build"; \
 		echo "make check: structure check and sign-off not run because the build failed" >&2; \

@@ -33,7 +33,7 @@ A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS
 | `make signoff` | the build, then `signoff run` on both configurations, side by side |
 | `make check-estimator` | both estimator solutions on the saved 5-bit case `tests/cases/flash5_transitions.txt`, against the known shift and the ramp INL |
 | `make check-paper` | the behavioural 10-bit study against the `paper_l2` and `paper_alpha` rows, which signoff cannot run (see `signoff/pending`) |
-| `make check` | test, the estimator and paper checks, build, structure check and sign-off, then prints `signoff/pending`; fails if any stage fails |
+| `make check` | test, the estimator and paper checks, build, structure check and sign-off, each with its time, then prints `signoff/pending`; fails if any stage fails |
 | `make clean` | removes `build/` |
 
 ## Command line

@@ -250,7 +250,7 @@ The figures above use ngspice's default solver, Sparse 1.3. With ``.option klu``
    * - Run
      - Figure
    * - Operating point, Sparse 1.3
-     - not finished after 19 minutes, stopped by hand
+     - not finished after 19 minutes, when the run was stopped
    * - Operating point, KLU
      - 43 s, 391 iterations, 33.7 s of it in LU factoring
    * - Transient of 3 cycles, KLU, ``.tran 50p 61n 0 500p``

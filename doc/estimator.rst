@@ -151,7 +151,7 @@ Equations 6 to 8 are garbled in our copy of the paper, so the estimator is built
 * Equation 6 prints both counts of gamma as C(i) without primes, so it reads as one count taken twice. In the paper's bin numbering its bin i is our code i-1, and we take one count from each record, both from that code. Its running sums agree with ours.
 * Equation 7 prints Psi(i) = N - i - sum over j = i ... N-1 of alpha / (1 - gamma(j+1)). With N read as the index of the top transition, M-1, this is our recursion run downwards from Psi(M-1) = 0, and it gives the same values when alpha comes from the full sum. The paper writes N both for the resolution and for this index.
 * Equation 8 prints alpha = (sum of C'(i+1) over i = 1 ... N-1) / (sum of 1/(1 - gamma(i)) over i = 1 ... N-1) times N / (sum of C'(i) over i = 1 ... N). The two count sums are nearly equal and nearly cancel, which leaves about N over the sum, but the index ranges do not match the codes for which gamma is defined. We use the exact telescoped sum, M-2 over the sum of 1/(1 - gamma(i)) for i = 2 ... M-1.
-* The paper's matrix solution is described in its reference [3] ("A Histogram Based AM-BIST Algorithm for ADC Characterization using Imprecise Stimulus"), which we have not read. Ours is the overdetermined system above, not a reconstruction of it.
+* The paper's matrix solution is described in the work it cites for it, "A Histogram Based AM-BIST Algorithm for ADC Characterization using Imprecise Stimulus", which we have not read. Ours is the overdetermined system above, not a reconstruction of it.
 
 Behavioural loop
 ----------------
@@ -194,7 +194,7 @@ A linear ramp over the same span, with the same sample count and noise, gives th
 The paper study
 ---------------
 
-The bench ``paper`` reproduces the simulation that the paper quotes from its reference [3]. The converter is a 10-bit flash of about 6-bit accuracy: a bow made of the first three half-sines along the ladder with random weights, scaled to a peak of 8 LSB (1/2 LSB at 6 bits), plus a comparator offset of 0.15 LSB rms. The stimulus is an RC curve of 5-bit linearity, the shift is 10 LSB, the margin 4 LSB and there are 32 samples a code. There is no noise, as in the paper's simulations. The seed (52417) was fixed in the commit that added the study, before its first run, and has not been changed.
+The bench ``paper`` reproduces the simulation that the paper quotes from "A Histogram Based AM-BIST Algorithm for ADC Characterization using Imprecise Stimulus". The converter is a 10-bit flash of about 6-bit accuracy: a bow made of the first three half-sines along the ladder with random weights, scaled to a peak of 8 LSB (1/2 LSB at 6 bits), plus a comparator offset of 0.15 LSB rms. The stimulus is an RC curve of 5-bit linearity, the shift is 10 LSB, the margin 4 LSB and there are 32 samples a code. There is no noise, as in the paper's simulations. The seed (52417) was fixed in the commit that added the study, before its first run, and has not been changed.
 
 ``l2_error_lsb`` and ``alpha_error_lsb`` are the largest difference between each solution's INL and the INL of the true transitions, over all 1023 transitions. We compare with the true transitions rather than the ramp here because the paper's simulated figures are of that kind, and because the ramp's own error at 32 samples a code (0.030 LSB) is most of the 0.05 LSB row. The bench prints the errors against the ramp as well.
 

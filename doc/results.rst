@@ -97,7 +97,7 @@ Faults
 
 ``tests/faults/comparator_input_short.patch`` joins comparator 16's tap line to the ``vin`` strap with a via4 and a fifth-metal strip, in the layout of ``flash5`` only. The extraction then has tap 16 of the ladder on ``vin``, so comparator 16 sees no input difference, and the taps below and above it follow ``vin`` too. In a run at tt with the patch applied, comparator 16 decided high at all 34 staircase levels, comparators 1 to 13 changed state between half an LSB below ``refn`` and half an LSB above it, and comparators 18 to 31 within 1.5 LSB of ``refp``. After 39 cycles, when the run was stopped to free the machine, the post script counted 29 missing codes against the limit of 0, so ``missing_codes_tt`` fails. The rest of the search could only narrow brackets, and comparator 16 has no transition whatever it does.
 
-The fault ``ladder_half_width_dnl`` uses the patch of ``ladder_half_width_lvs``, which halves every strip of segment 16. *Comparator design*, section "Ladder fault", works segment 16 out at 2.004 times its neighbours and the code across it at a DNL of 0.94 LSB, against 0.75 LSB for ``dnl_tt``. A trip run with that patch has not been made.
+The fault ``ladder_half_width_dnl`` uses the patch of ``ladder_half_width_lvs``, which halves every strip of segment 16. *Comparator design*, section "Ladder fault", works segment 16 out at 2.004 times its neighbours and the code across it at a DNL of 0.94 LSB, against 0.75 LSB for ``dnl_tt``. No trip run with that patch has been made on the RC netlist. On the capacitance-only extraction (``signoff extract`` without the ``[[cell]]`` entry), the full search at tt gave a DNL bound of 0.9375 LSB and an INL bound of 0.528 LSB with the patch, against 0.129 LSB and 0.156 LSB without it, so the bench sees the fault. Without the patch that netlist gave the same brackets as the RC netlist, and each run took about 6 minutes against about two hours.
 
 Neither fault is a ``[[fault]]`` entry yet, because the trip bench is not in the CI configuration. Both stay in ``signoff/pending`` as not built.
 
@@ -132,7 +132,11 @@ Runs
      - stopped after 39 cycles
    * - Step size
      - ``signoff sim signoff/dev_trip.toml trip_step --corner tt``
-     - the same as tt, ``benches/trip_step.sp``
+     - the same as tt, ``benches/trip_step.sp`` as committed in 9cb8b6a
      - 19 min for both passes
+   * - Ladder fault, capacitance only
+     - ``signoff sim CONFIG trip --corner tt``, once with the patch applied in a scratch copy and once without
+     - ``flash5`` of commit 9cb8b6a, extracted without wire resistance
+     - 6 min each
 
-``signoff/dev_trip.toml`` was a private configuration that included the locked limits of ``flash5_sky130``, listed ``flash5`` alone with ``parasitics = "rc"``, and listed the ``trip`` bench with its post script and ``trip_step``. It has since been removed. The records of the tt run are kept in ``tests/fixtures/trip_tt``, and ``tests/test_trip.py`` checks that the post script gives the figures above from them.
+``signoff/dev_trip.toml`` was a private configuration that included the locked limits of ``flash5_sky130``, listed ``flash5`` alone with ``parasitics = "rc"``, and listed the ``trip`` bench with its post script and ``trip_step``. ``CONFIG`` was the same configuration without the ``[[cell]]`` entry. Both have since been removed. The records of the tt run are kept in ``tests/fixtures/trip_tt``, and ``tests/test_trip.py`` checks that the post script gives the figures above from them.

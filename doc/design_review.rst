@@ -111,7 +111,7 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
      - high
      - A segment of n parallel strips with one strip at half width rises only by n/(n - 0.5), so its code moves by at most 1/(2n - 1) LSB (0.04 LSB at n = 12), and a half-width ladder fault would pass ``dnl_tt``.
      - The ladder's unit is the whole segment, and the fault patch halves the body of every strip of segment 16 in the layout only. The extracted unit must be at least 1.86 times its neighbours.
-     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, has no entry yet, because the trip bench runs outside CI only, and no trip run with the patch has been made (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
+     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, has no entry yet, because the trip bench runs outside CI only. No trip run with the patch has been made on the RC extraction; on the capacitance-only extraction its DNL bound is 0.94 LSB, as *Static results of flash5* records (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
    * - R15
      - high
      - Without mismatch the trip bench's INL is a few hundredths of an LSB, so an estimator that returns a straight line meets ``bist_l2`` and ``bist_alpha`` although it misses at the mismatch samples' INL of about 0.33 LSB.

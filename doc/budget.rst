@@ -237,7 +237,7 @@ The extraction keeps every strip as its own instance. Each ladder segment comes 
 
 **The RC netlist of the block cannot be simulated in CI.** Its operating point took 16.5 minutes, and a cycle about 15 minutes, so the 10-cycle run would have taken about 2.7 hours. We stopped it after 62 ns, 67 minutes into the transient run. The cycle figures come from the transient's progress, read every 20 s: 41 ns to 61 ns took 861 s and 22.8 ns to 42.8 ns took 921 s. The C netlist ran all 10 cycles with every sampled decision right (``d1`` and ``d31`` high after a step to 1.27 V, ``d16`` low after a step to 0.81 V). Other single-thread ngspice jobs ran on the machine during both runs.
 
-The C netlist costs about what the plan measured, so the estimate above still holds for it. The RC netlist is about 150 times slower a cycle, and a trip run of 160 cycles would take about 40 hours a corner. Nine tenths of its wiring resistors sit on ``vss``, where they matter least to the figures, so the ``vss`` network of the layout is where we would look first. The first-metal joints between the comparators' rails are not the cause: a build without them (not committed) extracted to 119059 wiring resistors, 107279 of them on ``vss``. The parts extracted alone with ``rc`` in a private configuration have 1026 on ``vss`` a comparator, 9783 in the ladder, 235 in the mirror and 258 in the clock buffer, about 42000 in all, so the block has more than twice the sum of its parts, for a reason we have not found. In the comparator's own ``rc`` netlist (a private configuration at commit 2663558), 705 of the 1026 ``vss`` resistors are above 10 kOhm and 55 above 1 GOhm, and most of them end on transistor body terminals. They look like the substrate under the devices rather than wiring, and they carry no current that matters to these benches, but we have not confirmed that reading in Magic's extraction. Until that is settled, the trip, speed and power benches cannot run on the block as the specification requires.
+The C netlist costs about what the plan measured, so the estimate above still holds for it. The RC netlist is about 150 times slower a cycle, and a trip run of 160 cycles would take about 40 hours a corner. Nine tenths of its wiring resistors sit on ``vss``, where they matter least to the figures, so the ``vss`` network of the layout is where we would look first. The first-metal joints between the comparators' rails are not the cause: a build without them (not committed) extracted to 119059 wiring resistors, 107279 of them on ``vss``. The parts extracted alone with ``rc`` in a private configuration have 1026 on ``vss`` a comparator, 9783 in the ladder, 235 in the mirror and 258 in the clock buffer, about 42000 in all, so the block has more than twice the sum of its parts. In the comparator's own ``rc`` netlist (a private configuration at commit 2663558), 705 of the 1026 ``vss`` resistors are above 10 kOhm and 55 above 1 GOhm, and most of them end on transistor body terminals. Both come from the way the netlist is reduced, not from the substrate (section "What the cost of the RC netlist is made of").
 
 The RC netlist with KLU
 -----------------------
@@ -261,6 +261,63 @@ The figures above use ngspice's default solver, Sparse 1.3. With ``.option klu``
 Each Newton iteration factors the whole matrix again, which takes about 86 ms with KLU, and a cycle needs about 390 of them. The first three rows used the extraction of commit d12c4b8, before the clock buffer joined the block, and the last the extraction of commit 5571d18. The load average of the machine was 3.5 to 7 during all of them, since other work ran beside.
 
 A full trip run of 159 cycles thus takes about two hours a corner. The three binding corners and the two fault runs come to about 10 core-hours, against 6 core-hours for the whole of CI (45 minutes on 8 cores), and every single run is longer than those 45 minutes. Fewer bisection rounds do not close the gap. The staircase alone is 34 cycles, or about 30 minutes a run with the operating point, and leaves brackets 1 LSB wide. Two rounds (97 cycles, brackets of 1/4 LSB) took 68 minutes at ss_hot_low.
+
+What the cost of the RC netlist is made of
+------------------------------------------
+
+The netlist that the benches get is not Magic's resistance extraction as Magic writes it. In the clean-clone CI run at commit 8495dba, Magic's own netlist of ``flash5`` (``cells/flash5/rc/flat.spice`` of the run) joins 57,047 pieces of ``vss`` by 90,589 resistors as a sparse mesh: most pieces have three neighbours, and only 5 of the resistors are above 1 kOhm. The netlist in ``netlists/flash5.spice`` keeps the 2,092 device terminals on ``vss`` and 1,903 of the other pieces, and joins them by 123,541 resistors, 63,262 of them above 1 MOhm. The resistor names and the device terminals of the two files match, so the other 53,051 pieces were eliminated and their resistors folded into meshes between the pieces that stay. The values above 10 kOhm noted for the comparator are products of that elimination, not wiring or substrate.
+
+To see where the time goes, we ran the same 2-cycle transient on variants of that netlist, each with ``.option klu``, ``.tran 50p 40n 0 500p``, the tt header of the run, one thread, and ``vin`` stepping from 0.81 V to 1.27 V and back 1 ns after the edges. Every variant took 197 to 205 accepted time points and 855 to 899 Newton iterations, so the differences lie in the matrix. The load average was 2 to 5.
+
+.. list-table:: 2 cycles of the RC-extracted block at tt, from the CI run at commit 8495dba
+   :header-rows: 1
+
+   * - Netlist
+     - Equations
+     - Transient (s)
+     - LU factoring (s)
+   * - ``netlists/flash5.spice``, as the benches get it
+     - 16,637
+     - 84.3
+     - 66.0
+   * - Magic's own ``flat.spice``, its port nets driven by the same sources
+     - 96,809
+     - 51.7
+     - 28.5
+   * - ``netlists/flash5.spice`` with every piece of ``vss`` joined into one node
+     - 12,642
+     - 19.4
+     - 11.0
+   * - the same with ``vdd`` joined too
+     - 11,789
+     - 15.7
+     - 8.5
+   * - the C netlist (``signoff extract`` without the ``[[cell]]`` entry)
+     - 6,735
+     - 2.50
+     - 0.45
+
+Joining the ``vss`` pieces of one band of the block only, the transient took 55.9 s for the ladder (below 16 um), 73.6 s for the band from 16 to 40 um, 70.2 s for the preamps (40 to 81.5 um) and 46.6 s for the latches (above 81.5 um), so the cost is spread over the whole ground net and no single structure carries it.
+
+We tried two layout changes that thin the ground mesh, in scratch builds that are not committed, with the tap bars of every cell drawn as before but with fewer cuts. They ran while six trip runs shared the machine (load about 7), where the netlist as built took 93.7 s.
+
+.. list-table:: Layout attempts on the ground mesh, 2 cycles at tt, load about 7
+   :header-rows: 1
+
+   * - Attempt
+     - Wiring resistors on ``vss``
+     - Transient (s)
+   * - as built (commit 8495dba)
+     - 123,541
+     - 93.7
+   * - mcons of every tap bar at a 3 um pitch instead of 0.36 um
+     - 100,881
+     - 94.4
+   * - the same, and licons at a 1.5 um pitch instead of 0.34 um
+     - 37,129
+     - 71.4
+
+The second attempt saves a quarter of the time, at the price of a tap resistance about four times higher along every ring and rail, and we did not keep it. No thinning of the ground mesh can close the gap: with ``vss`` at no cost at all a cycle takes about 9.7 s, so a trip run of 159 cycles takes about 26 minutes alone. A CI run has two trip runs in series, one in the main run and one in the fault runs that follow it, which is about 52 minutes before any load, against 45. The C netlist, at about 1.25 s a cycle with KLU, would give a trip run of about 4 minutes; the RC netlist would have to come close to that.
 
 We therefore keep the trip bench out of ``signoff/flash5_sky130.toml``. Its rows stay in ``signoff/pending`` with the figures of the runs made outside CI (see *Static results of flash5*), and the two block faults stay listed as not built, with their patches in ``tests/faults/``. The mesh on ``vss`` sets the cost, and we have found no change to the bench that keeps the search and fits the budget.
 
@@ -294,6 +351,12 @@ How the figures were made
    * - Trip runs at tt and ss_hot_low
      - ``signoff sim signoff/dev_trip.toml trip --corner tt`` (and ``ss_hot_low`` with two rounds), as *Static results of flash5* gives them
      - RC-extracted ``flash5`` of commit 5571d18
+   * - 2-cycle variants of the RC netlist
+     - ``ngspice -b`` on scratch decks of the tt header of the run, one variant of the netlist, the sources above and ``rusage all`` after the transient; the joined variants rename every piece ``vss__*`` (and ``vdd__*``) of ``netlists/flash5.spice`` to ``vss`` (``vdd``) and drop the resistors that then join a node to itself; the bands use the piece coordinates of Magic's ``flat.res.ext``
+     - ``build/signoff/flash5_sky130`` of ``.ci/run`` on a clean clone at commit 8495dba, tt, no mismatch
+   * - Layout attempts on the ground mesh
+     - the cut pitch changed in ``_contacts_along`` of ``eucrest/stack.py`` in a scratch worktree, ``make build KIT=sky130A``, ``signoff extract`` of ``flash5`` with ``parasitics = "rc"`` in a private configuration, then the 2-cycle deck
+     - RC-extracted ``flash5`` of commit 8495dba with the change, tt
 
 .. list-table:: Runs of the block
    :header-rows: 1

@@ -6,8 +6,8 @@
 #   PATCH       optional file under tests/faults/, applied to the copy only
 # The copy is a clone of this project's HEAD, with ../shared beside it for the lock. Its
 # configuration lists flash5 alone with parasitics = "rc" and the trip bench with its post
-# script, as signoff/flash5_sky130.toml would if the bench were in CI. The figures are printed
-# by signoff sim and kept in NEW_FOLDER/sim.log; the records stay under the copy's
+# script, as signoff/flash5_sky130.toml would if the bench were in CI. signoff sim prints the
+# figures on one line, kept in NEW_FOLDER/sim.log and repeated here; the records stay under the copy's
 # build/signoff/trip_rc.sim.trip/spec/trip/CORNER/. One run takes about two hours on one core
 # (see CI time budget, section "The RC netlist with KLU").
 set -eu
@@ -58,5 +58,5 @@ status=0
 signoff sim signoff/trip_rc.toml trip --corner "$corner" > ../sim.log 2>&1 || status=$?
 date -u +%FT%TZ > ../end
 echo "signoff sim exit $status" >> ../sim.log
-grep -E '^ *(missing_codes|dnl_lsb|inl_lsb|bist_l2_error_lsb|bist_alpha_error_lsb|bist_alpha_lsb|trip_cycles) ' ../sim.log || true
+grep "^trip $corner:" ../sim.log || echo "no figures in $folder/sim.log" >&2
 exit "$status"

@@ -111,7 +111,7 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
      - high
      - A segment of n parallel strips with one strip at half width rises only by n/(n - 0.5), so its code moves by at most 1/(2n - 1) LSB (0.04 LSB at n = 12), and a half-width ladder fault would pass ``dnl_tt``.
      - The ladder's unit is the whole segment, and the fault patch halves the body of every strip of segment 16 in the layout only. The extracted unit must be at least 1.86 times its neighbours.
-     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, has no entry yet, because the trip bench runs outside CI only. No trip run with the patch has been made on the RC extraction; on the capacitance-only extraction its DNL bound is 0.94 LSB, as *Static results of flash5* records (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
+     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, has no entry yet, because the trip bench runs outside CI only. A full trip run at tt with the patch on the RC extraction of commit 8495dba, outside CI, gave a DNL bound of 0.9375 LSB, as *Static results of flash5* records (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
    * - R15
      - high
      - Without mismatch the trip bench's INL is a few hundredths of an LSB, so an estimator that returns a straight line meets ``bist_l2`` and ``bist_alpha`` although it misses at the mismatch samples' INL of about 0.33 LSB.
@@ -121,7 +121,7 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
      - high
      - With ``ibias`` fixed, the preamp gain falls with the load resistance, which is lowest at ss_passives_low, so mismatch held at ss_hot_low passes where ss_passives_low fails. Comparator 1's tail node is lowest at ss_cold_low.
      - The mismatch rows also hold at ss_passives_low and the offset budget is worked there. Comparator 1's tail must stay saturated at ss_cold_low, and the crossing study runs the trip and speed benches there.
-     - The budget at ss_passives_low and comparator 1's tail headroom at ss_cold_low (107 mV against a saturation voltage of 73 mV, schematic) are in the design document. The mismatch samples at ss_passives_low are row ``review:mismatch_every_corner``. The trip and speed runs at ss_cold_low wait for those benches. Pending row ``review:cold_low_block``.
+     - The budget at ss_passives_low and comparator 1's tail headroom at ss_cold_low (107 mV against a saturation voltage of 73 mV, schematic) are in the design document. The mismatch samples at ss_passives_low are row ``review:mismatch_every_corner``. The trip bench ran at ss_cold_low on the RC extraction of commit 8495dba, outside CI, with 0 missing codes and DNL and INL bounds of 0.247 LSB (*Static results of flash5*); the speed bench, not written yet, has not. Pending row ``review:cold_low_block``.
    * - R17
      - medium
      - A DNL read at the bracket midpoints hides up to a bracket: with 1/16 LSB brackets a DNL of 0.80 reads 0.74, and 128 cycles give only 1/8 LSB brackets.

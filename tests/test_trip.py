@@ -352,3 +352,59 @@ def test_trip_inl_of_the_tt_run_against_the_ramp_histogram():
                           noise=trip.NOISE_V / run.lsb_v, per_code=256)
     error, _ = histogram.largest_error(result.ramp_inl, histogram.endpoint_inl(levels))
     assert error <= 1 / 32
+
+
+# Records of the runs outside CI at commit 8495dba (benches/trip_rc.sh, RC extraction), one folder
+# a run: trip.txt as the deck wrote it and the lines of run.log that start with trip_. The
+# figures are those that signoff sim printed for each run and that the results document gives.
+RUNS = ROOT / "tests/fixtures/trip_8495dba"
+CLEAN = {
+    "tt": {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.15593, "bist_l2_error_lsb": 0.071243,
+           "bist_alpha_error_lsb": 0.063837, "bist_alpha_lsb": 5.9995},
+    "ss_hot_low": {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.158, "bist_l2_error_lsb": 0.077072,
+                   "bist_alpha_error_lsb": 0.077679, "bist_alpha_lsb": 6.0032},
+    "ff_cold_high": {"missing_codes": 0, "dnl_lsb": 0.12735, "inl_lsb": 0.125, "bist_l2_error_lsb": 0.081835,
+                     "bist_alpha_error_lsb": 0.077411, "bist_alpha_lsb": 6.0081},
+    "ss_cold_low": {"missing_codes": 0, "dnl_lsb": 0.2474, "inl_lsb": 0.2474, "bist_l2_error_lsb": 0.06322,
+                    "bist_alpha_error_lsb": 0.062308, "bist_alpha_lsb": 6.0028},
+}
+
+
+def printed(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+@pytest.mark.parametrize("corner", sorted(CLEAN))
+def test_the_runs_outside_ci_give_the_figures_of_the_results(corner, capsys):
+    status = trip.main([str(RUNS / corner), str(ROOT / "specs/flash5.yaml")])
+    values = printed(capsys)
+    assert status == 0
+    assert values["widest_bracket_lsb"] == 1 / 16
+    for name, wanted in CLEAN[corner].items():
+        assert values[name] == pytest.approx(wanted, abs=5e-4), name
+
+
+def test_the_ladder_fault_run_fails_the_dnl_row(capsys):
+    # every strip of segment 16 at half width: the code across it is about 0.94 LSB too wide
+    status = trip.main([str(RUNS / "ladder_half_width_dnl"), str(ROOT / "specs/flash5.yaml")])
+    values = printed(capsys)
+    assert status == 0
+    assert values["missing_codes"] == 0
+    assert values["dnl_lsb"] == pytest.approx(0.9375, abs=5e-4)
+    assert values["dnl_lsb"] > limit("dnl_tt")
+
+
+def test_the_input_short_run_fails_the_missing_codes_row(capsys):
+    # comparator 16's inputs joined: it never changes state, and no DNL or INL can be formed
+    status = trip.main([str(RUNS / "comparator_input_short"), str(ROOT / "specs/flash5.yaml")])
+    values = printed(capsys)
+    assert status == 0
+    assert values["missing_codes"] == 21
+    assert values["missing_codes"] > limit("missing_codes_tt")
+    assert values["transitions_found"] == 30
+    assert all(math.isnan(values[name]) for name in ("dnl_lsb", "inl_lsb"))

@@ -35,7 +35,7 @@ The behavioural loop is the one of *Code-density estimator*, with the settings o
 Static figures of flash5 on sky130A
 -----------------------------------
 
-Each column is one run of the bench with ``benches/trip_rc.sh`` on ``flash5`` of commit 8495dba, extracted with ``parasitics = "rc"`` as the specification asks, with the full search of four rounds. ss_cold_low is a crossing corner, run once for review finding R16.
+Each column is one run of the bench, in the configuration that ``benches/trip_rc.sh`` writes, on ``flash5`` of commit 8495dba, extracted with ``parasitics = "rc"`` as the specification asks, with the full search of four rounds. ss_cold_low is a crossing corner, run once for review finding R16.
 
 .. list-table:: Static figures of the RC-extracted block, without mismatch, commit 8495dba
    :header-rows: 1
@@ -145,14 +145,14 @@ For comparison only, the bench ran on ``flash5`` extracted without wire resistan
 
 Where a bracket differs, it is the next one up or down, 1/16 LSB away, in either direction, so at these four corners the two netlists agree to the resolution of the search.
 
-As a second computation of the INL, ``tests/test_trip.py`` runs a linear ramp of 256 samples a code, with the comparator noise, through the behavioural loop over the bracket midpoints of the tt run. Its INL agrees with the endpoint INL of the midpoints within 0.015 LSB. The same file works the DNL and INL of a few displaced transitions by hand.
+As a second computation of the INL, ``tests/test_trip.py`` runs a linear ramp of 256 samples a code, with the comparator noise, through the behavioural loop over the bracket midpoints of the earlier tt run. Its INL agrees with the endpoint INL of the midpoints within 0.015 LSB. The same file works the DNL and INL of a few displaced transitions by hand.
 
 Faults
 ------
 
-``tests/faults/comparator_input_short.patch`` joins comparator 16's tap line to the ``vin`` strap with a via4 and a fifth-metal strip, in the layout of ``flash5`` only. The extraction then has tap 16 of the ladder on ``vin``, so comparator 16 sees no input difference, and the taps below and above it follow ``vin`` too. In the full run at tt on the RC netlist with the patch applied (``benches/trip_rc.sh tt FOLDER comparator_input_short.patch`` at commit 8495dba), comparator 16 never changed state. Comparators 1 to 15 changed state within 1 LSB of ``refn`` and comparators 17 to 31 within 2.7 LSB below ``refp``, so the post script counted 21 missing codes against the limit of 0 and printed ``nan`` for DNL, INL and the estimator; ``missing_codes_tt`` fails. The search ended after 87 cycles, because the comparators without a transition need no bisection. An earlier run of the same kind, stopped after 39 cycles, had counted 29 missing codes, which the later rounds narrowed to 21.
+``tests/faults/comparator_input_short.patch`` joins comparator 16's tap line to the ``vin`` strap with a via4 and a fifth-metal strip, in the layout of ``flash5`` only. The extraction then has tap 16 of the ladder on ``vin``, so comparator 16 sees no input difference, and the taps below and above it follow ``vin`` too. In the full run at tt on the RC netlist with the patch applied (commit 8495dba, the run that ``benches/trip_rc.sh tt FOLDER comparator_input_short.patch`` repeats), comparator 16 never changed state. Comparators 1 to 15 changed state within 1 LSB of ``refn`` and comparators 17 to 31 within 2.7 LSB below ``refp``, so the post script counted 21 missing codes against the limit of 0 and printed ``nan`` for DNL, INL and the estimator; ``missing_codes_tt`` fails. The search ended after 87 cycles, because the comparators without a transition need no bisection. An earlier run of the same kind, stopped after 39 cycles, had counted 29 missing codes, which the later rounds narrowed to 21.
 
-The fault ``ladder_half_width_dnl`` uses the patch of ``ladder_half_width_lvs``, which halves every strip of segment 16. *Comparator design*, section "Ladder fault", works segment 16 out at 2.004 times its neighbours and the code across it at a DNL of 0.94 LSB, against 0.75 LSB for ``dnl_tt``. The full run at tt on the RC netlist with the patch (``benches/trip_rc.sh tt FOLDER ladder_half_width_lvs.patch`` at commit 8495dba) gave 0 missing codes, a DNL bound of 0.9375 LSB and an INL bound of 0.528 LSB, against 0.129 LSB and 0.156 LSB without it, so ``dnl_tt`` fails, and ``inl`` with it. The capacitance-only extraction of commit 9cb8b6a had given the same two bounds.
+The fault ``ladder_half_width_dnl`` uses the patch of ``ladder_half_width_lvs``, which halves every strip of segment 16. *Comparator design*, section "Ladder fault", works segment 16 out at 2.004 times its neighbours and the code across it at a DNL of 0.94 LSB, against 0.75 LSB for ``dnl_tt``. The full run at tt on the RC netlist with the patch (commit 8495dba, the run that ``benches/trip_rc.sh tt FOLDER ladder_half_width_lvs.patch`` repeats) gave 0 missing codes, a DNL bound of 0.9375 LSB and an INL bound of 0.528 LSB, against 0.129 LSB and 0.156 LSB without it, so ``dnl_tt`` fails, and ``inl`` with it. The capacitance-only extraction of commit 9cb8b6a had given the same two bounds.
 
 ``tests/test_trip.py`` holds the records of both fault runs and of the clean runs in ``tests/fixtures/trip_8495dba``, and checks that the post script gives these figures from them. Neither fault is a ``[[fault]]`` entry, because the trip bench is not in the CI configuration. Both stay in ``signoff/pending`` as not built, with the figures of these runs.
 

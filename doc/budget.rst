@@ -317,7 +317,7 @@ We tried two layout changes that thin the ground mesh, in scratch builds that ar
      - 37,129
      - 71.4
 
-The second attempt saves a quarter of the time, at the price of a tap resistance about four times higher along every ring and rail, and we did not keep it. No thinning of the ground mesh can close the gap: with ``vss`` at no cost at all a cycle takes about 9.7 s, so a trip run of 159 cycles takes about 26 minutes alone. A CI run has two trip runs in series, one in the main run and one in the fault runs that follow it, which is about 52 minutes before any load, against 45. The C netlist, at about 1.25 s a cycle with KLU, would give a trip run of about 4 minutes; the RC netlist would have to come close to that.
+The second attempt saves a quarter of the time, at the price of a tap resistance about four times higher along every ring and rail, and we did not keep it. No thinning of the ground mesh can close the gap: with ``vss`` at no cost at all a cycle takes about 9.7 s, so a trip run of 159 cycles takes about 26 minutes alone. A CI run has two trip runs in series, one in the main run and one in the fault runs that follow it, which is about 52 minutes before any load, against 45. The C netlist, at about 1.25 s a cycle with KLU, gives a full trip run of 4 to 8 minutes (*Static results of flash5*, section "The same bench on the capacitance-only extraction"), so the three corners in the main run and the two fault runs after it would add about 16 minutes to CI. The locked limits ask for the rows after RC extraction, so that choice is not the project's; the RC netlist would have to come close to the C netlist's cost instead.
 
 We therefore keep the trip bench out of ``signoff/flash5_sky130.toml``. Its rows stay in ``signoff/pending`` with the figures of the runs made outside CI (see *Static results of flash5*), and the two block faults stay listed as not built, with their patches in ``tests/faults/``. The mesh on ``vss`` sets the cost, and we have found no change to the bench that keeps the search and fits the budget.
 

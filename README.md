@@ -36,6 +36,16 @@ A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS
 | `make check` | test, the estimator and paper checks, build, structure check and sign-off, each with its time, then prints `signoff/pending`; fails if any stage fails |
 | `make clean` | removes `build/` |
 
+## Runs outside CI
+
+These take longer than CI allows, and their figures go into the documents with the commit that made them.
+
+| command | what it does |
+|---|---|
+| `benches/trip_rc.sh CORNER FOLDER [PATCH]` | the trip bench on the RC-extracted `flash5` at one corner, in a clone of HEAD made in `FOLDER`, with a fault patch from `tests/faults/` applied to the clone if one is named; about two hours a run (*Static results of flash5*) |
+| `benches/timing/flash5_tran.sh [RUN] [FOLDER]` | start cost and seconds a clock cycle of the extracted block from a sign-off run's netlist (*CI time budget*) |
+| `benches/timing/time_decks.sh RUN [FOLDER]` | seconds a clock cycle of the extracted comparator, alone and as 31 copies (*CI time budget*) |
+
 ## Command line
 
 ```

@@ -143,7 +143,7 @@ For comparison only, the bench ran on ``flash5`` extracted without wire resistan
      - 1 of 31
      - 5 of 31
 
-Where a bracket differs, it is the next one up or down, 1/16 LSB away, in either direction, so at these four corners the two netlists agree to the resolution of the search. Under the input short they do not agree: on the C netlist (commit 1e4299c, tt, the patch applied to a clone) comparators 8 to 16 were left without a transition and the post script counted 28 missing codes after 65 cycles, against 21 missing codes and comparator 16 alone on the RC netlist. Both fail ``missing_codes_tt``, but how far the short reaches along the ladder depends on the wire resistance.
+Where a bracket differs, it is the next one up or down, 1/16 LSB away, in either direction, so at these four corners the two netlists agree to the resolution of the search. At the other four crossing corners the C netlist gave 0 missing codes, DNL bounds of 0.129 LSB (ff_hot_low, ff_hot_high, ss_passives_low) and 0.191 LSB (ff_passives_high), and INL bounds of 0.121 to 0.158 LSB; none of these four has been run on the RC netlist. Under the input short they do not agree: on the C netlist (commit 1e4299c, tt, the patch applied to a clone) comparators 8 to 16 were left without a transition and the post script counted 28 missing codes after 65 cycles, against 21 missing codes and comparator 16 alone on the RC netlist. Both fail ``missing_codes_tt``, but how far the short reaches along the ladder depends on the wire resistance.
 
 As a second computation of the INL, ``tests/test_trip.py`` runs a linear ramp of 256 samples a code, with the comparator noise, through the behavioural loop over the bracket midpoints of the earlier tt run. Its INL agrees with the endpoint INL of the midpoints within 0.015 LSB. The same file works the DNL and INL of a few displaced transitions by hand.
 
@@ -196,7 +196,7 @@ Runs
    * - Capacitance-only comparison
      - ``signoff sim CONFIG trip --corner tt,ss_hot_low`` and ``--corner ff_cold_high,ss_cold_low``, with ``CONFIG`` as above without the ``[[cell]]`` entry
      - ``flash5`` of commit a462555 (the layout of 8495dba), C extraction
-     - 6.5 and 7.8 min for each pair of corners side by side
+     - 6.5 and 7.8 min for each pair of corners side by side, 5.8 min for the four other crossing corners side by side (``--corner ff_hot_low,ff_hot_high,ss_passives_low,ff_passives_high``)
    * - Input short, capacitance only
      - ``signoff sim CONFIG trip --corner tt`` in a clone with ``tests/faults/comparator_input_short.patch`` applied and ``flash5`` rebuilt
      - ``flash5`` of commit 1e4299c (the layout of 8495dba) with the patch, C extraction

@@ -329,13 +329,19 @@ TT_FIGURES = {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.15593, "bist_
               "bist_alpha_error_lsb": 0.077731, "bist_alpha_lsb": 6.0038, "widest_bracket_lsb": 0.0625}
 
 
-def test_the_tt_run_gives_the_figures_of_the_results(capsys):
-    status = trip.main([str(RUN), str(ROOT / "specs/flash5.yaml")])
+def printed(capsys):
+    """The figures that the post script printed, by name."""
     values = {}
     for line in capsys.readouterr().out.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             values[name] = float(value)
+    return values
+
+
+def test_the_tt_run_gives_the_figures_of_the_results(capsys):
+    status = trip.main([str(RUN), str(ROOT / "specs/flash5.yaml")])
+    values = printed(capsys)
     assert status == 0
     for name, wanted in TT_FIGURES.items():
         assert values[name] == pytest.approx(wanted, abs=5e-4), name
@@ -354,8 +360,8 @@ def test_trip_inl_of_the_tt_run_against_the_ramp_histogram():
     assert error <= 1 / 32
 
 
-# Records of the runs outside CI at commit 8495dba (benches/trip_rc.sh, RC extraction), one folder
-# a run: trip.txt as the deck wrote it and the lines of run.log that start with trip_. The
+# Records of the runs outside CI at commit 8495dba (RC extraction, the configuration that
+# benches/trip_rc.sh writes), one folder a run: trip.txt as the deck wrote it and the lines of run.log that start with trip_. The
 # figures are those that signoff sim printed for each run and that the results document gives.
 RUNS = ROOT / "tests/fixtures/trip_8495dba"
 CLEAN = {
@@ -368,15 +374,6 @@ CLEAN = {
     "ss_cold_low": {"missing_codes": 0, "dnl_lsb": 0.2474, "inl_lsb": 0.2474, "bist_l2_error_lsb": 0.06322,
                     "bist_alpha_error_lsb": 0.062308, "bist_alpha_lsb": 6.0028},
 }
-
-
-def printed(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 @pytest.mark.parametrize("corner", sorted(CLEAN))

@@ -361,8 +361,9 @@ def test_trip_inl_of_the_tt_run_against_the_ramp_histogram():
 
 
 # Records of the runs outside CI at commit 8495dba (RC extraction, the configuration that
-# benches/trip_rc.sh writes), one folder a run: trip.txt as the deck wrote it and the lines of run.log that start with trip_. The
-# figures are those that signoff sim printed for each run and that the results document gives.
+# benches/trip_rc.sh writes), one folder a run: trip.txt as the deck wrote it and the lines of
+# run.log that start with trip_. The figures are those that signoff sim printed for each run and
+# that the results document gives.
 RUNS = ROOT / "tests/fixtures/trip_8495dba"
 CLEAN = {
     "tt": {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.15593, "bist_l2_error_lsb": 0.071243,

@@ -339,14 +339,6 @@ def printed(capsys):
     return values
 
 
-def test_the_tt_run_gives_the_figures_of_the_results(capsys):
-    status = trip.main([str(RUN), str(ROOT / "specs/flash5.yaml")])
-    values = printed(capsys)
-    assert status == 0
-    for name, wanted in TT_FIGURES.items():
-        assert values[name] == pytest.approx(wanted, abs=5e-4), name
-
-
 def test_trip_inl_of_the_tt_run_against_the_ramp_histogram():
     # the same comparison on the bracket midpoints of the tt run
     run = trip.read_run((RUN / "run.log").read_text(), (RUN / "trip.txt").read_text())
@@ -377,13 +369,16 @@ CLEAN = {
 }
 
 
-@pytest.mark.parametrize("corner", sorted(CLEAN))
-def test_the_runs_outside_ci_give_the_figures_of_the_results(corner, capsys):
-    status = trip.main([str(RUNS / corner), str(ROOT / "specs/flash5.yaml")])
+RECORDS = {RUN: TT_FIGURES} | {RUNS / corner: figures | {"widest_bracket_lsb": 1 / 16}
+                               for corner, figures in CLEAN.items()}
+
+
+@pytest.mark.parametrize("folder", sorted(RECORDS), ids=lambda folder: folder.name)
+def test_the_runs_outside_ci_give_the_figures_of_the_results(folder, capsys):
+    status = trip.main([str(folder), str(ROOT / "specs/flash5.yaml")])
     values = printed(capsys)
     assert status == 0
-    assert values["widest_bracket_lsb"] == 1 / 16
-    for name, wanted in CLEAN[corner].items():
+    for name, wanted in RECORDS[folder].items():
         assert values[name] == pytest.approx(wanted, abs=5e-4), name
 
 

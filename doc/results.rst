@@ -154,7 +154,7 @@ Faults
 
 The fault ``ladder_half_width_dnl`` uses the patch of ``ladder_half_width_lvs``, which halves every strip of segment 16. *Comparator design*, section "Ladder fault", works segment 16 out at 2.004 times its neighbours and the code across it at a DNL of 0.94 LSB, against 0.75 LSB for ``dnl_tt``. The full run at tt on the RC netlist with the patch (commit 8495dba, the run that ``benches/trip_rc.sh tt FOLDER ladder_half_width_lvs.patch`` repeats) gave 0 missing codes, a DNL bound of 0.9375 LSB and an INL bound of 0.528 LSB, against 0.129 LSB and 0.156 LSB without it, so ``dnl_tt`` fails, and ``inl`` with it. The capacitance-only extraction of commit 9cb8b6a had given the same two bounds.
 
-``tests/test_trip.py`` holds the records of both fault runs and of the clean runs in ``tests/fixtures/trip_8495dba``, and checks that the post script gives these figures from them. Neither fault is a ``[[fault]]`` entry, because the trip bench is not in the CI configuration. Both stay in ``signoff/pending`` as not built, with the figures of these runs.
+The records of both fault runs and of the clean runs are kept in ``tests/fixtures/trip_8495dba``, and ``tests/test_trip.py`` checks that the post script gives these figures from them. Neither fault is a ``[[fault]]`` entry, because the trip bench is not in the CI configuration. Both stay in ``signoff/pending`` as not built, with the figures of these runs.
 
 Step size
 ---------

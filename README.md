@@ -6,15 +6,20 @@ The same code draws both kits, sky130A and ihp-sg13g2. Only the rule file in `eu
 
 ## Getting started
 
-On a fresh machine, install the project and then build and check it:
+On a fresh machine, install the Debian packages, make a venv with the project in it, and then build and check it with the venv active:
 
 ```
+apt-get install make python3-venv
+python3 -m venv ~/venvs/eucrest
+. ~/venvs/eucrest/bin/activate
 pip install -e '.[test]'
 make
 make check
 ```
 
-`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. The block `flash5` is built for sky130A only, because the ihp-sg13g2 comparator is wider than the ladder's 12 um tap pitch. `make check` runs the tests, the build and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, and installs the Debian packages and a venv of its own first.
+The venv must stay active (its `bin` folder first on PATH) while `make check` runs. The fault builds and the bench post scripts that signoff starts in its copy of the tree call `python3` from PATH, and they need gdstk, klayout, NumPy and PyYAML.
+
+`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. The block `flash5` is built for sky130A only, because the ihp-sg13g2 comparator is wider than the ladder's 12 um tap pitch. `make check` runs the tests, the build and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, with the same steps and a venv in a scratch folder.
 
 ## Tools
 

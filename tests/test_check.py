@@ -128,3 +128,25 @@ def test_sweep_prints_every_shift(capsys):
     assert sweep.main(["--sets", "1"]) == 0
     rows = [line for line in capsys.readouterr().out.splitlines() if line[:1] == " "]
     assert len(rows) == len(sweep.SHIFTS_LSB) * len(sweep.NOISE_LSB)
+
+
+def test_paper_draw_of_seed_20261223():
+    rows = paper.draw(20261223, 10)
+    l2 = np.array([row[1] for row in rows])
+    alpha = np.array([row[2] for row in rows])
+    assert [row[0] for row in rows] == list(range(10))
+    assert int(np.sum(l2 > 0.05)) == 5
+    assert l2.max() == pytest.approx(0.0613, abs=1e-4)
+    assert alpha.max() == pytest.approx(0.0647, abs=1e-4)
+
+
+@pytest.mark.parametrize("argv", [["--draw", "1", "--converters", "0"], ["--draw", "1", "--converters", "-3"]])
+def test_paper_draw_needs_a_converter(argv, capsys):
+    assert paper.main(argv) == 2
+    assert "--converters must be at least 1" in capsys.readouterr().err
+
+
+def test_paper_draw_garbled_seed():
+    with pytest.raises(SystemExit) as stop:
+        paper.main(["--draw", "twenty"])
+    assert stop.value.code == 2

@@ -94,7 +94,14 @@ def main(argv=None):
     parser.add_argument("--study", action="store_true",
                         help="also run the 20-converter and averaging studies and the timing")
     parser.add_argument("--limits", help="judge the figures against the paper rows of this limits file")
+    parser.add_argument("--draw", type=int, metavar="SEED",
+                        help="also score converters drawn from this seed with the gated case's settings")
+    parser.add_argument("--converters", type=int, default=10, metavar="N",
+                        help="converters in the --draw (default 10)")
     args = parser.parse_args(argv)
+    if args.converters < 1:
+        print(f"paper: --converters must be at least 1, not {args.converters}", file=sys.stderr)
+        return 2
     try:
         limits = read_limits(args.limits) if args.limits else {}
     except LimitsError as error:
@@ -116,6 +123,8 @@ def main(argv=None):
     print(f"alpha_error_lsb = {truth['alpha_first']:.4f}")
     if args.study:
         study()
+    if args.draw is not None:
+        print_draw(args.draw, draw(args.draw, args.converters))
 
     failures = judge({"l2_error_lsb": truth["l2"], "alpha_error_lsb": truth["alpha_first"]}, limits)
     for failure in failures:
@@ -177,6 +186,30 @@ def study():
 
     print()
     timing()
+
+
+def draw(seed, count):
+    """Errors against the true transitions of converters k = 0 .. count-1 drawn from [seed, k]."""
+    rows = []
+    for index in range(count):
+        levels = transitions(np.random.default_rng([seed, index]))
+        result = loop.measure(levels, SHIFT_LSB, np.random.default_rng([seed, index, 1]), MARGIN_LSB,
+                              bits=STIMULUS_BITS)
+        truth = result.errors("true")
+        rows.append((index, truth["l2"], truth["alpha_first"]))
+    return rows
+
+
+def print_draw(seed, rows):
+    print()
+    print(f"{len(rows)} converters drawn from seed {seed}, {STIMULUS_BITS:g}-bit stimulus, no noise")
+    print("converter  l2_true  alpha_true")
+    for index, l2, alpha in rows:
+        print(f"{index:9d}  {l2:7.4f}  {alpha:10.4f}")
+    l2 = np.array([row[1] for row in rows])
+    alpha = np.array([row[2] for row in rows])
+    print(f"l2 against true: largest {l2.max():.4f}, above 0.05 LSB in {int(np.sum(l2 > 0.05))} of {l2.size}")
+    print(f"alpha_first against true: largest {alpha.max():.4f}")
 
 
 def timing():

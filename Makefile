@@ -10,15 +10,58 @@ KIT ?= $(KITS)
 CONFIGS = signoff/flash5_sky130.toml signoff/flash5_sg13g2.toml
 JOBS ?= 4
 
-.PHONY: all build test structure signoff signoff-only check check-estimator check-paper clean
+# our own RC extraction: Magic's network of each cell, reduced against signoff's RC netlist
+PDK_ROOT ?= /opt/pdk
+RC_KIT = sky130A
+RC_CELLS = comparator ladder flash5
+RC_DIR = build/$(RC_KIT)/rc
+RC_REFERENCE = signoff/rc_reference_sky130.toml
+MAGICRC = $(PDK_ROOT)/$(RC_KIT)/libs.tech/magic/$(RC_KIT).magicrc
 
-all: build
+.PHONY: all build rc rc-only test structure signoff signoff-only check check-estimator check-paper clean
+
+all: build rc
 
 build:
 	@for kit in $(KIT); do \
 		echo "$(EUCREST) build --kit $$kit --spec $(SPEC) --out build/$$kit"; \
 		$(EUCREST) build --kit $$kit --spec $(SPEC) --out build/$$kit || exit 1; \
 	done
+
+rc: build
+	@$(MAKE) --no-print-directory rc-only
+
+# signoff's reference extraction runs beside Magic; each cell's check prints one line a net
+rc-only:
+	@rm -rf $(RC_DIR) build/extracted; mkdir -p $(RC_DIR); \
+	( $(SIGNOFF) extract $(RC_REFERENCE) $(RC_CELLS) > $(RC_DIR)/reference.log 2>&1; echo $$? > $(RC_DIR)/reference.rc ) & \
+	reference=$$!; status=0; \
+	for cell in $(RC_CELLS); do \
+		dir=$(RC_DIR)/$$cell; mkdir -p $$dir; \
+		$(PYTHON) -m eucrest.rcx.flatten --kit $(RC_KIT) build/$(RC_KIT)/gds/$$cell.gds $$cell $$dir/flat.gds || status=1; \
+		( cd $$dir && RCX_GDS=flat.gds RCX_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
+			$(CURDIR)/eucrest/rcx/rc.tcl > magic.log 2>&1 ); \
+		if ! grep -q "^rc.tcl: done" $$dir/magic.log; then \
+			tail -20 $$dir/magic.log >&2; echo "make rc: Magic failed on $$cell, see $$dir/magic.log" >&2; status=1; \
+		fi; \
+	done; \
+	wait $$reference; \
+	if [ "$$(cat $(RC_DIR)/reference.rc)" != 0 ]; then \
+		tail -20 $(RC_DIR)/reference.log >&2; echo "make rc: signoff extract failed, see $(RC_DIR)/reference.log" >&2; exit 1; \
+	fi; \
+	[ $$status -eq 0 ] || exit 1; \
+	for cell in $(RC_CELLS); do \
+		dir=$(RC_DIR)/$$cell; cp build/extracted/$$cell.spice $$dir/reference.spice || exit 1; \
+		$(PYTHON) -m eucrest.rcx.reduce --kit $(RC_KIT) --cell $$cell --folder $$dir \
+			--reference $$dir/reference.spice --out $(RC_DIR)/$$cell.spice || exit 1; \
+	done; \
+	for cell in $(RC_CELLS); do \
+		echo "== RC extraction of $$cell against signoff's RC netlist"; \
+		$(PYTHON) -m eucrest.rcx.check --kit $(RC_KIT) --cell $$cell --folder $(RC_DIR)/$$cell \
+			--netlist $(RC_DIR)/$$cell.spice --reference $(RC_DIR)/$$cell/reference.spice \
+			--limits specs/extraction.yaml || status=1; \
+	done; \
+	exit $$status
 
 # pytest exits 5 when it collected no test, which must fail like any other error
 test:
@@ -75,6 +118,7 @@ check:
 	stage check-estimator || failed="$$failed check-estimator"; \
 	stage check-paper || failed="$$failed check-paper"; \
 	if stage build; then \
+		stage rc-only || failed="$$failed rc"; \
 		stage structure || failed="$$failed structure"; \
 		stage signoff-only || failed="$$failed signoff"; \
 	else \

@@ -1,6 +1,8 @@
 #!/bin/sh
 # Trip bench on the RC-extracted flash5 at one corner, outside CI, optionally with a fault patch.
 # Usage: benches/trip_rc.sh CORNER NEW_FOLDER [PATCH]
+#   EXTRACTION=own in the environment runs the bench on our own RC extraction (make rc) instead
+#   of signoff's RC netlist
 #   CORNER      a corner of signoff/flash5_sky130.limits.toml, for example ss_hot_low
 #   NEW_FOLDER  scratch folder for the copy of the project; it must not exist yet
 #   PATCH       optional file under tests/faults/, applied to the copy only
@@ -33,8 +35,14 @@ if [ -n "$patch" ]; then
     patch -p1 < "tests/faults/$patch" > ../patch.log
 fi
 make build KIT=sky130A EUCREST='python3 -m eucrest.cli' > ../build.log 2>&1
+if [ "${EXTRACTION:-rc}" = own ]; then
+    make rc-only PYTHON=python3 > ../rc.log 2>&1
+    extraction='extracted = "build/sky130A/rc/flash5.spice"'
+else
+    extraction='parasitics = "rc"'
+fi
 
-cat > signoff/trip_rc.toml <<'EOF'
+cat > signoff/trip_rc.toml <<EOF
 include = "signoff/flash5_sky130.limits.toml"
 
 [library]
@@ -44,7 +52,7 @@ schematic = "build/sky130A/spice/{cell}.spice"
 
 [[cell]]
 name = "flash5"
-parasitics = "rc"
+$extraction
 
 [[bench]]
 name = "trip"

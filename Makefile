@@ -127,7 +127,7 @@ check:
 	fi; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make check: failed:$$failed" >&2; exit 1; fi; \
-	echo "make check: test, estimator and paper checks, build, structure check and sign-off passed"
+	echo "make check: test, estimator and paper checks, build, RC extraction, structure check and sign-off passed"
 
 clean:
 	rm -rf build .pytest_cache

@@ -321,6 +321,130 @@ The second attempt saves a quarter of the time, at the price of a tap resistance
 
 We therefore keep the trip bench out of ``signoff/flash5_sky130.toml``. Its rows stay in ``signoff/pending`` with the figures of the runs made outside CI (see *Static results of flash5*), and the two block faults stay listed as not built, with their patches in ``tests/faults/``. The mesh on ``vss`` sets the cost, and we have found no change to the bench that keeps the search and fits the budget.
 
+Our own RC extraction
+---------------------
+
+Since commit a933089 the block is signed off on our own reduction of Magic's network (*RC extraction of flash5*), which keeps every terminal voltage within 0.1 mV of signoff's RC netlist at the tt operating point. We timed a 50 MS/s cycle of it beside the C netlist and signoff's RC netlist with ``benches/timing/rc_cycle.sh``: one ngspice thread each, all started together, KLU, the tt models, and ``vin`` stepping across the range 1 ns after each rising edge for 2.5 cycles. The figure is ngspice's own transient analysis time over 2.5, because the start (mostly the parsing of the model library) moved by 15 s between runs of one deck.
+
+.. list-table:: Seconds a 50 MS/s cycle at tt, one thread, side by side
+   :header-rows: 1
+
+   * - Netlist
+     - Nodes
+     - Wiring resistors
+     - Run 1 (load 1.1)
+     - Run 2 (load 3.5)
+   * - C netlist (``signoff extract`` without ``parasitics``)
+     - 600
+     - 0
+     - 1.18
+     - 2.20
+   * - ours (run 2's netlist; run 1's had 14,331 resistors)
+     - 5,344
+     - 14,323
+     - 6.12 (5.2 times the C netlist)
+     - 5.67 (2.6 times)
+   * - signoff's RC netlist
+     - 10,502
+     - 136,172
+     - 46.1
+     - 48.4
+
+Run 1 timed the netlist of the reduction settings that were then committed in a933089, reduced from the working tree just before. Run 2 timed the netlists of commit 24132c3 (from the clone of ``EXTRACTION=own benches/trip_rc.sh tt``) while two trip runs shared the machine. The decisions read at the end of each run (``d1``, ``d16`` and ``d31``) were the same on all three netlists. Our netlist is 8 times faster than signoff's RC netlist, but 2.6 to 5.2 times the C netlist against the target of 2. The C netlist's cycle moved by a factor of 1.9 with the load while ours moved by 8 %, so the ratio is not a stable figure, which is why ``make rc`` gates on the counts instead (review finding R22).
+
+Most of the cost is the factoring of the matrix: 3.2 to 3.3 s of our 5.7 to 6.1 s a cycle against 0.2 to 0.35 s for the C netlist, with the same number of time points and Newton iterations. ``vss`` holds two thirds of our resistors. With ``vss`` joined into one node, which the DC check does not allow, a cycle cost 1.7 to 2.2 times the C netlist (the last two rows of the list below), so the ground mesh that the 0.1 mV bound keeps is what stands between us and the target. The attempts are in ``misses:flash5_rc_cost`` and in the list below, all on the same extraction and with the DC check passing unless said.
+
+The first two rows, the second figure of the row before last and the last row were timed by an earlier form of the script, which took the start off the whole run instead of reading ngspice's analysis time, so they carry the start's spread.
+
+.. list-table:: Attempts at the reduction, seconds a cycle over the C netlist's in the same run
+   :header-rows: 1
+
+   * - Attempt
+     - Resistors
+     - Capacitors
+     - Ratio
+   * - merges bounded by the summed drop along the cluster, 10 uV; every coupling capacitor spread over the nodes of the smaller net, each part to the nearest node of the other; capacitance to the substrate to the nearest ``vss`` node
+     - 24,043
+     - 29,787
+     - 8.2
+   * - the same with every capacitor between the nets' own nodes (not kept, it loses where the coupling lies)
+     - 24,043
+     - 5,764
+     - 3.7
+   * - merges bounded by the voltage spread in the cluster, smallest drop first, 20 uV, eliminations up to 16 neighbours on ``vss`` and ``vdd`` and 8 elsewhere, substrate capacitance to the ``vss`` node, every coupling whole
+     - 16,416
+     - 8,871
+     - 3.4 and 5.0 in two runs
+   * - as committed: the same with 8 neighbours everywhere and couplings of 5 fF and more spread
+     - 14,323
+     - 9,231
+     - 2.6 and 5.2 in two runs
+   * - eliminations up to 16 neighbours everywhere and couplings of 1 fF and more spread
+     - 19,375
+     - 12,740
+     - 4.2
+   * - ``vss`` joined into one node (not allowed, for comparison)
+     - 4,331
+     - 9,141
+     - 1.7 and 2.2 in two runs
+   * - ``vss`` and ``vdd`` joined (not allowed, for comparison)
+     - 3,620
+     - 8,592
+     - 2.0
+
+More eliminations on ``vss`` (up to 32 or 64 neighbours) kept fewer nodes but more resistors and cost the same. Moving the bodies and the dummies' terminals to their nearest node left ``vss`` at about the same size, because the inner nodes of the mesh and the share of 1.25 uV, not the terminals, keep its nodes.
+
+What the benches will cost on it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We take 6 s a cycle and 36 s a start for a run of the block (run 1, the slower), and for the mismatch bench the 1.80 s a cycle and 4 s a start of the section "Estimate for CI", since it simulates the 31 reduced comparators with the ladder driven as sources and our comparator netlist has 89 resistors. The speed bench stops its search at 1/8 LSB, so a run is 127 + 248 = 375 cycles.
+
+.. list-table:: Core-minutes of the sky130A block work on our netlist
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Cycles a run
+     - Core-minutes
+     - Longest run (minutes)
+   * - ``trip``
+     - 3 corners
+     - 160
+     - 49.8
+     - 16.6
+   * - ``speed``
+     - 3 corners
+     - 375
+     - 114.3
+     - 38.1
+   * - ``power``
+     - 3 corners
+     - 20
+     - 7.8
+     - 2.6
+   * - ``mc``
+     - 40 samples at 4 corners
+     - 10
+     - 58.7
+     - 0.4
+   * - comparator benches
+     - about 50
+     - 1 to 400 of one comparator
+     - 1.0
+     - 0.2
+   * - fault runs (``dnl_tt``, ``missing_codes_tt``)
+     - 2 at tt
+     - 160
+     - 33.2
+     - 16.6
+   * - Total
+     -
+     -
+     - 264.8
+     -
+
+On 8 cores, with ``-j 4`` for each configuration, the main run of sky130A takes about 231 / 4 = 58 minutes and the two fault runs about 17 minutes after it, so sky130A alone needs about 75 minutes, against 45. The ihp-sg13g2 configuration (``-j 4``) runs only its comparator benches now, about 2.5 minutes. On 2 cores, with ``-j 1`` for each configuration, sky130A takes about 231 minutes and its fault runs 17 more. The speed run exceeds signoff's 30 minutes a run, so its bench must set ``minutes``. The trip bench alone (the next step, with its three corners and two fault runs) costs 83 core-minutes: its three corners run side by side in about 17 minutes, and the fault runs take 17 more. At the target of twice the C netlist (about 2.4 s a cycle with run 1's C figure) the total would fall to about 146 core-minutes.
+
 How the figures were made
 -------------------------
 

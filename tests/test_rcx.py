@@ -381,3 +381,47 @@ def test_operating_point_of_unknown_cell():
         operating.deck(cell, "sky130A")
     with pytest.raises(operating.OperatingError, match="no models for kit nokit"):
         operating.deck(Extraction(cell="flash5", ports=[]), "nokit")
+
+
+# the flat copy for Magic
+
+def small_gds(path, top_label=True):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal, pin, label = layout.layer(68, 20), layout.layer(68, 16), layout.layer(68, 5)
+    child = layout.create_cell("child")
+    child.shapes(metal).insert(db.Box(0, 0, 1000, 200))
+    child.shapes(label).insert(db.Text("inner", db.Trans(500, 100)))
+    top = layout.create_cell("top")
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(0, 0)))
+    top.shapes(pin).insert(db.Box(0, 0, 1000, 200))
+    if top_label:
+        top.shapes(label).insert(db.Text("a", db.Trans(200, 100)))
+    layout.write(str(path))
+
+
+def test_flat_copy_keeps_top_labels_and_drops_pins(tmp_path):
+    import klayout.db as db
+    from eucrest.kit import load
+    from eucrest.rcx.flatten import flatten
+    small_gds(tmp_path / "in.gds")
+    assert flatten(load("sky130A"), tmp_path / "in.gds", "top", tmp_path / "out.gds") == 1
+    layout = db.Layout()
+    layout.read(str(tmp_path / "out.gds"))
+    top = layout.top_cell()
+    assert top.name == "top" and layout.cells() == 1
+    texts = [shape.text.string for layer in layout.layer_indexes() for shape in top.shapes(layer).each(db.Shapes.STexts)]
+    assert texts == ["a"]
+    assert top.shapes(layout.layer(68, 16)).size() == 0
+    assert top.shapes(layout.layer(68, 20)).size() == 1
+
+
+def test_flat_copy_of_bad_input_fails(tmp_path):
+    from eucrest.rcx.flatten import main
+    small_gds(tmp_path / "bare.gds", top_label=False)
+    assert main(["--kit", "sky130A", str(tmp_path / "bare.gds"), "top", str(tmp_path / "out.gds")]) == 1
+    assert main(["--kit", "sky130A", str(tmp_path / "bare.gds"), "nocell", str(tmp_path / "out.gds")]) == 1
+    assert main(["--kit", "nokit", str(tmp_path / "bare.gds"), "top", str(tmp_path / "out.gds")]) == 1
+    assert main(["--kit", "sky130A", str(tmp_path / "none.gds"), "top", str(tmp_path / "out.gds")]) == 1
+    assert not (tmp_path / "out.gds").exists()

@@ -17,13 +17,13 @@ make
 make check
 ```
 
-The venv must stay active (its `bin` folder first on PATH) while `make check` runs. The fault builds and the bench post scripts that signoff starts in its copy of the tree call `python3` from PATH, and they need gdstk, klayout, NumPy and PyYAML.
+The venv must stay active (its `bin` folder first on PATH) while `make check` runs. The fault builds and the bench post scripts that signoff starts in its copy of the tree call `python3` from PATH, and they need gdstk, klayout, NumPy, SciPy and PyYAML.
 
-`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. The block `flash5` is built for sky130A only, because the ihp-sg13g2 comparator is wider than the ladder's 12 um tap pitch. `make check` runs the tests, the build and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, with the same steps and a venv in a scratch folder.
+`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. The block `flash5` is built for sky130A only, because the ihp-sg13g2 comparator is wider than the ladder's 12 um tap pitch. `make` then extracts `flash5`, the comparator and the ladder on sky130A with resistance, reduces each network and checks it (`make rc`, below). `make check` runs the tests, the build, the RC extraction and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, with the same steps and a venv in a scratch folder.
 
 ## Tools
 
-The Python packages come from `pyproject.toml`. Sign-off needs `signoff`, which is installed on the machine with the EDA tools it calls (Magic, Netgen, KLayout, ngspice) and the kits under `$PDK_ROOT` (`/opt/pdk`). None of these is a Debian package, so `.ci/run` does not install them.
+The Python packages come from `pyproject.toml`. Sign-off needs `signoff`, which is installed on the machine with the EDA tools it calls (Magic, Netgen, KLayout, ngspice) and the kits under `$PDK_ROOT` (`/opt/pdk`). `make rc` calls Magic and ngspice itself, and `signoff extract` for its reference. None of these is a Debian package, so `.ci/run` does not install them.
 
 A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, and `make check` accepts it while those rows are open.
 
@@ -31,14 +31,15 @@ A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS
 
 | target | what it does |
 |---|---|
-| `make`, `make all` | `eucrest build` for every kit in `eucrest/kits/` into `build/KIT/` |
-| `make KIT=sky130A`, `make KIT=ihp-sg13g2` | builds one kit |
+| `make`, `make all` | `eucrest build` for every kit in `eucrest/kits/` into `build/KIT/`, then `make rc` |
+| `make build`, `make build KIT=sky130A` | the build alone, of every kit or of one |
+| `make rc` | the build, then our own RC extraction of `comparator`, `ladder` and `flash5` on sky130A into `build/sky130A/rc/CELL.spice`: Magic runs `eucrest/rcx/rc.tcl` on a flat copy of each cell, `signoff extract signoff/rc_reference_sky130.toml` gives signoff's RC netlist beside it, `eucrest.rcx.reduce` reduces Magic's network, and `eucrest.rcx.check` prints the DC error, capacitance and size of every net and fails on any limit missed (`specs/extraction.yaml` holds the size limits); `make rc-only` skips the build |
 | `make test` | pytest; a run that collects no test fails |
 | `make structure`, `make structure KIT=sky130A` | the structure check (guard rings, dummies, centroids) on every built cell of each kit; failures listed as `misses:structure:` rows in `signoff/pending` are printed but pass |
 | `make signoff` | the build, then `signoff run` on both configurations, side by side |
 | `make check-estimator` | both estimator solutions on the saved 5-bit case `tests/cases/flash5_transitions.txt`, against the known shift and the ramp INL |
 | `make check-paper` | the behavioural 10-bit study against the `paper_l2` and `paper_alpha` rows, which signoff cannot run (see `signoff/pending`) |
-| `make check` | test, the estimator and paper checks, build, structure check and sign-off, each with its time, then prints `signoff/pending`; fails if any stage fails |
+| `make check` | test, the estimator and paper checks, build, RC extraction, structure check and sign-off, each with its time, then prints `signoff/pending`; fails if any stage fails |
 | `make clean` | removes `build/` |
 
 ## Runs outside CI
@@ -47,7 +48,8 @@ These take longer than CI allows, and their figures go into the documents with t
 
 | command | what it does |
 |---|---|
-| `benches/trip_rc.sh CORNER FOLDER [PATCH]` | the trip bench on the RC-extracted `flash5` at one corner, in a clone of HEAD made in `FOLDER`, with a fault patch from `tests/faults/` applied to the clone if one is named; about two hours a run (*Static results of flash5*) |
+| `benches/trip_rc.sh CORNER FOLDER [PATCH]` | the trip bench on the RC-extracted `flash5` at one corner, in a clone of HEAD made in `FOLDER`, with a fault patch from `tests/faults/` applied to the clone if one is named; on signoff's RC netlist about two hours a run (*Static results of flash5*), and with `EXTRACTION=own` in the environment on our own RC extraction |
+| `benches/timing/rc_cycle.sh FOLDER NAME=NETLIST ...` | seconds a 50 MS/s cycle of several extracted `flash5` netlists, run side by side, and their ratio to the first (*CI time budget*) |
 | `benches/timing/flash5_tran.sh [RUN] [FOLDER]` | start cost and seconds a clock cycle of the extracted block from a sign-off run's netlist (*CI time budget*) |
 | `benches/timing/time_decks.sh RUN [FOLDER]` | seconds a clock cycle of the extracted comparator, alone and as 31 copies (*CI time budget*) |
 

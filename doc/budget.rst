@@ -350,7 +350,7 @@ Since commit a933089 the block is signed off on our own reduction of Magic's net
      - 46.1
      - 48.4
 
-Run 1 timed the netlist of the reduction settings that were then committed in a933089, reduced from the working tree just before. Run 2 timed the netlists of commit 24132c3 (from the clone of ``EXTRACTION=own benches/trip_rc.sh tt``) while two trip runs shared the machine. The decisions read at the end of each run (``d1``, ``d16`` and ``d31``) were the same on all three netlists. Our netlist is 8 times faster than signoff's RC netlist, but 2.6 to 5.2 times the C netlist against the target of 2. The C netlist's cycle moved by a factor of 1.9 with the load while ours moved by 8 %, so the ratio is not a stable figure, which is why ``make rc`` gates on the counts instead (review finding R22).
+Run 1 timed the netlist of the reduction settings that were then committed in a933089, reduced from the working tree just before. Run 2 timed the netlists of commit 24132c3 (from the clone of ``EXTRACTION=own benches/trip_rc.sh tt``) while two trip runs shared the machine. The decisions read at the end of each run (``d1``, ``d16`` and ``d31``) were the same on all three netlists. Our netlist is 8 times faster than signoff's RC netlist, but 2.6 to 5.2 times the C netlist against the target of 2. Three more runs of our netlist and the C netlist of run 2 alone, one after another at a load of about 3.4, gave 5.21, 5.21 and 5.02 s against 1.70, 1.45 and 1.33 s (3.1, 3.6 and 3.8 times). The C netlist's cycle moved by a factor of 1.9 with the load while ours moved by 20 %, so the ratio is not a stable figure, which is why ``make rc`` gates on the counts instead (review finding R22).
 
 Most of the cost is the factoring of the matrix: 3.2 to 3.3 s of our 5.7 to 6.1 s a cycle against 0.2 to 0.35 s for the C netlist, with the same number of time points and Newton iterations. ``vss`` holds two thirds of our resistors. With ``vss`` joined into one node, which the DC check does not allow, a cycle cost 1.7 to 2.2 times the C netlist (the last two rows of the list below), so the ground mesh that the 0.1 mV bound keeps is what stands between us and the target. The attempts are in ``misses:flash5_rc_cost`` and in the list below, all on the same extraction and with the DC check passing unless said.
 
@@ -443,7 +443,7 @@ We take 6 s a cycle and 36 s a start for a run of the block (run 1, the slower),
      - 264.8
      -
 
-On 8 cores, with ``-j 4`` for each configuration, the main run of sky130A takes about 231 / 4 = 58 minutes and the two fault runs about 17 minutes after it, so sky130A alone needs about 75 minutes, against 45. The ihp-sg13g2 configuration (``-j 4``) runs only its comparator benches now, about 2.5 minutes. On 2 cores, with ``-j 1`` for each configuration, sky130A takes about 231 minutes and its fault runs 17 more. The speed run exceeds signoff's 30 minutes a run, so its bench must set ``minutes``. The trip bench alone (the next step, with its three corners and two fault runs) costs 83 core-minutes: its three corners run side by side in about 17 minutes, and the fault runs take 17 more. At the target of twice the C netlist (about 2.4 s a cycle with run 1's C figure) the total would fall to about 146 core-minutes.
+On 8 cores, with ``-j 4`` for each configuration, the main run of sky130A takes about 231 / 4 = 58 minutes and the two fault runs about 17 minutes after it, so sky130A alone needs about 75 minutes, against 45. The ihp-sg13g2 configuration (``-j 4``) runs only its comparator benches now, about 2.5 minutes. On 2 cores, with ``-j 1`` for each configuration, sky130A takes about 231 minutes and its fault runs 17 more. The speed run exceeds signoff's 30 minutes a run, so its bench must set ``minutes``. The one trip run made on our netlist so far (``EXTRACTION=own benches/trip_rc.sh tt`` at commit 24132c3, 159 cycles, beside a trip run on signoff's RC netlist and a CI run) took 20.7 minutes from the start of ``signoff sim`` to its end, about 7.5 s a cycle with the start. The trip bench alone (the next step, with its three corners and two fault runs) costs 83 core-minutes: its three corners run side by side in about 17 minutes, and the fault runs take 17 more. At the target of twice the C netlist (about 2.4 s a cycle with run 1's C figure) the total would fall to about 146 core-minutes.
 
 How the figures were made
 -------------------------

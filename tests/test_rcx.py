@@ -310,7 +310,12 @@ def test_size_by_hand(tmp_path):
 
 def test_size_limits_garbled(tmp_path):
     path = tmp_path / "limits.yaml"
-    path.write_text("sky130A:\n  flash5: {nodes: 1, resistors: many, nonzeros: 3}\n")
+    path.write_text("sky130A:\n  timed: a run\n  flash5: {nodes: 1, resistors: 2, nonzeros: 3}\n")
+    assert check.read_limits(path, "sky130A", "flash5") == ({"nodes": 1, "resistors": 2, "nonzeros": 3}, "a run")
+    path.write_text("sky130A:\n  timed: a run\n  flash5: {nodes: 1, resistors: many, nonzeros: 3}\n")
+    with pytest.raises(check.CheckError, match="no size limits"):
+        check.read_limits(path, "sky130A", "flash5")
+    path.write_text("sky130A:\n  flash5: {nodes: 1, resistors: 2, nonzeros: 3}\n")
     with pytest.raises(check.CheckError, match="no size limits"):
         check.read_limits(path, "sky130A", "flash5")
     with pytest.raises(check.CheckError, match="missing"):

@@ -154,7 +154,10 @@ def read_limits(path, kit, cell):
     try:
         data = yaml.safe_load(path.read_text())
         limits = data[kit][cell]
-        return {key: int(limits[key]) for key in ("nodes", "resistors", "nonzeros")}
+        timed = data[kit]["timed"]
+        if not isinstance(timed, str) or not timed.strip():
+            raise ValueError("no timed run named")
+        return {key: int(limits[key]) for key in ("nodes", "resistors", "nonzeros")}, timed
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as error:
         raise CheckError(f"{path}: no size limits for {kit} {cell} ({error})") from None
 
@@ -207,7 +210,7 @@ def main(argv=None):
         extraction = magic.read(args.folder, args.cell)
         names = schematic_names(extraction, reference)
         currents = read_currents(args.folder / "currents.txt")
-        limits = read_limits(args.limits, args.kit, args.cell)
+        limits, timed = read_limits(args.limits, args.kit, args.cell)
         rows = dc_errors(ours, reference, currents)
         caps = capacitance(ours, first_extraction_totals(extraction, names))
         sizes = size(ours)
@@ -216,6 +219,7 @@ def main(argv=None):
         return 1
     for line in report(rows, caps, sizes, limits):
         print(line)
+    print(f"size limits fixed from {timed}")
     failures = judge(rows, caps, sizes, limits)
     for line in failures:
         print(f"check {args.cell}: FAIL {line}")

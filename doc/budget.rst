@@ -379,6 +379,10 @@ The first two rows, the second figure of the row before last and the last row we
      - 14,323
      - 9,231
      - 2.6 and 5.2 in two runs
+   * - as committed, then conductances under 1 % of either node's total dropped on ``vss`` and ``vdd`` (``vss`` from 9,310 to 5,728 resistors, its DC error still 38 uV; 3 % took it to 248 uV)
+     - 10,686
+     - 9,231
+     - 3.5, against 3.6 for the committed form in the same run
    * - eliminations up to 16 neighbours everywhere and couplings of 1 fF and more spread
      - 19,375
      - 12,740

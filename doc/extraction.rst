@@ -102,3 +102,40 @@ From ``make rc-only`` in the clone that ``EXTRACTION=own benches/trip_rc.sh tt``
      - 77.8 uV (``tap12``)
 
 Every net's capacitance agrees with the first extraction to 0.001 %. In ``flash5``, ``vss`` keeps 9,310 resistors (123,541 in signoff's netlist) with a DC error of 38.1 uV, and ``vdd`` 638 (4,377) with 74.8 uV. ``clk_buf`` keeps 132 resistors and ``vin`` 62. The ladder's ``vss`` touches only resistor bodies, carries no current and keeps a single resistor (9,783 in signoff's netlist).
+
+Cost
+----
+
+A 50 MS/s cycle of our ``flash5`` netlist costs 2.6 to 5.2 times one of the C netlist and an eighth of one of signoff's RC netlist. The target was twice the C netlist, and the listed miss ``misses:flash5_rc_cost`` holds the attempts. The runs, the attempts and what the benches will cost on this netlist are in *CI time budget*, section "Our own RC extraction".
+
+Trip bench on both netlists
+---------------------------
+
+At commit 24132c3 we ran the whole trip bench at tt on both netlists of the same build, with ``benches/trip_rc.sh tt`` (signoff's RC netlist) and ``EXTRACTION=own benches/trip_rc.sh tt`` (ours), side by side outside CI. Both records are in ``tests/fixtures/trip_24132c3/``, and ``tests/test_trip.py`` compares them.
+
+.. list-table:: Trip bench at tt, commit 24132c3
+   :header-rows: 1
+
+   * - Figure
+     - signoff's RC netlist
+     - ours
+   * - ``signoff sim`` (start to end)
+     - 110 minutes
+     - 21 minutes
+   * - missing codes
+     - 0
+     - 0
+   * - largest DNL (bound)
+     - 0.129 LSB
+     - 0.127 LSB
+   * - largest INL, mismatch-free (bound)
+     - 0.156 LSB
+     - 0.188 LSB
+   * - L2 estimator error against the ramp
+     - 0.080 LSB
+     - 0.076 LSB
+   * - alpha-first estimator error against the ramp
+     - 0.078 LSB
+     - 0.073 LSB
+
+Every bracket is equal on both netlists or one 1/16 LSB step apart, both edges moving together. Seven brackets are equal. The other 24 are one step apart in a pattern: comparators 1 to 16 (except 2, 3 and 10) one step higher on our netlist, and comparators 17 to 23 and 30 one step lower. Since a bracket is 0.94 mV wide, these transitions lie between 0 and 1.9 mV apart, closer to mid-scale on our netlist. The DC check keeps every ladder tap within 78 uV at the operating point, so a difference of that size would come from the taps' recovery after the input moves, where our placement of the coupling capacitance differs from signoff's. We have not looked into it further. The INL bound grows from 0.156 to 0.188 LSB, half a step.

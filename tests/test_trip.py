@@ -401,3 +401,41 @@ def test_the_input_short_run_fails_the_missing_codes_row(capsys):
     assert values["missing_codes"] > limit("missing_codes_tt")
     assert values["transitions_found"] == 30
     assert all(math.isnan(values[name]) for name in ("dnl_lsb", "inl_lsb"))
+
+
+# Records of the tt runs at commit 24132c3 made by benches/trip_rc.sh, one on signoff's RC netlist
+# and one on our own RC extraction (EXTRACTION=own): trip.txt and the lines of run.log that start
+# with trip_. The figures are those that signoff sim printed for each run.
+OWN = ROOT / "tests/fixtures/trip_24132c3"
+OWN_FIGURES = {
+    "rc_tt": {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.15593, "bist_l2_error_lsb": 0.080172,
+              "bist_alpha_error_lsb": 0.077731, "bist_alpha_lsb": 6.0038},
+    "own_tt": {"missing_codes": 0, "dnl_lsb": 0.12735, "inl_lsb": 0.1875, "bist_l2_error_lsb": 0.076055,
+               "bist_alpha_error_lsb": 0.073437, "bist_alpha_lsb": 6.01},
+}
+
+
+def own_brackets(name):
+    folder = OWN / name
+    run = trip.read_run((folder / "run.log").read_text(), (folder / "trip.txt").read_text())
+    return trip.brackets(run)
+
+
+@pytest.mark.parametrize("name", sorted(OWN_FIGURES))
+def test_the_runs_on_both_extractions_give_their_figures(name, capsys):
+    status = trip.main([str(OWN / name), str(ROOT / "specs/flash5.yaml")])
+    values = printed(capsys)
+    assert status == 0
+    for figure, wanted in OWN_FIGURES[name].items():
+        assert values[figure] == pytest.approx(wanted, abs=5e-4), figure
+
+
+def test_our_extraction_keeps_every_bracket_within_one_step():
+    # every edge of every bracket equal on both netlists or one 1/16 LSB step apart
+    own_low, own_high, own_reasons = own_brackets("own_tt")
+    rc_low, rc_high, rc_reasons = own_brackets("rc_tt")
+    assert not own_reasons and not rc_reasons
+    for ours, theirs in ((own_low, rc_low), (own_high, rc_high)):
+        steps = (ours - theirs) * 16
+        assert np.all(np.abs(steps) <= 1 + 1e-9), steps
+        assert np.allclose(steps, np.round(steps))

@@ -19,7 +19,7 @@ class CheckError(ValueError):
     pass
 
 
-def terminals_of(netlist, label):
+def terminals_of(netlist):
     """(device, slot) -> node of every device terminal, by the order of the device lines."""
     terminals = {}
     for index, (_, nodes, _) in enumerate(netlist.devices):
@@ -68,7 +68,7 @@ def dc_errors(ours, reference, currents):
     for (name, _, model), (other, _, other_model) in zip(ours.devices, reference.devices):
         if model != other_model:
             raise CheckError(f"device {name} is a {model}, {other} of the reference a {other_model}")
-    ours_terminals, reference_terminals = terminals_of(ours, "ours"), terminals_of(reference, "reference")
+    ours_terminals, reference_terminals = terminals_of(ours), terminals_of(reference)
     for slot in ours_terminals:
         if slot not in currents:
             raise CheckError(f"no operating-point current for device {slot[0]} terminal {slot[1]}")

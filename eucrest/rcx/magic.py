@@ -4,10 +4,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..checks import structure
+
 PIECE = re.compile(r"^(.+)\.([tn]\d+)$")
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-               "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 # records of a .ext file that the reduction does not need
 EXT_IGNORED = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "parameters",
@@ -19,13 +18,10 @@ class MagicError(ValueError):
 
 
 def spice_number(text, where):
-    match = SPICE_NUMBER.match(text)
-    if not match:
-        raise MagicError(f"{where}: not a number: {text!r}")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SPICE_SCALE[match.group(2).lower()]
-    return value
+    try:
+        return structure.spice_number(text)
+    except ValueError:
+        raise MagicError(f"{where}: not a number: {text!r}") from None
 
 
 def net_of(name):

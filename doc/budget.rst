@@ -352,7 +352,7 @@ Since commit a933089 the block is signed off on our own reduction of Magic's net
 
 Run 1 timed the netlist of the reduction settings that were then committed in a933089, reduced from the working tree just before. Run 2 timed the netlists of commit 24132c3 (from the clone of ``EXTRACTION=own benches/trip_rc.sh tt``) while two trip runs shared the machine. The decisions read at the end of each run (``d1``, ``d16`` and ``d31``) were the same on all three netlists. Our netlist is 8 times faster than signoff's RC netlist, but 2.6 to 5.2 times the C netlist against the target of 2. Three more runs of our netlist and the C netlist of run 2 alone, one after another at a load of about 3.4, gave 5.21, 5.21 and 5.02 s against 1.70, 1.45 and 1.33 s (3.1, 3.6 and 3.8 times). The C netlist's cycle moved by a factor of 1.9 with the load while ours moved by 20 %, so the ratio is not a stable figure, which is why ``make rc`` gates on the counts instead (review finding R22).
 
-Most of the cost is the factoring of the matrix: 3.2 to 3.3 s of our 5.7 to 6.1 s a cycle against 0.2 to 0.35 s for the C netlist, with the same number of time points and Newton iterations. ``vss`` holds two thirds of our resistors. With ``vss`` joined into one node, which the DC check does not allow, a cycle cost 1.7 to 2.2 times the C netlist (the last two rows of the list below), so the ground mesh that the 0.1 mV bound keeps is what stands between us and the target. The attempts are in ``misses:flash5_rc_cost`` and in the list below, all on the same extraction and with the DC check passing unless said.
+Most of the cost is the factoring of the matrix: 3.2 to 3.3 s of our 5.7 to 6.1 s a cycle against 0.2 to 0.35 s for the C netlist, with the same number of time points and Newton iterations. ``vss`` holds two thirds of our resistors. With ``vss`` joined into one node, which the DC check does not allow, a cycle cost 1.7 to 2.2 times the C netlist (the last two rows of the list below), so the ground mesh that the 0.1 mV bound keeps is what stands between us and the target. The attempts are in ``misses:flash5_rc_cost`` and in the list below. Each is a netlist reduced by a scratch form of ``eucrest/rcx/reduce.py`` in the working tree before commit a933089 (or, for the pruning row, of commit ec243c3's parent with the pruning added) from the extraction in the working tree's build, timed by ``benches/timing/rc_cycle.sh`` beside the C netlist, with the DC check passing unless said.
 
 The first two rows, the second figure of the row before last and the last row were timed by an earlier form of the script, which took the start off the whole run instead of reading ngspice's analysis time, so they carry the start's spread.
 

@@ -8,7 +8,7 @@ Flow
 
 ``make rc`` does four things for each cell, sky130A only for now:
 
-1. ``eucrest.rcx.flatten`` writes a flat copy of the built GDS with the top cell's port labels only. Labels of subcells would give unconnected pieces one name after flattening. The kit's pin shapes are left out, so Magic makes each port at the point of its label instead of over the whole pin. With the pin kept, Magic joined ``vdd`` at one end of its 372 um strap, and the DC check against signoff's netlist, which joins it at the label, differed by 0.8 mV.
+1. ``eucrest.rcx.flatten`` writes a flat copy of the built GDS with the top cell's port labels only. Labels of subcells would give unconnected pieces one name after flattening. The kit's pin shapes are left out, so Magic makes each port at the point of its label instead of over the whole pin. With the pin kept, Magic joined ``vdd`` at one end of its 372 um strap, and the DC check against signoff's netlist, which joins it at the label, differed by 0.8 mV (the reduction of the working tree before commit a933089, merging nothing, on that build).
 2. Magic runs ``eucrest/rcx/rc.tcl`` on that copy: ``extract all``, then ``extresist`` with threshold 0 on every net, then ``ext2spice`` with extresist on. It writes ``CELL.ext`` (the first extraction, with every net's capacitance), ``CELL.res.ext`` (the place of every piece) and ``CELL.spice`` (devices, wiring resistors and extresist's capacitance of each piece).
 3. ``signoff extract signoff/rc_reference_sky130.toml`` writes signoff's RC netlist of the same build, the reference of the DC check. It runs beside Magic.
 4. ``eucrest.rcx.reduce`` solves the operating point, reduces Magic's network into ``build/sky130A/rc/CELL.spice``, and ``eucrest.rcx.check`` checks it.
@@ -33,7 +33,7 @@ Inner nodes are then eliminated exactly, fewest neighbours first, while a node h
 
 Terminals that carry no current of their own are not kept as nodes when they need not be. These are the bodies of transistors and resistors and every terminal of a device whose terminals all lie on one net (the dummies). Such a terminal is moved to the kept node nearest to it in path resistance. A terminal moved more than 40 uV is kept as a node of its own in the next try. A net whose terminals are all bodies (the ladder's substrate) keeps them.
 
-Merged drops add up along a path. So the reduced net is solved again with the same currents, and if any terminal is more than 80 uV from the whole network, the share is halved and the net reduced again, down to no merges at all. On ``flash5`` the supplies end at a share of 1.25 uV (``vss``) and 20 uV (``vdd``).
+Merged drops add up along a path. So the reduced net is solved again with the same currents, and if any terminal is more than 80 uV from the whole network, the share is halved and the net reduced again, down to no merges at all. On ``flash5`` the supplies end at a share of 1.25 uV (``vss``) and 20 uV (``vdd``) (``make rc-only`` at commit 24132c3, the run of the section "Results").
 
 Capacitance comes from Magic's first extraction, because extresist counts coupling twice. Each net's capacitance to the substrate and each coupling capacitor is spread over the net's kept nodes by their weight (extresist's capacitance of the pieces behind each node). Capacitance to the substrate goes to the substrate net's own node, as in Magic's own netlist. A coupling capacitor under 5 fF goes whole from the heaviest node of the net with fewer nodes to the nearest node of the other. A larger one is spread over the nodes of that net, each part to the nearest node of the other. Capacitors on the same pair of nodes are added.
 
@@ -58,7 +58,7 @@ Checks
    * - nodes, wiring resistors and non-zeros of the nodal matrix (R, C and the terminals of each device)
      - ``specs/extraction.yaml``
 
-The size limits are the counts of the timed run below plus about 5 %. Two Magic runs on the same layout gave 14,330 and 14,323 resistors, so the counts move slightly from one extraction to the next.
+The size limits are the counts of the timed run below plus about 5 %. Two Magic runs on the same layout gave 14,330 resistors (``make rc-only`` at commit a933089) and 14,323 (at commit 24132c3), so the counts move slightly from one extraction to the next.
 
 Results
 -------

@@ -369,8 +369,21 @@ CLEAN = {
 }
 
 
+# Records of the tt runs at commit 24132c3 made by benches/trip_rc.sh, one on signoff's RC netlist
+# and one on our own RC extraction (EXTRACTION=own): trip.txt and the lines of run.log that start
+# with trip_. The figures are those that signoff sim printed for each run.
+OWN = ROOT / "tests/fixtures/trip_24132c3"
+OWN_FIGURES = {
+    "rc_tt": {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.15593, "bist_l2_error_lsb": 0.080172,
+              "bist_alpha_error_lsb": 0.077731, "bist_alpha_lsb": 6.0038},
+    "own_tt": {"missing_codes": 0, "dnl_lsb": 0.12735, "inl_lsb": 0.1875, "bist_l2_error_lsb": 0.076055,
+               "bist_alpha_error_lsb": 0.073437, "bist_alpha_lsb": 6.01},
+}
+
+
 RECORDS = {RUN: TT_FIGURES} | {RUNS / corner: figures | {"widest_bracket_lsb": 1 / 16}
-                               for corner, figures in CLEAN.items()}
+                               for corner, figures in CLEAN.items()} \
+    | {OWN / name: figures | {"widest_bracket_lsb": 1 / 16} for name, figures in OWN_FIGURES.items()}
 
 
 @pytest.mark.parametrize("folder", sorted(RECORDS), ids=lambda folder: folder.name)
@@ -403,31 +416,10 @@ def test_the_input_short_run_fails_the_missing_codes_row(capsys):
     assert all(math.isnan(values[name]) for name in ("dnl_lsb", "inl_lsb"))
 
 
-# Records of the tt runs at commit 24132c3 made by benches/trip_rc.sh, one on signoff's RC netlist
-# and one on our own RC extraction (EXTRACTION=own): trip.txt and the lines of run.log that start
-# with trip_. The figures are those that signoff sim printed for each run.
-OWN = ROOT / "tests/fixtures/trip_24132c3"
-OWN_FIGURES = {
-    "rc_tt": {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.15593, "bist_l2_error_lsb": 0.080172,
-              "bist_alpha_error_lsb": 0.077731, "bist_alpha_lsb": 6.0038},
-    "own_tt": {"missing_codes": 0, "dnl_lsb": 0.12735, "inl_lsb": 0.1875, "bist_l2_error_lsb": 0.076055,
-               "bist_alpha_error_lsb": 0.073437, "bist_alpha_lsb": 6.01},
-}
-
-
 def own_brackets(name):
     folder = OWN / name
     run = trip.read_run((folder / "run.log").read_text(), (folder / "trip.txt").read_text())
     return trip.brackets(run)
-
-
-@pytest.mark.parametrize("name", sorted(OWN_FIGURES))
-def test_the_runs_on_both_extractions_give_their_figures(name, capsys):
-    status = trip.main([str(OWN / name), str(ROOT / "specs/flash5.yaml")])
-    values = printed(capsys)
-    assert status == 0
-    for figure, wanted in OWN_FIGURES[name].items():
-        assert values[figure] == pytest.approx(wanted, abs=5e-4), figure
 
 
 def test_our_extraction_keeps_every_bracket_within_one_step():

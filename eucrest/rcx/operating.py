@@ -4,7 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from .magic import MagicError, net_of
+from .magic import net_of
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = {"sky130A": PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"}
@@ -111,5 +111,3 @@ def currents(extraction, kit, folder, timeout=900):
                 raise OperatingError(f"{raw}: no current of device {device.name} terminal {slot}")
     return terminals
 
-
-__all__ = ["currents", "deck", "read_raw", "OperatingError", "MagicError"]

@@ -8,7 +8,9 @@ KITS := $(sort $(basename $(notdir $(wildcard eucrest/kits/*.yaml))))
 KIT ?= $(KITS)
 
 CONFIGS = signoff/flash5_sky130.toml signoff/flash5_sg13g2.toml
-JOBS ?= 4
+# cores of each configuration's run: sky130A holds the block benches and their fault runs
+JOBS_flash5_sky130 ?= 6
+JOBS_flash5_sg13g2 ?= 2
 
 # our own RC extraction: Magic's network of each cell, reduced against signoff's RC netlist
 PDK_ROOT ?= /opt/pdk
@@ -78,7 +80,7 @@ structure:
 	done; \
 	exit $$status
 
-# the configurations run side by side, JOBS cores each; each one's log is printed whole
+# the configurations run side by side, JOBS_NAME cores each; each one's log is printed whole
 signoff: build
 	@$(MAKE) --no-print-directory signoff-only
 
@@ -86,7 +88,9 @@ signoff-only:
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( start=$$(date +%s); $(SIGNOFF) run -j $(JOBS) $$config > build/logs/$$name.out 2>&1; \
+		case $$name in flash5_sky130) jobs=$(JOBS_flash5_sky130);; flash5_sg13g2) jobs=$(JOBS_flash5_sg13g2);; \
+			*) echo "make signoff: no JOBS_$$name for $$config" >&2; exit 1;; esac; \
+		( start=$$(date +%s); $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.out 2>&1; \
 		  rc=$$?; echo "$$rc $$(( $$(date +%s) - start ))" > build/logs/$$name.rc ) & pids="$$pids $$!"; \
 	done; \
 	wait $$pids; \

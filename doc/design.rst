@@ -1029,36 +1029,37 @@ Structure check
 
 ``make structure`` checks ``flash5`` like every other cell, through its instances. A row of devices ends where the next finger along it is more than 2 um away, so each comparator's rows are judged on their own. Three findings are listed in ``signoff/pending``. The latch input pair misses its dummies and common centroid in every comparator, as in the comparator itself (one row for the group in every instance, ``*/latch_M1``). The bias mirror is spread over the block, with the diode in the mirror cell and each tail in its own preamp ring, so it has no common centroid, and the tail rows end in tail fingers, not dummies.
 
-Ladder fault
-~~~~~~~~~~~~
+Ladder faults
+~~~~~~~~~~~~~
 
-The fault ``ladder_half_width_lvs`` (review finding R14) halves the body of every strip of segment 16, between ``tap15`` and ``tap16``, in the layout only. In ``signoff run signoff/flash5_sky130.toml`` at commit 8786721 the fault check reports it caught by lvs, with the segment's 12 strips at W = 2.1 um in the layout against 4.2 um in the schematic.
+Two faults plant a wide segment 16, between ``tap15`` and ``tap16`` (review finding R14). Halving one strip of a segment of 12 would move that code's DNL by only about 1/23, so both change the whole segment.
 
-The same patch must also fail ``dnl_tt`` once the trip bench exists, and that needs segment 16 to come out at least 1.86 times its neighbours after extraction, because the strip heads need not scale with width. In the kit's model a ``res_high_po`` strip is a head resistor of 345.83 Ohm / (w_eff + 0.1558 um) in series with a body of 325 Ohm x (l + 0.247 um) / w_eff at tt, where w_eff = w - 0.001 um - 0.0672 x (0.69 um - w).
+``ladder_half_width_lvs`` halves the body of every strip of segment 16 in the layout only, and LVS must catch it. In ``signoff run signoff/flash5_sky130.toml`` at commit 8786721 the fault check reports it caught by lvs, with the segment's 12 strips at W = 2.1 um in the layout against 4.2 um in the schematic. It cannot serve the DNL row: a 0.175 um strip is extracted by the kit's Magic rules as the generic ``res_high_po``, a different device class from the schematic's ``res_high_po_0p35``, whose model has no width term, so the schematic's resistance would not move and signoff would refuse the extraction (review finding R23).
 
-.. list-table:: One strip at tt, l = 0.55 um
+``ladder_half_width_dnl`` keeps 6 of segment 16's 12 strips between its taps, in layout and schematic alike, and turns the 6 middle strips into dummies tied to ``vss``, so LVS passes and only ``dnl_tt`` can catch it. The segment's outer strips stay in place, so the tap tracks keep their extent and every comparator its place. The patch also keeps the ladder's ``vss`` column midway between the row's end dummies, where the clean ladder has it, because the router would otherwise pull it toward the new dummies and into the tap 16 line. ``tests/test_faults.py`` checks the patched schematics and the comparators' places.
+
+The segment must come out at least 1.86 times its neighbours after extraction for the code across it to fail 0.75 LSB. The strips are the same device in both segments, so the devices give exactly twice the resistance, and only the wiring and the model's voltage term can move the ratio. Worked from the extraction of the patched block (``make rc-only`` on ``flash5`` and ``ladder`` of commit 48f13c8 with the patch of commit 3e99fbb applied, tt):
+
+.. list-table:: Segment 16 with the fault, tt, 1.28 V and 0.80 V on the ends
    :header-rows: 1
 
-   * - Strip
-     - w_eff
-     - Head
-     - Body
-     - Strip
-     - Segment of 12
-   * - full width, w = 0.35 um
-     - 0.3262 um
-     - 717.6 Ohm
-     - 794.2 Ohm
-     - 1511.8 Ohm
-     - 126.0 Ohm
-   * - half width, w = 0.175 um
-     - 0.1394 um
-     - 1171.6 Ohm
-     - 1858.3 Ohm
-     - 3029.9 Ohm
-     - 252.5 Ohm
+   * - Part
+     - Clean segment (12 strips)
+     - Segment 16 (6 strips)
+   * - one ``res_high_po_0p35`` strip, w = 0.35 um, l = 0.55 um
+     - 1766.1 Ohm at 15 mV
+     - 1754.7 Ohm at 30 mV
+   * - strips in parallel
+     - 147.2 Ohm
+     - 292.5 Ohm
+   * - wiring, the rest of the extracted segment
+     - 4.8 Ohm
+     - 4.8 to 9.6 Ohm
+   * - segment
+     - 151.9 Ohm
+     - 297.3 to 302.1 Ohm
 
-The ratio is 2.004. The narrow body counts for more than twice because of the fixed width loss, and the head for only 1.63 times. As a second computation, an operating point of the extraction that ``signoff extract`` wrote for the patched ladder (commit 8786721 with the patch applied, in a private configuration listing the ladder alone), with 1.28 V and 0.80 V on the ends at tt, gave 29.1 mV across segment 16 against 14.5 mV across each neighbour, a ratio of 2.004. That netlist has the kit devices but no wire resistance. With the endpoint line through the first and last taps the code across segment 16 then has a DNL of 30 x 2.004 / (29 + 2.004) - 1 = 0.94 LSB, and the operating point gives 0.939 LSB. That is well past the 0.75 LSB of ``dnl_tt``, so the fault can be frozen as it is. The deck of the operating point was a scratch deck and is not in the repository.
+The strip's value is the kit model's at tt, from an operating point of one strip in ngspice with the voltage across it that it has in the ladder. Its body is 611.7 Ohm, which is the 0.55 um x 1112.41 Ohm of the model's sheet value worked by hand (611.8 Ohm), and its end is 1154.4 Ohm at 15 mV and 1143.1 Ohm at 30 mV, where the model's voltage term raises the 590 Ohm of the contact by about 1.95 times. The wiring of a clean segment is what its extracted value leaves over its strips. Segment 16 has half the stubs in parallel on the same tap tracks, so its wiring lies between once and twice that. The ratio is therefore 1.96 to 1.99, past the 1.86 that the row needs. An operating point of our RC extraction of the patched ladder gave 301.70 Ohm across segment 16 against 151.97 Ohm across each neighbour, a ratio of 1.985, and with the endpoint line through the first and last taps the code across segment 16 has a DNL of 30 x 1.985 / (29 + 1.985) - 1 = 0.92 LSB. The deck of that operating point was a scratch deck and is not in the repository.
 
 Bias mirror
 -----------

@@ -15,8 +15,8 @@ This table follows findings R1 to R11 of the design review of the first plan int
    * - R1
      - high
      - An extracted block of 31 comparators takes 4 to 6 s a clock cycle, so 49 block trip runs a kit last for hours, and the fault check adds about 9 minutes a kit.
-     - Mismatch has its own ``mc`` bench, in which each of the 31 extracted comparators has its own input and about 10 cycles make a sample. The block trip bench runs at the 3 binding corners within 128 cycles. The two spec faults fail single-corner rows (``dnl_tt``, ``missing_codes_tt``). The two configurations run side by side with ``-j 4`` each, and the build folder stays under 3 GB.
-     - Not built yet. The timed extracted runs come with the comparator and noise bench and with the ihp-sg13g2 port. The ``mc`` and trip benches and the two spec faults come with the flash5 block and its benches.
+     - Mismatch has its own ``mc`` bench, in which each of the 31 extracted comparators has its own input and about 10 cycles make a sample. The block trip bench runs at the 3 binding corners within 128 cycles. The two spec faults fail single-corner rows (``dnl_tt``, ``missing_codes_tt``). The two configurations run side by side, and the build folder stays under 3 GB.
+     - The trip bench runs in CI at the three binding corners in 159 cycles, and the two spec faults fail ``dnl_tt`` and ``missing_codes_tt``, in ``.ci/run`` at commit 3e99fbb (sky130A with ``-j 6`` and ihp-sg13g2 with ``-j 2``, 38.7 minutes on 8 cores; *CI time budget*, section "CI with the trip bench"). The ``mc`` bench is not written yet.
    * - R2
      - high
      - With 1 to 3 kOhm ladder units, the 31 input pairs pull charge through the taps after a full-scale step of ``vin``, and tap 16 is still 1.2 to 7 LSB off one period later.
@@ -51,12 +51,12 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - medium
      - Shorting the inputs of comparator 16 removes every transition, and a post script that raises or an unlisted failed measure voids the run instead of failing it.
      - Missing codes are counted from the brackets first. Figures that cannot be formed are printed as non-finite values, which signoff judges as a fail. The measures that can fail are listed in ``may_fail``, and the post script has a test with no transitions.
-     - Not built yet. The post script test and the ``comparator_input_short`` fault come with the flash5 block and its benches.
+     - ``tests/test_trip.py`` runs the post script on records with no transition at one comparator, and on the saved record of the input short, which give ``nan`` and missing codes. The ``comparator_input_short`` fault joins the inputs in layout and schematic, and the fault check of ``.ci/run`` at commit 3e99fbb caught it by ``spec:missing_codes_tt`` (22 missing codes at tt, comparator 16 without a transition).
    * - R9
      - medium
      - A half-width unit at either end of the ladder leaves the taps evenly spaced, so DNL stays 0. An open p+ ring breaks no rule of either deck and passes LVS as a tap wire.
      - The ladder fault halves interior unit 16. The ``guard_ring_cut`` fault is judged by the structure check alone.
-     - The ``guard_ring_cut`` fault in both configurations takes the left side out of the diffpair ring's tap and runs ``make structure`` on that kit, which reports the ring as open. ``signoff run --only faults`` caught it on sky130A and ihp-sg13g2. The two half-width ladder faults come with the flash5 block and its benches.
+     - The ``guard_ring_cut`` fault in both configurations takes the left side out of the diffpair ring's tap and runs ``make structure`` on that kit, which reports the ring as open. ``signoff run --only faults`` caught it on sky130A and ihp-sg13g2. On sky130A both ladder faults change interior segment 16: ``ladder_half_width_lvs`` is caught by lvs and ``ladder_half_width_dnl`` by ``spec:dnl_tt`` (0.9375 LSB at tt) in the fault check of ``.ci/run`` at commit 3e99fbb. Neither is planted on ihp-sg13g2, whose block is not drawn yet.
    * - R10
      - medium
      - Exchanging the counts C' and C'' only turns alpha into -alpha, so the INL moves by at most 0.011 LSB and the fault goes unseen.
@@ -96,7 +96,7 @@ Two cases of the second review of the plan were read against the plan and the lo
 Review of the revised plan
 --------------------------
 
-Five more cases came from a review of the revised plan. R14 is covered in part now that the block is drawn. The others wait for the trip and mismatch benches, and each stands as a row in ``signoff/pending`` until its bench covers it.
+Five more cases came from a review of the revised plan. R14 and R17 are covered by the CI run now. The others wait for the mismatch and speed benches, and each stands as a row in ``signoff/pending`` until its bench covers it.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
    * - R14
      - high
      - A segment of n parallel strips with one strip at half width rises only by n/(n - 0.5), so its code moves by at most 1/(2n - 1) LSB (0.04 LSB at n = 12), and a half-width ladder fault would pass ``dnl_tt``.
-     - The ladder's unit is the whole segment, and the fault patch halves the body of every strip of segment 16 in the layout only. The extracted unit must be at least 1.86 times its neighbours.
-     - The fault ``ladder_half_width_lvs`` (``tests/faults/ladder_half_width_lvs.patch``) is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder fault", works the extracted unit out at 2.00 times its neighbours by hand and by an operating point of the extraction, which gives 0.94 LSB of DNL on that code. The ``ladder_half_width_dnl`` fault, which must fail ``dnl_tt``, has no entry yet, because the trip bench runs outside CI only. A full trip run at tt with the patch on the RC extraction of commit 8495dba, outside CI, gave a DNL bound of 0.9375 LSB, as *Static results of flash5* records (row ``unbuilt:sky130A:fault:ladder_half_width_dnl``).
+     - The ladder's unit is the whole segment. The LVS fault halves the body of every strip of segment 16 in the layout only, and the DNL fault keeps 6 of the segment's 12 strips in both views (R23). The extracted unit must be at least 1.86 times its neighbours.
+     - The fault ``ladder_half_width_lvs`` is caught by lvs in ``signoff run signoff/flash5_sky130.toml``. The design document, section "Ladder faults", works segment 16 of ``ladder_half_width_dnl`` out at 1.96 to 1.99 times its neighbours from the extraction, and an operating point of our RC extraction of the patched ladder gives 1.985, or 0.92 LSB of DNL on that code. The fault check of ``.ci/run`` at commit 3e99fbb caught it by ``spec:dnl_tt`` with a DNL bound of 0.9375 LSB at tt.
    * - R15
      - high
      - Without mismatch the trip bench's INL is a few hundredths of an LSB, so an estimator that returns a straight line meets ``bist_l2`` and ``bist_alpha`` although it misses at the mismatch samples' INL of about 0.33 LSB.
@@ -126,9 +126,49 @@ Five more cases came from a review of the revised plan. R14 is covered in part n
      - medium
      - A DNL read at the bracket midpoints hides up to a bracket: with 1/16 LSB brackets a DNL of 0.80 reads 0.74, and 128 cycles give only 1/8 LSB brackets.
      - The trip figures are bounds over the bracket edges, a code is missing when its smallest possible width is zero or less, and the search is budgeted at about 160 cycles.
-     - ``eucrest.benches.trip`` takes DNL and INL at the worst corner of the brackets and counts missing codes from the brackets first, and ``tests/test_trip.py`` places a case 1/64 LSB past and one 1/64 LSB inside each limit at the worst point of its bracket. The search of ``benches/trip.sp`` takes 159 cycles to 1/16 LSB. One run takes about two hours on the RC-extracted block, so the bench runs outside CI, and *Static results of flash5* gives its figures. Pending row ``review:trip_bracket_bounds``.
+     - ``eucrest.benches.trip`` takes DNL and INL at the worst corner of the brackets and counts missing codes from the brackets first, and ``tests/test_trip.py`` places a case 1/64 LSB past and one 1/64 LSB inside each limit at the worst point of its bracket. The search of ``benches/trip.sp`` takes 159 cycles to 1/16 LSB. The bench is in the CI configuration on our own RC extraction, and ``.ci/run`` at commit 3e99fbb judged ``missing_codes``, ``inl``, ``dnl``, ``bist_l2`` and ``bist_alpha`` at tt, ss_hot_low and ff_cold_high with these bounds (*Static results of flash5*).
    * - R18
      - medium
      - At the offset budget most mismatch samples exceed 0.25 LSB of INL, yet ``inl_quarter`` reads as met from the mismatch-free trip bench.
      - The datasheet labels the trip-bench INL as mismatch-free, and the stretch row ``inl_quarter_mismatch`` holds 0.25 LSB in every mismatch sample.
      - The stretch row is in the locked limits and prints as not measured until the mismatch bench exists. *Static results of flash5* labels the trip bench's INL as mismatch-free. The datasheet is not written yet. Pending row ``review:inl_without_mismatch``.
+
+Review of the extraction change
+-------------------------------
+
+Five cases came from a review of the plan's change to our own RC extraction of ``flash5``. Each is covered by a test or a run now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - R19
+     - high
+     - At four times the C netlist a cycle, sky130A's block benches and fault runs pass 60 minutes on 8 cores, and a speed run passes signoff's 30 minutes a run.
+     - The target is at most twice the C netlist a cycle. The speed bench stops its search at 1/8 LSB and sets ``minutes``, and ihp-sg13g2's block benches are budgeted before they join CI.
+     - ``benches/timing/rc_cycle.sh`` timed our netlist at 2.6 to 5.2 times the C netlist, so the target is missed and stands as the listed miss ``misses:flash5_rc_cost``. *CI time budget*, section "CI with the trip bench", gives the stage times of ``.ci/run`` at commit 3e99fbb with the trip bench at three corners and both block faults, and what the speed, power and mismatch benches will add. The speed bench is not written yet.
+   * - R20
+     - high
+     - Merging nodes below a resistance threshold is transitive and collapses a whole rail of 0.1 Ohm pieces into one node, so a reduction fast enough to pass fails a 0.1 mV DC bound.
+     - Merges are bounded by the voltage spread of the cluster at the tt operating point and by their time constant, and the inner nodes are eliminated exactly under a stated rule of at most 8 neighbours.
+     - ``eucrest/rcx/reduce.py`` as the extraction document describes it. ``make rc`` checks every terminal of every net within 0.1 mV of signoff's RC netlist on every build (largest 77.8 uV on ``flash5``). ``tests/test_rcx.py`` works a ladder and a bridge by hand, and keeps apart a cluster just past its DC share and a pair just past the 1 ps bound.
+   * - R21
+     - medium
+     - A net that the Magic script leaves without resistance gives the same single node in the full and the reduced network, so a check against Magic's own network sees no error.
+     - The DC reference is signoff's own RC netlist of the same build, and a net of two or more terminals with resistors in one netlist and none in the other fails.
+     - ``eucrest/rcx/check.py`` in ``make rc``. ``tests/test_rcx.py`` fails a net left without resistance in either netlist and a net cut apart, and keeps resistance on a net of bodies alone.
+   * - R22
+     - medium
+     - Runs of one deck differ by 12 to 61 % with the machine's load, so a gate on a time ratio passes or fails by the load of the moment.
+     - The build gates on counts (nodes, resistors and matrix non-zeros) under limits fixed once from a timed run, and the time is printed, not gated.
+     - ``specs/extraction.yaml`` holds the limits and names the timed run; ``make rc`` prints the counts of every cell, and ``tests/test_rcx.py`` fails each count just past its limit and a garbled limits file.
+   * - R23
+     - medium
+     - A half-width strip of ``res_high_po_0p35`` is extracted as the generic ``res_high_po``, and the ``_0p35`` model has no width term, so the DNL fault cannot be drawn in both views by halving widths.
+     - Segment 16 keeps 6 of its 12 strips between its taps, in layout and schematic, and its other 6 become dummies on ``vss``. ``ladder_half_width_lvs`` stays a layout-only patch that LVS catches.
+     - ``tests/faults/ladder_half_width_dnl.patch`` and ``tests/test_faults.py``. The design document, section "Ladder faults", works the segment out at 1.96 to 1.99 times its neighbours from the extraction, and the fault check of ``.ci/run`` at commit 3e99fbb caught it by ``spec:dnl_tt``.

@@ -381,9 +381,25 @@ OWN_FIGURES = {
 }
 
 
+# Records of the trip runs of the CI run of commit 3e99fbb (.ci/run on a clean clone,
+# signoff/flash5_sky130.toml, our own RC extraction), one folder a corner and one for the tt run of
+# each block fault: trip.txt and the lines of run.log that start with trip_. The figures are those
+# of its post.log.
+CI = ROOT / "tests/fixtures/trip_3e99fbb"
+CI_FIGURES = {
+    "tt": {"missing_codes": 0, "dnl_lsb": 0.12735, "inl_lsb": 0.1875, "bist_l2_error_lsb": 0.075515,
+           "bist_alpha_error_lsb": 0.073242, "bist_alpha_lsb": 6.0107},
+    "ss_hot_low": {"missing_codes": 0, "dnl_lsb": 0.12863, "inl_lsb": 0.16424, "bist_l2_error_lsb": 0.079437,
+                   "bist_alpha_error_lsb": 0.077882, "bist_alpha_lsb": 6.0018},
+    "ff_cold_high": {"missing_codes": 0, "dnl_lsb": 0.1875, "inl_lsb": 0.21712, "bist_l2_error_lsb": 0.059805,
+                     "bist_alpha_error_lsb": 0.073106, "bist_alpha_lsb": 6.0049},
+}
+
+
 RECORDS = {RUN: TT_FIGURES} | {RUNS / corner: figures | {"widest_bracket_lsb": 1 / 16}
                                for corner, figures in CLEAN.items()} \
-    | {OWN / name: figures | {"widest_bracket_lsb": 1 / 16} for name, figures in OWN_FIGURES.items()}
+    | {OWN / name: figures | {"widest_bracket_lsb": 1 / 16} for name, figures in OWN_FIGURES.items()} \
+    | {CI / corner: figures | {"widest_bracket_lsb": 1 / 16} for corner, figures in CI_FIGURES.items()}
 
 
 @pytest.mark.parametrize("folder", sorted(RECORDS), ids=lambda folder: folder.name)
@@ -431,3 +447,44 @@ def test_our_extraction_keeps_every_bracket_within_one_step():
         steps = (ours - theirs) * 16
         assert np.all(np.abs(steps) <= 1 + 1e-9), steps
         assert np.allclose(steps, np.round(steps))
+
+
+def folder_brackets(folder):
+    run = trip.read_run((folder / "run.log").read_text(), (folder / "trip.txt").read_text())
+    return trip.brackets(run)
+
+
+def listed_misses():
+    rows = (ROOT / "signoff/pending").read_text().splitlines()
+    return {row.split()[0] for row in rows if row.startswith("misses:")}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot_low", "ff_cold_high"])
+def test_ci_brackets_against_signoffs_rc_netlist_of_the_same_layout(corner):
+    # the CI run on our extraction (commit 3e99fbb) against the run on signoff's RC netlist of
+    # commit 8495dba, whose layout and trip bench are the same: every edge equal or one 1/16 LSB
+    # step apart, or the difference is a listed miss
+    ours_low, ours_high, ours_reasons = folder_brackets(CI / corner)
+    rc_low, rc_high, rc_reasons = folder_brackets(RUNS / corner)
+    assert not ours_reasons and not rc_reasons
+    steps = np.concatenate([(ours_low - rc_low) * 16, (ours_high - rc_high) * 16])
+    assert np.allclose(steps, np.round(steps))
+    if np.max(np.abs(steps)) > 1 + 1e-9:
+        assert f"misses:flash5_rc_brackets_{corner}" in listed_misses(), steps
+
+
+def test_the_ci_fault_runs_fail_their_rows(capsys):
+    # the fault check of the same CI run: segment 16 with 6 of its 12 strips, and comparator
+    # 16's inputs joined, each on our extraction of the patched block
+    status = trip.main([str(CI / "ladder_half_width_dnl"), str(ROOT / "specs/flash5.yaml")])
+    values = printed(capsys)
+    assert status == 0
+    assert values["missing_codes"] == 0
+    assert values["dnl_lsb"] == pytest.approx(0.9375, abs=5e-4)
+    assert values["dnl_lsb"] > limit("dnl_tt")
+    status = trip.main([str(CI / "comparator_input_short"), str(ROOT / "specs/flash5.yaml")])
+    values = printed(capsys)
+    assert status == 0
+    assert values["missing_codes"] == 22
+    assert values["missing_codes"] > limit("missing_codes_tt")
+    assert values["transitions_found"] == 30

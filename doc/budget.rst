@@ -1,7 +1,7 @@
 CI time budget
 ==============
 
-Every bench run is one single-threaded ngspice process, so the CI time of a kit is the sum over its runs of a start (models, netlist and operating point) plus clock cycles times the seconds a cycle. CI runs the two kits' configurations side by side with ``-j 4`` each on 8 cores, and the fault check runs last with one core a fault. The limit is 45 minutes on 8 cores, of the 60 allowed.
+Every bench run is one single-threaded ngspice process, so the CI time of a kit is the sum over its runs of a start (models, netlist and operating point) plus clock cycles times the seconds a cycle. CI runs the two kits' configurations side by side on 8 cores, sky130A with ``-j 6`` and ihp-sg13g2 with ``-j 2`` (``JOBS_flash5_sky130`` and ``JOBS_flash5_sg13g2`` in the Makefile), and each configuration's fault check runs after its other checks, with one core a fault. The limit is 45 minutes on 8 cores, of the 60 allowed.
 
 The cost of a cycle depends on the device count of the extracted comparator and, on sky130A, mostly on the number of ``res_high_po`` instances, because each one evaluates two voltage-dependent resistors. We therefore timed the extracted comparator itself on both kits, alone and as a block of 31.
 
@@ -448,6 +448,63 @@ We take 6 s a cycle and 36 s a start for a run of the block (run 1, the slower),
      -
 
 On 8 cores, with ``-j 4`` for each configuration, the main run of sky130A takes about 231 / 4 = 58 minutes and the two fault runs about 17 minutes after it, so sky130A alone needs about 75 minutes, against 45. The ihp-sg13g2 configuration (``-j 4``) runs only its comparator benches now, about 2.5 minutes. On 2 cores, with ``-j 1`` for each configuration, sky130A takes about 231 minutes and its fault runs 17 more. The speed run exceeds signoff's 30 minutes a run, so its bench must set ``minutes``. The one trip run made on our netlist so far (``EXTRACTION=own benches/trip_rc.sh tt`` at commit 24132c3, 159 cycles, beside a trip run on signoff's RC netlist and a CI run) took 20.7 minutes from the start of ``signoff sim`` to its end, about 7.5 s a cycle with the start. The trip bench alone (the next step, with its three corners and two fault runs) costs 83 core-minutes: its three corners run side by side in about 17 minutes, and the fault runs take 17 more. At the target of twice the C netlist (about 2.4 s a cycle with run 1's C figure) the total would fall to about 146 core-minutes.
+
+CI with the trip bench
+----------------------
+
+From commit 3e99fbb the trip bench runs in CI at tt, ss_hot_low and ff_cold_high on our RC extraction, and the faults ``ladder_half_width_dnl`` and ``comparator_input_short`` each run it once more at tt on the patched block, after a build that repeats ``make build`` and ``make rc-only`` for ``flash5``. signoff starts the fault check only when every other check of the configuration has ended, so the sky130A run is two trip runs long, one after the other. The figures below are from ``.ci/run`` on a clean clone of commit 3e99fbb, with an empty HOME and a ``python3`` without the project's packages first on PATH, on 8 cores with nothing else running.
+
+.. list-table:: Stages of .ci/run at commit 3e99fbb, 8 cores
+   :header-rows: 1
+
+   * - Stage
+     - Wall time
+     - Core-minutes
+     - On 2 cores, sky130A ``-j 2`` and ihp-sg13g2 ``-j 1`` (estimate)
+   * - apt and the venv
+     - 17 s
+     - 0.3
+     - 17 s
+   * - ``make test``
+     - 56 s
+     - 0.9
+     - 56 s
+   * - estimator and paper checks, build
+     - 2 s
+     - 0.0
+     - 2 s
+   * - ``make rc-only`` (Magic and ``signoff extract`` side by side)
+     - 134 s
+     - 3.0
+     - 134 s
+   * - ``make structure``
+     - 8 s
+     - 0.1
+     - 8 s
+   * - sky130A: drc, lvs and pex
+     - 25 s
+     - 1.5
+     - 45 s
+   * - sky130A: spec (three trip runs of 14.9, 16.6 and 17.5 minutes, and the comparator, clock buffer and ladder benches)
+     - 17.8 min
+     - 52
+     - 33 min
+   * - sky130A: faults (two builds of 1.9 minutes, trip runs of 15.4 and 9.5 minutes, and three short faults)
+     - 17.6 min
+     - 31
+     - 18 min
+   * - ihp-sg13g2: the whole run, beside sky130A
+     - 3.2 min
+     - 6.4
+     - 6.4 min, within the sky130A spec
+   * - Total
+     - 38.7 min
+     - 95
+     - about 56 min
+
+The total is within the 45 minutes, with 6 minutes to spare. The trip runs took 5.6 to 6.6 s a cycle with their start, close to the 6 s that the section above assumed. The faults' trip runs are shorter than the clean ones where the fault leaves comparators without a transition: the input short ended after 95 cycles. The estimate on 2 cores is worked from the core-minutes, not run. With ``-j 2`` the sky130A spec runs two trip runs side by side and the third after them (16.6 and 17.5 minutes, then 14.9), about 33 minutes with the ihp-sg13g2 run and the comparator benches sharing the cores at the start, and the fault check keeps its 18 minutes, because its two trip runs again run side by side. With ``-j 1`` for each configuration the sky130A spec alone would take 52 minutes and its faults about 30, one after another.
+
+The mismatch, speed and power benches of the section above would add about 181 core-minutes to sky130A at 6 s a cycle, and the speed bench's runs of about 38 minutes a corner would set the wall time, so they need either a cheaper cycle (``misses:flash5_rc_cost``) or runs split by corner and comparator before they join CI within 45 minutes.
 
 How the figures were made
 -------------------------

@@ -32,6 +32,62 @@ Each figure is a ratio of two affine functions of the transitions, so its extrem
 
 The behavioural loop is the one of *Code-density estimator*, with the settings of ``specs/flash5.yaml`` (shift 6 LSB, margin 2 LSB, a 2-bit RC stimulus and 32 samples a code). Its input noise is 183.2 uV, the ``input_uv`` of the noise bench on the extracted comparator at tt (sign-off run at commit cf2ee71). The generator's seed is fixed in the post script.
 
+Static figures in CI
+--------------------
+
+Since commit 3e99fbb, ``signoff run signoff/flash5_sky130.toml`` judges the seven static rows on our own RC extraction of ``flash5`` (*RC extraction of flash5*). The table gives the figures of ``.ci/run`` on a clean clone of commit 3e99fbb, each beside the run on signoff's RC netlist of commit 8495dba, whose layout and bench are the same (next section). Every figure is without mismatch.
+
+.. list-table:: Static figures in CI (our extraction, commit 3e99fbb) / on signoff's RC netlist (commit 8495dba)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - Limit (row)
+   * - Missing codes
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 (``missing_codes``, ``missing_codes_tt``)
+   * - \|DNL\|, largest bound
+     - 0.127 / 0.129 LSB
+     - 0.129 / 0.129 LSB
+     - 0.188 / 0.127 LSB
+     - 0.75 LSB (``dnl``, ``dnl_tt``)
+   * - \|INL\|, largest bound, mismatch-free
+     - 0.188 / 0.156 LSB
+     - 0.164 / 0.158 LSB
+     - 0.217 / 0.125 LSB
+     - 0.5 LSB (``inl``); 0.25 LSB (``inl_quarter``, stretch)
+   * - L2 estimate against the ramp
+     - 0.076 / 0.071 LSB
+     - 0.079 / 0.077 LSB
+     - 0.060 / 0.082 LSB
+     - 0.25 LSB (``bist_l2``)
+   * - Alpha-first estimate against the ramp
+     - 0.073 / 0.064 LSB
+     - 0.078 / 0.078 LSB
+     - 0.073 / 0.077 LSB
+     - 0.25 LSB (``bist_alpha``)
+   * - Shift found by the L2 solution
+     - 6.011 / 6.000 LSB
+     - 6.002 / 6.003 LSB
+     - 6.005 / 6.008 LSB
+     - 6 LSB applied
+   * - Brackets apart from the RC run (low edges, in 1/16 LSB steps)
+     - 22 by one step
+     - 7 by one step
+     - 28 by one step, 2 by two
+     -
+   * - Time of the run on one core, three runs side by side
+     - 16.6 min / 124 min
+     - 14.9 min / 112 min
+     - 17.5 min / 148 min
+     -
+
+All seven rows are met at their corners. The INL here is mismatch-free: each comparator sees only its own systematic offset, the ladder and the wiring (review finding R18). At tt and ss_hot_low every bracket is equal or one 1/16 LSB step apart on the two netlists, as the comparison at commit 24132c3 found at tt. At ff_cold_high the brackets of comparators 15 and 17 are two steps apart, 15 up and 17 down, and the other comparators of 1 to 16 sit a step higher and those of 18 to 30 a step lower, so the transitions are drawn toward mid-scale, the DNL bound rises by 0.06 LSB and the INL bound by 0.09 LSB. The cause is not investigated; our DC check holds at the tt operating point only, and the difference stands as the listed miss ``misses:flash5_rc_brackets_ff_cold_high``. The records of the three runs are kept in ``tests/fixtures/trip_3e99fbb``, and ``tests/test_trip.py`` checks that the post script gives these figures from them and compares their brackets with the runs of commit 8495dba.
+
 Static figures of flash5 on sky130A
 -----------------------------------
 
@@ -107,7 +163,7 @@ Every transition at tt lies within 0.19 LSB below its tap. The bracket midpoints
 
 An earlier tt run, on ``flash5`` of commit 5571d18 (``tests/fixtures/trip_tt``), gave the same DNL and INL bounds, with the brackets of 3 of the 31 comparators one step apart, and estimator errors of 0.080 and 0.078 LSB. The estimator figures come from the bracket midpoints, so a single bracket that moves by 1/16 LSB changes them by up to 0.01 LSB.
 
-None of these rows is judged by ``signoff run``: every run here is a study outside CI (see *CI time budget*, sections "The RC netlist with KLU" and "What the cost of the RC netlist is made of").
+These runs are a study outside CI on signoff's RC netlist, made before the rows were judged in CI on our own extraction (previous section).
 
 The same bench on the capacitance-only extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -150,11 +206,32 @@ As a second computation of the INL, ``tests/test_trip.py`` runs a linear ramp of
 Faults
 ------
 
-``tests/faults/comparator_input_short.patch`` joins comparator 16's tap line to the ``vin`` strap with a via4 and a fifth-metal strip, in the layout of ``flash5`` only. The extraction then has tap 16 of the ladder on ``vin``, so comparator 16 sees no input difference, and the taps below and above it follow ``vin`` too. In the full run at tt on the RC netlist with the patch applied (commit 8495dba, the run that ``benches/trip_rc.sh tt FOLDER comparator_input_short.patch`` repeats), comparator 16 never changed state. Comparators 1 to 15 changed state within 1 LSB of ``refn`` and comparators 17 to 31 within 2.7 LSB below ``refp``, so the post script counted 21 missing codes against the limit of 0 and printed ``nan`` for DNL, INL and the estimator; ``missing_codes_tt`` fails. The search ended after 87 cycles, because the comparators without a transition need no bisection. An earlier run of the same kind, stopped after 39 cycles, had counted 29 missing codes, which the later rounds narrowed to 21.
+Both block faults are ``[[fault]]`` entries of ``signoff/flash5_sky130.toml``. Each patch changes layout and schematic alike, so that LVS passes and only its row can catch it, and the fault's build repeats ``make build`` and ``make rc-only`` for ``flash5``, so that the patched block is what the bench simulates. In the fault check of ``.ci/run`` at commit 3e99fbb both were caught:
 
-The fault ``ladder_half_width_dnl`` uses the patch of ``ladder_half_width_lvs``, which halves every strip of segment 16. *Comparator design*, section "Ladder fault", works segment 16 out at 2.004 times its neighbours and the code across it at a DNL of 0.94 LSB, against 0.75 LSB for ``dnl_tt``. The full run at tt on the RC netlist with the patch (commit 8495dba, the run that ``benches/trip_rc.sh tt FOLDER ladder_half_width_lvs.patch`` repeats) gave 0 missing codes, a DNL bound of 0.9375 LSB and an INL bound of 0.528 LSB, against 0.129 LSB and 0.156 LSB without it, so ``dnl_tt`` fails, and ``inl`` with it. The capacitance-only extraction of commit 9cb8b6a had given the same two bounds.
+.. list-table:: Block faults in the CI run of commit 3e99fbb, tt, our extraction of the patched block
+   :header-rows: 1
 
-The records of both fault runs and of the clean runs are kept in ``tests/fixtures/trip_8495dba``, and ``tests/test_trip.py`` checks that the post script gives these figures from them. Neither fault is a ``[[fault]]`` entry, because the trip bench is not in the CI configuration. Both stay in ``signoff/pending`` as not built, with the figures of these runs.
+   * - Fault
+     - Patch
+     - Caught by
+     - Figure
+     - Cycles
+   * - ``ladder_half_width_dnl``
+     - segment 16 with 6 of its 12 strips between its taps, the other 6 dummies on ``vss``
+     - ``spec:dnl_tt``
+     - DNL bound 0.9375 LSB, INL bound 0.528 LSB, 0 missing codes
+     - 159
+   * - ``comparator_input_short``
+     - comparator 16's inputs joined, in layout (via4 and a fifth-metal strip to the ``vin`` strap) and schematic
+     - ``spec:missing_codes_tt``
+     - 22 missing codes, comparator 16 without a transition
+     - 95
+
+The ladder fault gives the same DNL bound as the earlier run of the layout-only patch on signoff's RC netlist, which the design document, section "Ladder faults", works out by hand: segment 16 comes out at 1.985 times its neighbours, and the code across it at 0.92 LSB.
+
+With the input short, tap 16 is held at ``vin``, so each tap below it is a fixed share of ``vin - refn`` above ``refn`` and each tap above it a fixed share of ``refp - vin`` below ``refp``. Comparators 1 to 15 therefore all change state close to ``refn`` and 17 to 31 close to ``refp``, and comparator 16 never does. Our extraction gave 22 missing codes, with comparators 1 to 15 between 1/16 LSB below ``refn`` and 1.56 LSB above it and 17 to 31 between 28.3 and 31.9 LSB. signoff's RC netlist (commit 8495dba, layout only, the run that ``benches/trip_rc.sh tt FOLDER comparator_input_short.patch`` repeats) gave 21 codes, comparator 15 at 1.0 LSB and 17 at 29.3 LSB, and the capacitance-only extraction (commit 1e4299c) 28 codes, with comparators 8 to 16 left without a transition. In all three the count is set by how many of the piled-up transitions share a bracket or fall outside the search, and where each one falls near ``refn`` or ``refp`` depends on the comparator's systematic offset and on drops of a fraction of a millivolt in the tap wiring, which the three extractions model differently. Between our extraction and signoff's RC netlist this moved comparator 15 by half an LSB, comparator 17 by one LSB and the count by one code. Why the C netlist leaves comparators 8 to 16 without a transition was not investigated. All three fail ``missing_codes_tt``.
+
+The records of the earlier fault runs on signoff's RC netlist and of its clean runs are kept in ``tests/fixtures/trip_8495dba``, and those of the CI fault runs in ``tests/fixtures/trip_3e99fbb``; ``tests/test_trip.py`` checks that the post script gives these figures from them. The earlier ladder fault run used the layout-only patch, which signoff's RC netlist simulates as drawn; on our extraction signoff would refuse it, because the layout no longer matches the schematic (review finding R23).
 
 Step size
 ---------
@@ -173,12 +250,20 @@ Runs
      - Command
      - Layout and deck
      - Time on one core
+   * - Static figures in CI, three corners
+     - ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flash5_sky130.toml``
+     - ``flash5`` of commit 3e99fbb, our RC extraction (``make rc-only``), ``benches/trip.sp`` of that commit
+     - 14.9 to 17.5 min for 159 cycles, three runs side by side
+   * - Block faults in CI
+     - the fault check of the same run, ``signoff run --only =spec`` in a patched copy after ``make build`` and ``make rc-only``
+     - the same, with ``tests/faults/ladder_half_width_dnl.patch`` or ``tests/faults/comparator_input_short.patch``
+     - 15.4 min for 159 cycles and 9.5 min for 95 cycles, side by side
    * - Static figures, four corners
      - ``signoff sim CONFIG trip --corner CORNER`` in a clone of the project, with ``CONFIG`` as ``benches/trip_rc.sh`` writes it
      - ``flash5`` of commit 8495dba, RC extraction, ``benches/trip.sp`` of that commit
      - 109 to 148 min for 159 cycles, six runs side by side
    * - Input short
-     - the same at tt, with ``tests/faults/comparator_input_short.patch`` applied to the clone and ``flash5`` rebuilt
+     - the same at tt, with ``tests/faults/comparator_input_short.patch`` of that commit (the layout part of today's patch) applied to the clone and ``flash5`` rebuilt
      - the same, with the patch
      - 70 min for 87 cycles
    * - Ladder fault

@@ -138,4 +138,4 @@ At commit 24132c3 we ran the whole trip bench at tt on both netlists of the same
      - 0.078 LSB
      - 0.073 LSB
 
-Every bracket is equal on both netlists or one 1/16 LSB step apart, both edges moving together. Eleven brackets are equal (comparators 2, 3, 10, 22, 24 to 29 and 31). The other 20 are one step apart in a pattern: comparators 1 and 4 to 16 (except 10) one step higher on our netlist, and comparators 17 to 21, 23 and 30 one step lower. Since a bracket is 0.94 mV wide, these transitions lie between 0 and 1.9 mV apart, closer to mid-scale on our netlist. The DC check keeps every ladder tap within 78 uV at the operating point, so a difference of that size would come from the taps' recovery after the input moves, where our placement of the coupling capacitance differs from signoff's. We have not looked into it further. The INL bound grows from 0.156 to 0.188 LSB, half a step.
+Every bracket is equal on both netlists or one 1/16 LSB step apart, both edges moving together. Eleven brackets are equal (comparators 2, 3, 10, 22, 24 to 29 and 31). The other 20 are one step apart in a pattern: comparators 1 and 4 to 16 (except 10) one step higher on our netlist, and comparators 17 to 21, 23 and 30 one step lower. Since a bracket is 0.94 mV wide, these transitions lie between 0 and 1.9 mV apart, closer to mid-scale on our netlist. The DC check keeps every ladder tap within 78 uV at the operating point, so a difference of that size would come from the taps' recovery after the input moves, where our placement of the coupling capacitance differs from signoff's. We have not looked into it further. The INL bound grows from 0.156 to 0.188 LSB, half a step. In CI at commit 3e99fbb the trip bench on our netlist gave the same brackets at tt as this run but for comparator 23, one step higher, and against the runs on signoff's RC netlist of commit 8495dba, whose layout is the same, every bracket was equal or one step apart at ss_hot_low too; at ff_cold_high comparators 15 and 17 were two steps apart, which stands as the listed miss ``misses:flash5_rc_brackets_ff_cold_high`` (*Static results of flash5*, section "Static figures in CI").

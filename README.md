@@ -36,7 +36,7 @@ A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS
 | `make rc` | the build, then our own RC extraction of `comparator`, `ladder` and `flash5` on sky130A into `build/sky130A/rc/CELL.spice`: Magic runs `eucrest/rcx/rc.tcl` on a flat copy of each cell, `signoff extract signoff/rc_reference_sky130.toml` gives signoff's RC netlist beside it, `eucrest.rcx.reduce` reduces Magic's network, and `eucrest.rcx.check` prints the DC error, capacitance and size of every net and fails on any limit missed (`specs/extraction.yaml` holds the size limits); `make rc-only` skips the build |
 | `make test` | pytest; a run that collects no test fails |
 | `make structure`, `make structure KIT=sky130A` | the structure check (guard rings, dummies, centroids) on every built cell of each kit; failures listed as `misses:structure:` rows in `signoff/pending` are printed but pass |
-| `make signoff` | the build, then `signoff run` on both configurations, side by side |
+| `make signoff` | the build, then `signoff run` on both configurations, side by side, sky130A on 6 cores and ihp-sg13g2 on 2 (`JOBS_flash5_sky130`, `JOBS_flash5_sg13g2`); sky130A's run holds the trip bench at three corners and its two block faults, about 36 minutes on 8 cores (*CI time budget*, section "CI with the trip bench") |
 | `make check-estimator` | both estimator solutions on the saved 5-bit case `tests/cases/flash5_transitions.txt`, against the known shift and the ramp INL |
 | `make check-paper` | the behavioural 10-bit study against the `paper_l2` and `paper_alpha` rows, which signoff cannot run (see `signoff/pending`) |
 | `make check` | test, the estimator and paper checks, build, RC extraction, structure check and sign-off, each with its time, then prints `signoff/pending`; fails if any stage fails |

@@ -432,10 +432,13 @@ def test_the_input_short_run_fails_the_missing_codes_row(capsys):
     assert all(math.isnan(values[name]) for name in ("dnl_lsb", "inl_lsb"))
 
 
-def own_brackets(name):
-    folder = OWN / name
+def folder_brackets(folder):
     run = trip.read_run((folder / "run.log").read_text(), (folder / "trip.txt").read_text())
     return trip.brackets(run)
+
+
+def own_brackets(name):
+    return folder_brackets(OWN / name)
 
 
 def test_our_extraction_keeps_every_bracket_within_one_step():
@@ -447,11 +450,6 @@ def test_our_extraction_keeps_every_bracket_within_one_step():
         steps = (ours - theirs) * 16
         assert np.all(np.abs(steps) <= 1 + 1e-9), steps
         assert np.allclose(steps, np.round(steps))
-
-
-def folder_brackets(folder):
-    run = trip.read_run((folder / "run.log").read_text(), (folder / "trip.txt").read_text())
-    return trip.brackets(run)
 
 
 def listed_misses():

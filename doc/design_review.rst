@@ -136,7 +136,7 @@ Five more cases came from a review of the revised plan. R14 and R17 are covered 
 Review of the extraction change
 -------------------------------
 
-Five cases came from a review of the plan's change to our own RC extraction of ``flash5``. Each is covered by a test or a run now.
+Five cases came from a review of the plan's change to our own RC extraction of ``flash5``. Each is covered by a test or a run now, R19 only in part: its cost target is a listed miss and the speed bench is not written yet.
 
 .. list-table::
    :header-rows: 1

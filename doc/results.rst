@@ -263,7 +263,7 @@ Runs
      - ``flash5`` of commit 8495dba, RC extraction, ``benches/trip.sp`` of that commit
      - 109 to 148 min for 159 cycles, six runs side by side
    * - Input short
-     - the same at tt, with ``tests/faults/comparator_input_short.patch`` of that commit (the layout part of today's patch) applied to the clone and ``flash5`` rebuilt
+     - the same at tt, with ``tests/faults/comparator_input_short.patch`` of that commit (the layout part of the patch as it stands now) applied to the clone and ``flash5`` rebuilt
      - the same, with the patch
      - 70 min for 87 cycles
    * - Ladder fault

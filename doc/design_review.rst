@@ -16,7 +16,7 @@ This table follows findings R1 to R11 of the design review of the first plan int
      - high
      - An extracted block of 31 comparators takes 4 to 6 s a clock cycle, so 49 block trip runs a kit last for hours, and the fault check adds about 9 minutes a kit.
      - Mismatch has its own ``mc`` bench, in which each of the 31 extracted comparators has its own input and about 10 cycles make a sample. The block trip bench runs at the 3 binding corners within 128 cycles. The two spec faults fail single-corner rows (``dnl_tt``, ``missing_codes_tt``). The two configurations run side by side, and the build folder stays under 3 GB.
-     - The trip bench runs in CI at the three binding corners in 159 cycles, and the two spec faults fail ``dnl_tt`` and ``missing_codes_tt``, in ``.ci/run`` at commit 3e99fbb (sky130A with ``-j 6`` and ihp-sg13g2 with ``-j 2``, 38.7 minutes on 8 cores, and 44.1 minutes in a second run at commit 7fe4ad1; *CI time budget*, section "CI with the trip bench"). The ``mc`` bench is not written yet.
+     - The trip bench runs in CI at the three binding corners in 159 cycles, and the two spec faults fail ``dnl_tt`` and ``missing_codes_tt``, in ``.ci/run`` at commit 3e99fbb (sky130A with ``-j 6`` and ihp-sg13g2 with ``-j 2``, 39.0, 44.3 and 47.1 minutes on 8 cores in three runs with the same design, the last past the 45 minutes and listed as ``misses:ci_time``; *CI time budget*, section "CI with the trip bench"). The ``mc`` bench is not written yet.
    * - R2
      - high
      - With 1 to 3 kOhm ladder units, the 31 input pairs pull charge through the taps after a full-scale step of ``vin``, and tap 16 is still 1.2 to 7 LSB off one period later.

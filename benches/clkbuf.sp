@@ -20,7 +20,7 @@ Vbuf vbuf 0 {vdd}
 
 * bias: diode nfet of the tail's size, as in benches/preamp.sp
 Ibias vdd bias {ibias}
-XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=3
+XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 
 * 50 MS/s with 100 ps edges, rising at 1 ns and 21 ns
 Vclk clk 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)

@@ -7,7 +7,7 @@
 * the block's bias diode, which every bench carries; nothing here draws on it
 Vdd vdd 0 {vdd}
 Ibias vdd bias {ibias}
-XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=3
+XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 
 Vrefp refp 0 {refp}
 Vrefn refn 0 {refn}

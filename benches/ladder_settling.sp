@@ -8,7 +8,7 @@
 * bias: one diode nfet of the tail's size feeds every preamp tail, as in the block
 Vdd vdd 0 {vdd}
 Ibias vdd bias {ibias}
-XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=3
+XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 
 * references and ladder
 Vrefp refp 0 {refp}

@@ -11,7 +11,7 @@
 * bias: diode nfet of the tail's size, w and l as preamp tail in specs/flash5.yaml
 Vdd vdd 0 {vdd}
 Ibias vdd bias {ibias}
-XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=3
+XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 
 * Every source edge sits a quarter ns off the trnoise sample grid. ngspice 45 stops with
 * "timestep too small" when a trnoise sample lands on the clock edge.

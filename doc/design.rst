@@ -145,8 +145,8 @@ These are the sky130A sizes in ``specs/flash5.yaml``. Widths are per finger in u
      - 23.0, 4
      - 4 strips in series a side, 83.4 kOhm at ss_passives_low and 111 kOhm at ss_hot_low
    * - ``tail_w``, ``tail_l``, ``tail_fingers``, ``tail_rows``
-     - 8.0, 1.5, 3, 1
-     - 24 um x 1.5 um, and the bias diode has the same size
+     - 8.0, 1.0, 4, 0
+     - 32 um x 1 um in the pair rows, one finger at each end of each row, and the bias diode has the same size
    * - ``ibias_ua``
      - 15
      - into the diode; the tail carries 13.3 to 15.1 uA
@@ -177,25 +177,77 @@ Layout
 
 Every cell is drawn by ``eucrest.stack`` as a column of rows. A row holds transistor islands side by side (each island a run of diffusion strips and gate fingers), or resistor strips, or a tap bar. Between two rows lies a channel of horizontal third-metal tracks, one track for each net that the channel serves. Diffusion strips and the upper heads of resistors are brought up to the channel above on second-metal stubs, and gates and the lower resistor heads down to the channel below. A net that lies in more than one channel, or on a tap bar, gets a vertical fourth-metal column over the rows, with a via3 at each of its tracks. Nets of one side of a channel share a track where their spans leave room. A shared net whose rising stub passes a falling stub of another shared net is placed below it, and where those constraints form a loop one net's falling stubs get a track of their own. Every port is labelled on its first track, so LVS finds it in the top cell.
 
-The comparator stacks, from the bottom: a substrate tap bar, the tail row, the input pair in two rows inside its p+ guard ring, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the StrongARM n row, the set-reset n row, the StrongARM p row and the set-reset p row, and an n+ tap bar under one n-well with the p rows. The pair rows are A B over B A with a dummy finger tied to ``vss`` at each row end.
+The comparator stacks, from the bottom: a substrate tap bar, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the input pair and its tail in two rows, a substrate tap bar, the StrongARM n row, the set-reset n row, the StrongARM p row and the set-reset p row, and an n+ tap bar under one n-well with the p rows. The two tap bars around the pair rows are joined at the sides into the pair's p+ guard ring. The pair rows are A B over B A. Each row ends, on either side, in an island of a dummy finger tied to ``vss`` and one tail finger, whose drain faces the pair, so the tail needs no row of its own. Every finger of the two rows is 8 um x 1 um.
 
-.. list-table:: Cell sizes, sky130A, from ``make build KIT=sky130A`` at commit 0568ca6
+.. list-table:: Cell sizes, sky130A, from ``signoff run signoff/flash5_sky130.toml --only drc,lvs`` at the commit that put the tail into the pair rows
    :header-rows: 1
 
    * - Cell
      - Width x height
      - Area
    * - ``preamp``
-     - 11.8 um x 71.8 um
-     - 850 um2
+     - 11.95 um x 60.8 um
+     - 727 um2
    * - ``latch``
-     - 9.9 um x 29.2 um
-     - 288 um2
+     - 9.9 um x 27.8 um
+     - 275 um2
    * - ``comparator``
-     - 12.0 um x 100.9 um
-     - 1206 um2
+     - 11.95 um x 89.2 um
+     - 1066 um2
 
-The comparator meets the 12 um row pitch of the floorplan but is about 101 um long, not the planned 40 um. Thirty-one of them take 37,400 um2, which alone is over the 30,000 um2 of the ``area`` row. The loads take 27.6 um of the length, because the gain needs about 92 um of ``res_high_po_0p35`` strip a side at 15 uA, and the channels take most of the rest. The change we would try first is a higher-resistance load, which would shorten the load row several times over, followed by rows that face each other across a shared channel.
+Comparator floorplan
+~~~~~~~~~~~~~~~~~~~~
+
+The ``area`` row allows 30000 um2. The block is 399.0 um wide after the change below (410.0 um before it), set by the ladder's 32 segments on the 12 um tap pitch and the bias mirror and clock buffer past the row, so it may be 75.2 um tall. The ladder, the channel under the row and the pin strip take 12.3 um of that, which leaves 62.9 um for the comparator. The comparator is 11.95 um wide, and every row may be at most 9.97 um wide inside it, the width of the load row. The table gives the heights from ``eucrest.stack`` (rows, tap bars and the channel above each) before and after the tail moved into the pair rows.
+
+.. list-table:: sky130A comparator, heights in um, bottom to top
+   :header-rows: 1
+
+   * - Part
+     - Commit 197fcaa
+     - Tail in the pair rows
+     - Note
+   * - tap bar, channel
+     - 0.66 + 2.08
+     - 0.66 + 2.08
+     - lower heads of the loads, 3 tracks
+   * - load row, channel
+     - 27.56 + 4.00
+     - 27.56 + 4.00
+     - 23 um bodies and 2.28 um heads; upper heads, 6 tracks
+   * - tap bar (ring), channel
+     - 0.66 + 0.80
+     - 0.66 + 2.72
+     -
+   * - tail row, channel
+     - 8.80 + 2.72
+     - none
+     - the tail fingers moved to the pair rows' ends
+   * - pair rows, channels
+     - 2 x 8.80 + 3.36 + 2.08
+     - 2 x 8.80 + 4.00 + 2.08
+     -
+   * - tap bar (ring)
+     - 0.66
+     - 0.66
+     -
+   * - latch, from its first channel to the n+ tap bar
+     - 27.22
+     - 27.22
+     - 10.04 of rows, 16.16 of channels, 1.02 of tap bar
+   * - Comparator
+     - 98.2
+     - 89.2
+     -
+
+Moving the tail saves 9.0 um, a row and a channel, and the ``flash5`` block falls from 410.0 um x 110.5 um (45310 um2) to 399.0 um x 101.6 um (40517 um2). The preamp alone now takes 62.0 um from the bottom tap bar to the ring's top, which is all but 0.9 um of the 62.9 um, so no redraw of the latch can bring the block within 30000 um2 while the loads stay as they are. The load row with its two channels takes 34.3 um. Its strip area is set by the gain, because the drop Id R must be the gain over gm/Id, about 0.69 V at tt, and 92 um of ``res_high_po_0p35`` a side at 7.3 uA gives it.
+
+A shorter load needs a higher sheet resistance, and the only one in the kit is ``res_xhigh_po`` (2000 Ohm per square against 325). We worked it by hand at ``res_xhigh_po_0p69``, two 15.1 um strips a side for the same 95 kOhm, which would save about 9 um of load row, and rejected it before drawing it for two reasons.
+
+* Matching. Its body mismatch is 4.64 % um against 2.06 % um, so one load of two strips has a sigma of 1.02 % against 0.36 to 0.39 % now. At ss_passives_low (Id/gm 61 mV) the load term of the offset budget rises from 0.34 to 0.88 mV and the total from 1.40 to 1.62 mV. At the same relative size, the 0.35 um strip would give 2.2 % and a load term of 1.9 mV. For equal matching the body area of the two materials is fixed by the mismatch coefficient alone, so ``res_xhigh_po`` needs about five times the area of ``res_high_po`` for the same load sigma.
+* Temperature. Its body has a first-order coefficient of -2.47e-3 per K (``models_resistors.spice`` of the continuous models) against +0.51e-3 for ``res_high_po``. At 125 C the load is 0.78 of its 25 C value against 1.06, so the gain of 9.16 at ss_passives_low would fall to about 6.7, under the row's 8. Sizing the load 1.36 times up to hold the gain hot raises the drop at -40 C by 1.64 times. At ss_cold_low that is about 1.25 V out of 1.62 V, which leaves the preamp outputs near 0.37 V, below the pair's source at mid-scale and at refp.
+
+Mixing the two materials in series to cancel the temperature terms would need about 83 % of the resistance in ``res_high_po`` and saves only about a sixth of the length. A higher tail current would shorten the load in proportion, but 31 tails at 30 uA take 1.67 mW from 1.8 V, over the 1.5 mW of the ``power`` row before the clock and the ladder are counted. Within this column of rows, then, the ``area`` row needs a load other than a resistor, and the ``area`` row stays in ``signoff/pending`` with the figure of the last sign-off run.
 
 Operating point
 ---------------

@@ -97,3 +97,23 @@ def test_rows_that_cannot_balance_fail(fingers, rows):
     kit = kits.load("sky130A")
     with pytest.raises(ValueError, match="rows"):
         diffpair(kit, fingers=fingers, rows=rows)
+
+
+def test_tail_fingers_sit_between_the_pair_and_the_dummies():
+    from eucrest.primitives.diffpair import pair_rows
+    nets = {"da": "outn", "db": "outp", "ga": "inp", "gb": "inn", "s": "tail"}
+    for row in pair_rows(8.0, 1.0, 2, 1, nets, rows=2, tail="bias"):
+        left, pair, right = row.islands
+        assert (left.strips, left.gates) == (["vss", "vss", "tail"], ["vss", "bias"])
+        assert (right.strips, right.gates) == (["tail", "vss", "vss"], ["bias", "vss"])
+        assert pair.strips[1] == "tail"
+
+
+@pytest.mark.parametrize("sizes", [dict(tail_l=1.5), dict(tail_w=4.0), dict(tail_fingers=3)])
+def test_a_tail_in_the_pair_rows_of_another_size_fails(sizes):
+    from eucrest.cells.preamp import preamp
+    kit = kits.load("sky130A")
+    base = dict(pair_w=8.0, pair_l=1.0, pair_fingers=2, tail_w=8.0, tail_l=1.0, tail_fingers=4, tail_rows=0)
+    preamp(kit, **base)
+    with pytest.raises(ValueError, match="tail in the pair rows"):
+        preamp(kit, **{**base, **sizes})

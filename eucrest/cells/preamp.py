@@ -21,9 +21,13 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
         raise ValueError(f"{name}: load_strips must be a whole number of at least 1, not {load_strips}")
     pair_rows_count = pair_rows
     load_strips, tail_fingers = int(load_strips), int(tail_fingers)
-    if tail_rows < 1 or int(tail_rows) != tail_rows or tail_fingers % tail_rows:
+    if tail_rows < 0 or int(tail_rows) != tail_rows or (tail_rows and tail_fingers % tail_rows):
         raise ValueError(f"{name}: tail_fingers ({tail_fingers}) must split evenly over tail_rows ({tail_rows})")
     tail_rows = int(tail_rows)
+    if tail_rows == 0 and (tail_w != pair_w or tail_l != pair_l or tail_fingers != 2 * pair_rows):
+        raise ValueError(f"{name}: a tail in the pair rows (tail_rows 0) takes the pair's finger, "
+                         f"w {pair_w} um and l {pair_l} um, and one finger at each end of each row, "
+                         f"{2 * pair_rows} in all, not w {tail_w}, l {tail_l} and {tail_fingers}")
     net = {port: port for port in PORTS}
     net.update(nets or {})
     net["tail"] = prefix + "tail"
@@ -50,7 +54,8 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
     for _ in range(tail_rows):
         stack.add(DeviceRow("n", [island(net["tail"], net["bias"], vss, tail_w, tail_l,
                                          tail_fingers // tail_rows, "tail")]))
-    for row in pair_items(pair_w, pair_l, pair_fingers, dummies, pair, rail=vss, rows=pair_rows_count):
+    for row in pair_items(pair_w, pair_l, pair_fingers, dummies, pair, rail=vss, rows=pair_rows_count,
+                          tail=None if tail_rows else net["bias"]):
         stack.add(row)
     ring_top = stack.add(TapBar("p", vss))
     stack.ring(ring_bottom, ring_top)

@@ -10,9 +10,10 @@ def sequence(per_row, first="a"):
     return [first if ((index + 1) // 2) % 2 == 0 else second for index in range(2 * per_row)]
 
 
-def pair_rows(w, l, fingers, dummies, nets, rail="vss", rows=2):
+def pair_rows(w, l, fingers, dummies, nets, rail="vss", rows=2, tail=None):
     """An even number of DeviceRow items, alternately starting with a and with b, so both
-    devices share a centroid. nets maps da, db, ga, gb and s to net names."""
+    devices share a centroid. nets maps da, db, ga, gb and s to net names. tail, a gate net,
+    puts one tail finger from s to the rail between the pair and each row end's dummies."""
     if rows < 2 or int(rows) != rows or rows % 2:
         raise ValueError(f"diffpair: rows must be even and at least 2, not {rows}")
     if fingers < rows or int(fingers) != fingers or fingers % rows:
@@ -31,9 +32,12 @@ def pair_rows(w, l, fingers, dummies, nets, rail="vss", rows=2):
                 device = gates[min(index, len(gates) - 1)]
                 strips.append(nets["d" + device])
         islands = [Island(strips, [nets["g" + device] for device in gates], w, l, "pair")]
-        if dummies:
-            dummy = Island([rail] * (int(dummies) + 1), [rail] * int(dummies), w, l, "dummy")
-            islands = [dummy] + islands + [Island(dummy.strips, dummy.gates, w, l, "dummy")]
+        outer = Island([rail] * (int(dummies) + 1), [rail] * int(dummies), w, l, "dummy")
+        if tail:
+            # the dummies and the tail finger share one island, with the tail's drain facing the pair
+            outer = Island(outer.strips + [nets["s"]], outer.gates + [tail], w, l, "tail")
+        if dummies or tail:
+            islands = [outer] + islands + [Island(outer.strips[::-1], outer.gates[::-1], w, l, outer.name)]
         drawn.append(DeviceRow("n", islands))
     return drawn
 

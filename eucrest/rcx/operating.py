@@ -25,7 +25,7 @@ Vvin vin 0 1.043
 Vvdd vdd 0 1.8
 Vvss vss 0 0
 Ibias vdd bias 15u
-Xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=3
+Xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 Vclk clk 0 0
 Vvinp vinp 0 1.043
 Vvinn vinn 0 1.040

@@ -323,6 +323,39 @@ The decision time at ss_hot_low is 2.58 ns, just over 2.5 ns, for the slowest ca
 
 In a run without mismatch on the redraw, the extracted comparator had a systematic offset of -1.4 to -2.3 mV, depending on the previous decision, while the schematic gave less than one bracket (0.94 mV). Most of it went with the capacitance on ``latch_lo`` and ``latch_hi``. On ihp-sg13g2 the same redraw gave -14.5 mV, more than one LSB, against -0.39 mV on the schematic.
 
+``benches/hysteresis.sp`` measures how the trip point depends on the previous decision. It has the bias, clock and tap of the offset bench and runs its bisection twice. In the first, every test level follows a decision at 1 LSB above the tap, so the comparator has just decided high. In the second, every test level follows a decision at 1 LSB below the tap. The bench prints ``trip_after_high_mv`` and ``trip_after_low_mv``, the midpoints of the two final brackets relative to the tap, and ``hysteresis_mv``, the first less the second. A side whose first decision lands on the wrong side, whose trip point lies outside 4 LSB or whose output is not near a rail prints ``nan`` for its trip point and for ``hysteresis_mv``. The stretch row ``comparator_hysteresis`` allows 1/16 LSB either way at tt (0.94 mV on sky130A and 0.79 mV on ihp-sg13g2, both rounded up), so the two brackets may be neighbours but no further apart. Note that both trip points are quantised, so a figure of one bracket can come from any true difference of less than two brackets. ``tests/test_hysteresis.py`` runs both decks on an ideal comparator with known trip points.
+
+.. list-table:: Hysteresis bench at tt without mismatch, ``signoff sim signoff/flash5_sky130.toml hysteresis --corner tt --samples 0`` (and ``flash5_sg13g2.toml``, with and without ``--schematic``) at commit fc2fa28
+   :header-rows: 1
+
+   * - Kit and netlist
+     - ``trip_after_high_mv``
+     - ``trip_after_low_mv``
+     - ``hysteresis_mv``
+     - Run time
+   * - sky130A, extracted
+     - -1.41
+     - 0.47
+     - -1.88
+     - 2.5 s
+   * - sky130A, schematic
+     - -0.47
+     - 0.47
+     - -0.94
+     - 1.3 s
+   * - ihp-sg13g2, extracted
+     - -1.95
+     - -1.95
+     - 0
+     - 3.6 s
+   * - ihp-sg13g2, schematic
+     - 0.39
+     - -0.39
+     - 0.78
+     - 2.0 s
+
+The extracted sky130A comparator misses the row by one bracket, with the same trip points that a scratch copy of the offset bench gave. Every run took 14 tests. The run time is that of the whole ``signoff sim`` command, extraction included, and ngspice itself took 0.6 to 2.3 s.
+
 Symmetric wiring
 ~~~~~~~~~~~~~~~~
 

@@ -6,7 +6,7 @@
 * bias: diode nfet of the tail's size, as in benches/preamp.sp
 Vdd vdd 0 {vdd}
 Ibias vdd bias {ibias}
-XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=3
+XMbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
 
 * sampling edges at 1 ns and 21 ns; vinp moves 1 ns after the first
 Vclk clk 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)

@@ -99,14 +99,17 @@ def test_rows_that_cannot_balance_fail(fingers, rows):
         diffpair(kit, fingers=fingers, rows=rows)
 
 
-def test_tail_fingers_sit_between_the_pair_and_the_dummies():
+def test_tail_fingers_sit_on_the_middle_source_strip():
     from eucrest.primitives.diffpair import pair_rows
     nets = {"da": "outn", "db": "outp", "ga": "inp", "gb": "inn", "s": "tail"}
-    for row in pair_rows(8.0, 1.0, 2, 1, nets, rows=2, tail="bias"):
+    first, second = pair_rows(8.0, 1.0, 2, 1, nets, rows=2, tail="bias")
+    for row, gates in ((first, ["inp", "bias", "bias", "inn"]), (second, ["inn", "bias", "bias", "inp"])):
         left, pair, right = row.islands
-        assert (left.strips, left.gates) == (["vss", "vss", "tail"], ["vss", "bias"])
-        assert (right.strips, right.gates) == (["tail", "vss", "vss"], ["bias", "vss"])
-        assert pair.strips[1] == "tail"
+        assert (left.strips, left.gates) == (["vss", "vss"], ["vss"]) == (right.strips, right.gates)
+        assert pair.gates == gates
+        assert pair.strips[1:4] == ["tail", "vss", "tail"]
+    with pytest.raises(ValueError, match="odd number of fingers"):
+        pair_rows(8.0, 1.0, 4, 1, nets, rows=2, tail="bias")
 
 
 @pytest.mark.parametrize("sizes", [dict(tail_l=1.5), dict(tail_w=4.0), dict(tail_fingers=3)])

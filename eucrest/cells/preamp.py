@@ -26,7 +26,7 @@ def add_preamp(stack, schematic, kit, nets=None, pair_w=2.0, pair_l=0.5, pair_fi
     tail_rows = int(tail_rows)
     if tail_rows == 0 and (tail_w != pair_w or tail_l != pair_l or tail_fingers != 2 * pair_rows):
         raise ValueError(f"{name}: a tail in the pair rows (tail_rows 0) takes the pair's finger, "
-                         f"w {pair_w} um and l {pair_l} um, and one finger at each end of each row, "
+                         f"w {pair_w} um and l {pair_l} um, and two fingers in the middle of each row, "
                          f"{2 * pair_rows} in all, not w {tail_w}, l {tail_l} and {tail_fingers}")
     net = {port: port for port in PORTS}
     net.update(nets or {})

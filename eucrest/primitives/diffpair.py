@@ -13,7 +13,8 @@ def sequence(per_row, first="a"):
 def pair_rows(w, l, fingers, dummies, nets, rail="vss", rows=2, tail=None):
     """An even number of DeviceRow items, alternately starting with a and with b, so both
     devices share a centroid. nets maps da, db, ga, gb and s to net names. tail, a gate net,
-    puts one tail finger from s to the rail between the pair and each row end's dummies."""
+    puts two tail fingers, s to the rail and back, in the middle of each row, on the pair's
+    middle source strip, which needs an odd number of fingers a side in each row."""
     if rows < 2 or int(rows) != rows or rows % 2:
         raise ValueError(f"diffpair: rows must be even and at least 2, not {rows}")
     if fingers < rows or int(fingers) != fingers or fingers % rows:
@@ -21,6 +22,9 @@ def pair_rows(w, l, fingers, dummies, nets, rail="vss", rows=2, tail=None):
     if dummies < 0 or int(dummies) != dummies:
         raise ValueError(f"diffpair: dummies must be a whole number, not {dummies}")
     per_row = int(fingers) // int(rows)
+    if tail and per_row % 2 == 0:
+        raise ValueError(f"diffpair: a tail in the pair rows needs an odd number of fingers a side "
+                         f"in each row, not {per_row}")
     drawn = []
     for first in ["a", "b"] * (int(rows) // 2):
         gates = sequence(per_row, first)
@@ -31,13 +35,15 @@ def pair_rows(w, l, fingers, dummies, nets, rail="vss", rows=2, tail=None):
             else:
                 device = gates[min(index, len(gates) - 1)]
                 strips.append(nets["d" + device])
-        islands = [Island(strips, [nets["g" + device] for device in gates], w, l, "pair")]
-        outer = Island([rail] * (int(dummies) + 1), [rail] * int(dummies), w, l, "dummy")
+        gate_nets = [nets["g" + device] for device in gates]
         if tail:
-            # the dummies and the tail finger share one island, with the tail's drain facing the pair
-            outer = Island(outer.strips + [nets["s"]], outer.gates + [tail], w, l, "tail")
-        if dummies or tail:
-            islands = [outer] + islands + [Island(outer.strips[::-1], outer.gates[::-1], w, l, outer.name)]
+            middle = len(gates) // 2
+            strips = strips[:middle + 1] + [rail, nets["s"]] + strips[middle + 1:]
+            gate_nets = gate_nets[:middle] + [tail, tail] + gate_nets[middle:]
+        islands = [Island(strips, gate_nets, w, l, "pair")]
+        if dummies:
+            dummy = Island([rail] * (int(dummies) + 1), [rail] * int(dummies), w, l, "dummy")
+            islands = [dummy] + islands + [Island(dummy.strips, dummy.gates, w, l, "dummy")]
         drawn.append(DeviceRow("n", islands))
     return drawn
 

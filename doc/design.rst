@@ -177,7 +177,7 @@ Layout
 
 Every cell is drawn by ``eucrest.stack`` as a column of rows. A row holds transistor islands side by side (each island a run of diffusion strips and gate fingers), or resistor strips, or a tap bar. Between two rows lies a channel of horizontal third-metal tracks, one track for each net that the channel serves. Diffusion strips and the upper heads of resistors are brought up to the channel above on second-metal stubs, and gates and the lower resistor heads down to the channel below. A net that lies in more than one channel, or on a tap bar, gets a vertical fourth-metal column over the rows, with a via3 at each of its tracks. Nets of one side of a channel share a track where their spans leave room. A shared net whose rising stub passes a falling stub of another shared net is placed below it, and where those constraints form a loop one net's falling stubs get a track of their own. Every port is labelled on its first track, so LVS finds it in the top cell.
 
-The comparator stacks, from the bottom: a substrate tap bar, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the input pair and its tail in two rows, a substrate tap bar, the StrongARM n row, the set-reset n row, the StrongARM p row and the set-reset p row, and an n+ tap bar under one n-well with the p rows. The two tap bars around the pair rows are joined at the sides into the pair's p+ guard ring. The pair rows are A B over B A with a dummy finger tied to ``vss`` at each row end. Two tail fingers sit in the middle of each row, between A and B, on the pair's source strips (A, tail, tail, B over B, tail, tail, A), so the tail needs no row of its own and its drain is the pair's source strip itself. Every finger of the two rows is 8 um x 1 um. A first draw put one tail finger at each row end, between the pair and the dummy, in an island of its own. It was as short, but it gave the tail net eight terminals in four islands, and our RC extraction of the comparator came to 102 nodes and 110 resistors, over its limits of 100 and 95 (``make rc`` on the uncommitted build); with the tail in the middle it has 95 nodes and 84 resistors.
+The comparator stacks, from the bottom: a substrate tap bar, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the input pair and its tail in two rows, a substrate tap bar, the StrongARM n row, the set-reset n row, the StrongARM p row and the set-reset p row, and an n+ tap bar under one n-well with the p rows. The two tap bars around the pair rows are joined at the sides into the pair's p+ guard ring. The pair rows are A B over B A with a dummy finger tied to ``vss`` at each row end. Two tail fingers sit in the middle of each row, between A and B, on the pair's source strips (A, tail, tail, B over B, tail, tail, A), so the tail needs no row of its own and its drain is the pair's source strip itself. Every finger of the two rows is 8 um x 1 um. A first draw put one tail finger at each row end, between the pair and the dummy, in an island of its own. It was as short, but it gave the tail net eight terminals in four islands, and our RC extraction of the comparator came to 102 nodes and 110 resistors, over its limits of 100 and 95 (``make rc`` on commit 687c753); with the tail in the middle it has 95 nodes and 84 resistors.
 
 .. list-table:: Cell sizes, sky130A, from ``signoff run signoff/flash5_sky130.toml --only drc,lvs`` at the commit that put the tail into the pair rows
    :header-rows: 1

@@ -611,9 +611,10 @@ class Stack:
             # past the rows: the tracks reach out to it
             return max(list(columns.values()) + [x1]) + r.column_pitch
 
+        # ties go by name, so a build never depends on the set's hash order
         pairs = sorted({tuple(sorted((net, self.partner[net]))) for net in wanted
                         if self.partner.get(net) in wanted},
-                       key=lambda pair: -abs(wanted[pair[0]] - wanted[pair[1]]))
+                       key=lambda pair: (-abs(wanted[pair[0]] - wanted[pair[1]]), pair))
         for a, b in pairs:
             offsets = sorted({abs(x - centre) for x in slots if x != centre
                               and 2 * centre - x in slots},

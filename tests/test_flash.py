@@ -134,8 +134,8 @@ def test_a_bad_channel_is_refused(channel):
 
 def test_no_strap_place_is_an_error(block):
     drops = flash.Drops(block.kit, block.parts["comparator"])
-    assert drops.lowest("vdd", 40000, 60000) is None      # beside the preamp outputs' columns
-    assert drops.lowest("vdd", 40000, 80000) is not None
+    assert drops.lowest("vdd", 72000, 94000) is None      # beside the latch's lo and hi columns
+    assert drops.lowest("vdd", 72000, 98000) is not None
 
 
 def test_flash5_is_built_for_sky130A_only():

@@ -8,6 +8,8 @@ from eucrest import library
 from eucrest.checks import structure
 from eucrest.layout import Cell
 from eucrest.netlist import Subckt
+from eucrest.primitives.mos import island, model
+from eucrest.stack import DeviceRow, Stack, TapBar
 from structure_layouts import MIRROR_ROWS, PAIR_ROWS, draw, dummy
 
 CASES = Path(__file__).parent / "cases"
@@ -235,22 +237,34 @@ def test_row_of_a_cell_outside_the_library_fails(tmp_path, capsys):
     assert "names a cell that the library does not build" in capsys.readouterr().out
 
 
-def latch_block(tmp_path):
-    """A block of two latches side by side, whose input pairs are a listed miss of the latch."""
+def side_by_side(kit):
+    """A pair drawn as two islands side by side with no dummies, so its centroids lie apart."""
+    ports = ["d1", "d2", "g1", "g2", "s", "vss"]
+    stack = Stack(kit, "side_by_side", ports)
+    stack.add(TapBar("p", "vss"))
+    stack.add(DeviceRow("n", [island("d1", "g1", "s", 2.0, 0.5, 2, "M1"), island("d2", "g2", "s", 2.0, 0.5, 2, "M2")]))
+    stack.add(TapBar("p", "vss"))
+    cell = stack.draw()
+    cell.schematic = Subckt("side_by_side", ports, kit.netlist)
+    for name, drain, gate in (("M1", "d1", "g1"), ("M2", "d2", "g2")):
+        cell.schematic.mos(name, model(kit, "n"), drain, gate, "s", "vss", w=2.0, l=0.5, fingers=2)
+    return cell
+
+
+def pair_block(tmp_path):
+    """A block of two such pairs side by side, each instance with its own drains and source."""
     kit = kits.load("sky130A")
-    sizes = library.load_spec(Path(__file__).parents[1] / "specs" / "flash5.yaml", "sky130A")
-    latch = library.CELLS["latch"](kit, **sizes["kits"]["sky130A"]["sizes"]["latch"])
+    pair = side_by_side(kit)
     block = Cell(kit, "block")
     for index, x in ((1, 0), (2, 20000)):
-        block.place(latch, x, 0)
-        for port in ("out", "outb"):
-            metal, (x0, y0, x1, y1) = latch.pins[port]
-            block.pin(metal, f"{port}{index}", x + x0, y0, x + x1, y1)
-    ports = ["inp", "inn", "clk", "out1", "outb1", "out2", "outb2", "vdd", "vss"]
+        block.place(pair, x, 0)
+        for port in ("d1", "d2", "s"):
+            metal, (x0, y0, x1, y1) = pair.pins[port]
+            block.pin(metal, f"{port}_{index}", x + x0, y0, x + x1, y1)
+    ports = ["d1_1", "d2_1", "s_1", "d1_2", "d2_2", "s_2", "g1", "g2", "vss"]
     block.schematic = Subckt("block", ports, kit.netlist)
     for index in (1, 2):
-        block.schematic.instance(str(index), latch.schematic,
-                                 ["inp", "inn", "clk", f"out{index}", f"outb{index}", "vdd", "vss"])
+        block.schematic.instance(str(index), pair.schematic, [f"d1_{index}", f"d2_{index}", "g1", "g2", f"s_{index}", "vss"])
     for folder in ("gds", "spice"):
         (tmp_path / folder).mkdir(exist_ok=True)
     block.write(tmp_path / "gds" / "block.gds")
@@ -259,7 +273,7 @@ def latch_block(tmp_path):
 
 
 def test_a_block_is_checked_through_its_instances(tmp_path):
-    folder = latch_block(tmp_path)
+    folder = pair_block(tmp_path)
     groups, _, results = structure.check_cell(kits.load("sky130A"), folder / "gds" / "block.gds",
                                               folder / "spice" / "block.spice", "block")
     assert [group.id for group in groups] == ["1/M1", "2/M1"]
@@ -268,7 +282,7 @@ def test_a_block_is_checked_through_its_instances(tmp_path):
 
 
 def test_a_row_for_every_instance_lists_the_group_in_each(tmp_path, capsys):
-    folder = latch_block(tmp_path)
+    folder = pair_block(tmp_path)
     pending = tmp_path / "pending"
     pending.write_text("misses:structure:sky130A:block:dummies:*/M1  no dummies\n"
                        "misses:structure:sky130A:block:centroid:*/M1  centroids apart\n")
@@ -281,7 +295,7 @@ def test_a_row_for_every_instance_lists_the_group_in_each(tmp_path, capsys):
 
 
 def test_a_row_for_every_instance_that_matches_nothing_fails(tmp_path, capsys):
-    folder = latch_block(tmp_path)
+    folder = pair_block(tmp_path)
     pending = tmp_path / "pending"
     pending.write_text("misses:structure:sky130A:block:dummies:*/M1  no dummies\n"
                        "misses:structure:sky130A:block:centroid:*/M1  centroids apart\n"

@@ -237,15 +237,23 @@ def flash5(kit, ladder=None, mirror=None, preamp=None, latch=None, clkbuf=None, 
     row_right = xs[-1] + comparator.bbox()[2]
 
     # clock buffer past the row's end, at the height where its vdd column takes the vdd strap
+    # the lowest vdd landing at which the vss and clkout columns take their straps as well
     buffer_drops = Drops(kit, buffer)
-    vdd_at = buffer_drops.lowest("vdd", buffer.columns["vdd"][1], buffer.bbox()[3] + 5000)
+    vdd_at, landings = buffer.columns["vdd"][1], None
+    while vdd_at is not None and landings is None:
+        vdd_at = buffer_drops.lowest("vdd", vdd_at, buffer.bbox()[3] + 5000)
+        if vdd_at is None:
+            break
+        wanted = {"vdd": vdd_at, "vss": heights["vss"] - heights["vdd"] + vdd_at,
+                  "clkout": heights["feed"] - heights["vdd"] + vdd_at}
+        if all(buffer_drops.fits(net, local) for net, local in wanted.items()):
+            landings = wanted
+        else:
+            vdd_at += 10
+    if landings is None:
+        raise ValueError(f"{name}: the clock buffer's columns take no via4s at the heights of the straps")
     buffer_y = row_y + heights["vdd"] - vdd_at
     buffer_x = row_right + 1500 - buffer.bbox()[0]
-    landings = {"vdd": vdd_at, "vss": heights["vss"] - heights["vdd"] + vdd_at,
-                "clkout": heights["feed"] - heights["vdd"] + vdd_at}
-    for net, local in landings.items():
-        if vdd_at is None or not buffer_drops.fits(net, local):
-            raise ValueError(f"{name}: the clock buffer's {net} column takes no via4 at the height of its strap")
     cell.place(buffer, buffer_x, buffer_y)
     for net, local in landings.items():
         buffer_drops.draw(cell, net, buffer_x, buffer_y, local)

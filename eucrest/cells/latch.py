@@ -1,9 +1,13 @@
-"""StrongARM latch with a NAND set-reset latch, so the output holds through reset."""
+"""StrongARM latch, buffered by two inverters into a NOR set-reset latch that holds the output through reset."""
 from eucrest.netlist import Subckt
 from eucrest.primitives.mos import check_size, island, model
 from eucrest.stack import DeviceRow, Island, Stack, TapBar
 
 PORTS = ["inp", "inn", "clk", "out", "outb", "vdd", "vss"]
+
+
+def mirrored(item):
+    return Island(item.strips[::-1], item.gates[::-1], item.w, item.l, item.name)
 
 
 def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_fingers=2, tail_w=2.0,
@@ -16,13 +20,18 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
                                (cross_n_w, l, 1), (cross_p_w, l, 1), (reset_w, l, 1),
                                (logic_n_w, l, 1), (logic_p_w, l, 1)):
         check_size(kit, w, length, fingers, name)
-    input_fingers, tail_fingers = int(input_fingers), int(tail_fingers)
+    if input_fingers != 2:
+        raise ValueError(f"{name}: the input pair is drawn as two common-centroid islands of one finger "
+                         f"a side each, so input_fingers must be 2, not {input_fingers}")
+    if tail_fingers != 2:
+        raise ValueError(f"{name}: the tail is drawn as one finger at each end of the pair row, so "
+                         f"tail_fingers must be 2, not {tail_fingers}")
 
     # devices: name, kind, drain, gate, source, w per finger, l, fingers
     devices = [
         ("MT", "n", "x", "clk", "vss", tail_w, tail_l, tail_fingers),
-        ("M1", "n", "p", "inp", "x", input_w, input_l, input_fingers),
-        ("M2", "n", "q", "inn", "x", input_w, input_l, input_fingers),
+        ("M1", "n", "p", "inp", "x", input_w, input_l, 2),
+        ("M2", "n", "q", "inn", "x", input_w, input_l, 2),
         ("M3", "n", "lo", "hi", "p", cross_n_w, l, 1),
         ("M4", "n", "hi", "lo", "q", cross_n_w, l, 1),
         ("M5", "p", "lo", "hi", "vdd", cross_p_w, l, 1),
@@ -31,20 +40,26 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
         ("MR2", "p", "hi", "clk", "vdd", reset_w, l, 1),
         ("MR3", "p", "p", "clk", "vdd", reset_w, l, 1),
         ("MR4", "p", "q", "clk", "vdd", reset_w, l, 1),
-        # out = nand(lo, outb), outb = nand(hi, out); lo and hi drive the devices at the rail,
-        # because on the output side they left a few mV of hysteresis at the latch input
-        ("MN1", "n", "out", "outb", "s1", logic_n_w, l, 1),
-        ("MN2", "n", "s1", "lo", "vss", logic_n_w, l, 1),
-        ("MN3", "n", "outb", "out", "s2", logic_n_w, l, 1),
-        ("MN4", "n", "s2", "hi", "vss", logic_n_w, l, 1),
-        ("MP1", "p", "out", "lo", "vdd", logic_p_w, l, 1),
-        ("MP2", "p", "out", "outb", "vdd", logic_p_w, l, 1),
-        ("MP3", "p", "outb", "hi", "vdd", logic_p_w, l, 1),
-        ("MP4", "p", "outb", "out", "vdd", logic_p_w, l, 1),
+        # buffers: lo and hi see the same load whatever the set-reset latch holds
+        ("MI1", "n", "lob", "lo", "vss", logic_n_w, l, 1),
+        ("MI2", "n", "hib", "hi", "vss", logic_n_w, l, 1),
+        ("MI3", "p", "lob", "lo", "vdd", reset_w, l, 1),
+        ("MI4", "p", "hib", "hi", "vdd", reset_w, l, 1),
+        # outb = nor(lob, out), out = nor(hib, outb)
+        ("MN1", "n", "outb", "lob", "vss", logic_n_w, l, 1),
+        ("MN2", "n", "outb", "out", "vss", logic_n_w, l, 1),
+        ("MN3", "n", "out", "hib", "vss", logic_n_w, l, 1),
+        ("MN4", "n", "out", "outb", "vss", logic_n_w, l, 1),
+        ("MP1", "p", "s1", "lob", "vdd", logic_p_w, l, 1),
+        ("MP2", "p", "outb", "out", "s1", logic_p_w, l, 1),
+        ("MP3", "p", "s2", "hib", "vdd", logic_p_w, l, 1),
+        ("MP4", "p", "out", "outb", "s2", logic_p_w, l, 1),
+        ("MD1", "n", "vss", "vss", "vss", tail_w, tail_l, 1),
+        ("MD2", "n", "vss", "vss", "vss", tail_w, tail_l, 1),
     ]
     net = {port: port for port in PORTS}
     net.update(nets or {})
-    for inner in ("x", "p", "q", "lo", "hi", "s1", "s2"):
+    for inner in ("x", "p", "q", "lo", "hi", "lob", "hib", "s1", "s2"):
         net[inner] = prefix + inner
     devices = [(prefix + device, kind, net[drain], net[gate], net[source], w, length, fingers)
                for device, kind, drain, gate, source, w, length, fingers in devices]
@@ -55,30 +70,36 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
         w, length, fingers = size[name]
         return island(drain, gate, source, w, length, fingers, name)
 
-    def stacked(first, second, top, middle, bottom, gate1, gate2):
+    def shared(first, strips, gates):
         w, length, _ = size[first]
-        return Island([top, middle, bottom], [gate1, gate2], w, length, first + second)
+        return Island(strips, gates, w, length, first)
 
-    def mirrored(island):
-        return Island(island.strips[::-1], island.gates[::-1], island.w, island.l, island.name)
+    # StrongARM n row: a dummy and a tail finger at each end, and the pair as two islands mirrored
+    # about the middle, so M1 and M2 share a centroid and p and q each have two end strips
+    end = shared("MT", [n["vss"], n["vss"], n["x"]], [n["vss"], n["clk"]])
+    pair = shared("M1", [n["p"], n["x"], n["q"]], [n["inp"], n["inn"]])
+    n_row = [end, one("M3", n["lo"], n["hi"], n["p"]), pair,
+             mirrored(pair), mirrored(one("M4", n["hi"], n["lo"], n["q"])), mirrored(end)]
 
-    # rows mirror-symmetric about the middle, the right half drawn as the left half's reflection
-    n_row = [one("M3", n["lo"], n["hi"], n["p"]), one("M1", n["p"], n["inp"], n["x"]),
-             one("MT", n["x"], n["clk"], n["vss"]),
-             mirrored(one("M2", n["q"], n["inn"], n["x"])), mirrored(one("M4", n["hi"], n["lo"], n["q"]))]
-    n_logic = [stacked("MN1", "MN2", n["out"], n["s1"], n["vss"], n["outb"], n["lo"]),
-               mirrored(stacked("MN3", "MN4", n["outb"], n["s2"], n["vss"], n["out"], n["hi"]))]
-    w, length, _ = size["MP1"]
-    p_logic = [Island([n["vdd"], n["out"], n["vdd"]], [n["lo"], n["outb"]], w, length, "MP1MP2"),
-               Island([n["vdd"], n["outb"], n["vdd"]], [n["out"], n["hi"]], w, length, "MP3MP4")]
-    p_row = [one("MR1", n["lo"], n["clk"], n["vdd"]), one("M5", n["lo"], n["hi"], n["vdd"]),
-             one("MR3", n["p"], n["clk"], n["vdd"]), mirrored(one("MR4", n["q"], n["clk"], n["vdd"])),
-             mirrored(one("M6", n["hi"], n["lo"], n["vdd"])), mirrored(one("MR2", n["hi"], n["clk"], n["vdd"]))]
-    stack.mirror((n["inp"], n["inn"]), (n["p"], n["q"]), (n["lo"], n["hi"]), (n["out"], n["outb"]),
-                 (n["s1"], n["s2"]))
+    # buffer and NOR n devices, one island a side
+    n_logic = [shared("MI1", [n["lob"], n["vss"], n["outb"], n["vss"]], [n["lo"], n["lob"], n["out"]]),
+               mirrored(shared("MI2", [n["hib"], n["vss"], n["out"], n["vss"]], [n["hi"], n["hib"], n["outb"]]))]
 
-    stack.add(DeviceRow("n", n_row))
+    # The buffer pfets share a vdd strip with the p and q reset devices, and the lo and hi reset
+    # devices sit in the middle. That keeps p and q two column pitches from the middle, where the
+    # block's vdd strap needs room for its via4.
+    p_row = [shared("MI3", [n["lob"], n["vdd"], n["p"]], [n["lo"], n["clk"]]),
+             one("M5", n["lo"], n["hi"], n["vdd"]),
+             shared("MR1", [n["lo"], n["vdd"], n["hi"]], [n["clk"], n["clk"]]),
+             mirrored(one("M6", n["hi"], n["lo"], n["vdd"])),
+             mirrored(shared("MI4", [n["hib"], n["vdd"], n["q"]], [n["hi"], n["clk"]]))]
+    p_logic = [Island([n["vdd"], n["s1"], n["outb"]], [n["lob"], n["out"]], size["MP1"][0], size["MP1"][1], "MP1"),
+               Island([n["out"], n["s2"], n["vdd"]], [n["outb"], n["hib"]], size["MP3"][0], size["MP3"][1], "MP3")]
+    stack.mirror((n["inp"], n["inn"]), (n["p"], n["q"]), (n["lo"], n["hi"]), (n["lob"], n["hib"]),
+                 (n["out"], n["outb"]), (n["s1"], n["s2"]))
+
     stack.add(DeviceRow("n", n_logic))
+    stack.add(DeviceRow("n", n_row))
     p_index = stack.add(DeviceRow("p", p_row))
     stack.add(DeviceRow("p", p_logic))
     top = stack.add(TapBar("n", n["vdd"]))

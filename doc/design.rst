@@ -1,7 +1,7 @@
 Comparator design
 =================
 
-Each of the 31 comparators of ``flash5`` is a resistor-loaded preamplifier followed by a StrongARM latch and a NAND set-reset latch. The preamp compares ``vin`` with its ladder tap and amplifies the difference by at least 8, so the latch offset shrinks by that factor when referred to the input. The StrongARM decides on the rising edge of ``clk``, and the set-reset latch holds ``out`` while ``clk`` is low and the StrongARM is in reset. With ``inp`` above ``inn``, ``lo`` falls and ``out`` goes high.
+Each of the 31 comparators of ``flash5`` is a resistor-loaded preamplifier followed by a StrongARM latch, two inverters and a NOR set-reset latch. The preamp compares ``vin`` with its ladder tap and amplifies the difference by at least 8, so the latch offset shrinks by that factor when referred to the input. The StrongARM decides on the rising edge of ``clk``, and the set-reset latch holds ``out`` while ``clk`` is low and the StrongARM is in reset. With ``inp`` above ``inn``, ``lo`` falls, its inverter output ``lob`` rises, ``outb`` falls and ``out`` goes high.
 
 The preamp is an nfet pair (M1, M2) on a tail nfet (M3) with two ``res_high_po_0p35`` loads to ``vdd``. The tail is mirrored from a diode-connected nfet of the same size that takes ``ibias``. Resistor loads are used instead of diode-connected pfets because a pfet diode leaves no headroom on sky130A, where the pfet threshold reaches 1.09 V at ss and -40 C.
 
@@ -17,7 +17,9 @@ The preamp is an nfet pair (M1, M2) on a tail nfet (M3) with two ``res_high_po_0
 
 In the comparator, ``outp`` of the preamp drives ``inp`` of the latch and ``outn`` drives ``inn``.
 
-The two n stacks of the set-reset latch must take ``lo`` and ``hi`` on the device next to ``vss``, with ``outb`` and ``out`` on the device at the output. The input capacitance of a NAND gate depends on the state it holds, and with ``lo`` on the top device that difference feeds the previous decision back into the next one. At ss_passives_low we saw a hysteresis of plus and minus 5.8 mV at the latch input with ``lo`` on top (0.6 mV at the preamp input) and none that a 0.5 mV step could resolve with ``lo`` at the bottom.
+The set-reset latch is driven through inverters (``lo`` to ``lob``, ``hi`` to ``hib``) so that its load on the StrongARM outputs does not depend on the state it holds. With a NAND latch driven straight from ``lo`` and ``hi`` the extracted sky130A comparator tripped at -1.41 mV after a decision above the tap and +0.47 mV after one below. The inverters are reset every cycle with ``lo`` and ``hi`` high, so their outputs are both low when the latch fires, whatever it decided last. Active-high set and reset inputs call for a NOR latch (``outb`` = nor(``lob``, ``out``), ``out`` = nor(``hib``, ``outb``)). A NAND latch behind a second inversion would have the same three gate delays from ``lo`` to ``out`` but needs four more devices and another island a side, which the rows do not have room for. We chose the NOR latch and sized its series pfets to make up for the stack (sizes below). We did not draw the NAND variant.
+
+In each series pfet stack of the NOR gates, ``lob`` or ``hib`` drives the device at ``vdd`` and the cross-coupled output drives the device at the output. The NAND latch before it kept ``lo`` and ``hi`` at the rail for the same reason, because with ``lo`` on the top device it showed a hysteresis of plus and minus 5.8 mV at the latch input at ss_passives_low.
 
 Offset budget
 -------------
@@ -165,19 +167,62 @@ These are the sky130A sizes in ``specs/flash5.yaml``. Widths are per finger in u
      - 2.0, 0.15, 2
    * - ``cross_n_w``, ``cross_p_w``
      - 3.0, 3.0
-   * - ``reset_w``
-     - 0.5
-   * - ``logic_n_w``, ``logic_p_w``
-     - 0.42, 0.42
+   * - ``reset_w`` (reset pfets and inverter pfets)
+     - 1.0
+   * - ``logic_n_w`` (inverter and NOR nfets), ``logic_p_w`` (NOR pfets)
+     - 1.0, 1.5
 
-The pair length of 1 um keeps the drain capacitance low for its area, and the pair stays in weak inversion, where gm/Id is close to its limit (16.3 V^-1 at 125 C). More pair width would therefore add capacitance without adding gain. Because Id R equals the gain over gm/Id, the load drop for a given gain does not depend on the current. The load length is about the longest that keeps the pair saturated at refp at ss_hot_low, where the loads are highest. The logic devices are at minimum width, so the set-reset latch loads ``lo`` and ``hi`` as little as possible.
+The pair length of 1 um keeps the drain capacitance low for its area, and the pair stays in weak inversion, where gm/Id is close to its limit (16.3 V^-1 at 125 C). More pair width would therefore add capacitance without adding gain. Because Id R equals the gain over gm/Id, the load drop for a given gain does not depend on the current. The load length is about the longest that keeps the pair saturated at refp at ss_hot_low, where the loads are highest. The inverter pfet shares a diffusion island with a reset pfet, so it takes ``reset_w``. With the logic at minimum width (0.42 um, reset 0.5 um) the buffered latch took 3.43 ns at ss_hot_low, against 2.58 ns for the NAND latch. At the sizes above it takes 2.78 ns (Extracted comparator, below).
 
 Layout
 ------
 
 Every cell is drawn by ``eucrest.stack`` as a column of rows. A row holds transistor islands side by side (each island a run of diffusion strips and gate fingers), or resistor strips, or a tap bar. Between two rows lies a channel of horizontal third-metal tracks, one track for each net that the channel serves. Diffusion strips and the upper heads of resistors are brought up to the channel above on second-metal stubs, and gates and the lower resistor heads down to the channel below. A net that lies in more than one channel, or on a tap bar, gets a vertical fourth-metal column over the rows, with a via3 at each of its tracks. Nets of one side of a channel share a track where their spans leave room. A shared net whose rising stub passes a falling stub of another shared net is placed below it, and where those constraints form a loop one net's falling stubs get a track of their own. Every port is labelled on its first track, so LVS finds it in the top cell.
 
-The comparator stacks, from the bottom: a substrate tap bar, the tail row, the input pair in two rows inside its p+ guard ring, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the StrongARM n row, the set-reset n row, the StrongARM p row and the set-reset p row, and an n+ tap bar under one n-well with the p rows. The pair rows are A B over B A with a dummy finger tied to ``vss`` at each row end.
+The comparator stacks, from the bottom: a substrate tap bar, the tail row, the input pair in two rows inside its p+ guard ring, the load resistors (eight 23 um strips with a dummy strip at each end), a substrate tap bar, the inverter and NOR n row, the StrongARM n row, the StrongARM and inverter p row, the NOR p row, and an n+ tap bar under one n-well with the p rows. The pair rows are A B over B A with a dummy finger tied to ``vss`` at each row end.
+
+Latch rows
+~~~~~~~~~~
+
+Each latch row is mirror-symmetric about the cell's centre. Read left to right, the islands are:
+
+.. list-table:: Latch rows, bottom up
+   :header-rows: 1
+
+   * - Row
+     - Islands
+   * - inverter and NOR n
+     - ``lob|lo|vss|lob|outb|out|vss`` (MI1, MN1, MN2), then its mirror for MI2, MN3, MN4
+   * - StrongARM n
+     - ``vss|vss|vss|clk|x`` (dummy MD1, one MT finger), ``lo|hi|p`` (M3), ``p|inp|x|inn|q`` and ``q|inn|x|inp|p`` (M1, M2), ``q|lo|hi`` (M4), ``x|clk|vss|vss|vss`` (MT, MD2)
+   * - StrongARM and inverter p
+     - ``lob|lo|vdd|clk|p`` (MI3, MR3), ``lo|hi|vdd`` (M5), ``lo|clk|vdd|clk|hi`` (MR1, MR2), ``vdd|lo|hi`` (M6), ``q|clk|vdd|hi|hib`` (MR4, MI4)
+   * - NOR p
+     - ``vdd|lob|s1|out|outb`` (MP1, MP2), ``out|outb|s2|hib|vdd`` (MP4, MP3)
+
+Strips and gates alternate in each entry. The input pair sits in two islands mirrored about the centre, so the gate-area centroids of M1 and M2 coincide and ``p`` and ``q`` each have two end strips, which gives them the same drain capacitance. Note that this arrangement mirrors M1 onto M1, not onto M2, so the ``p`` and ``q`` strips are not mirror images (``p`` has the outer strips, ``q`` the inner ones). The tail is split into one finger at each row end, behind a dummy gate on ``vss``, because a tail island between the two pair islands would make the row 10.58 um wide against the 9.97 um of the preamp's load row. The tail therefore keeps ``x`` in the channel above this row.
+
+The figures below are the latch part of the comparator, from the preamp ring's top tap bar to the top n tap bar, printed from ``Stack.draw`` for the sizes in ``specs/flash5.yaml`` (before: commit 197fcaa; after: commit c463778).
+
+.. list-table:: Latch part of the comparator, sky130A
+   :header-rows: 1
+
+   * - Layout
+     - Rows (um, bottom up)
+     - Channels (um, bottom up)
+     - Height
+   * - NAND latch, commit 197fcaa
+     - 3.80, 1.22, 3.80, 1.22
+     - 2.72, 4.64, 3.36, 4.00, 1.44
+     - 27.88 um
+   * - buffered NOR latch, commit c463778
+     - 1.80, 3.80, 3.80, 2.30
+     - 2.08, 5.92, 4.64, 4.00, 2.08
+     - 32.10 um
+
+On ihp-sg13g2 the same part grew from 37.43 um to 39.47 um. The sky130A comparator is 101.78 um tall (98.20 um before) and stays 11.95 um wide. ``flash5`` is 46,778 um2 in the sign-off figures, against 45,310 um2 before.
+
+The latch part is taller mainly because the wider logic devices give the two logic rows 1.66 um more and the pair row's tail, dummies and buffers add nets to every channel. We also drew the latch in three rows, with every pfet in one row 9.90 um wide, which made the latch part 28.4 um at minimum logic sizes. That layout builds as a comparator, but ``flash5`` cannot land its vdd strap on it. Every latch net then has a track in the top channel, so the two fourth-metal columns next to the centre run up to about 2 um below the cell top and leave no room for the strap's via4 on the ``vdd`` column. With the NOR pfets in a row of their own, only ``out``, ``outb`` and ``vdd`` reach the top channel. Note that the slots of the fourth-metal columns also decide whether the block's straps fit, and an order that looks harmless can push the ``vinp`` column next to ``pre_n`` and the clock column, which leaves no place for the vin strap.
 
 .. list-table:: Cell sizes, sky130A, from ``make build KIT=sky130A`` at commit 0568ca6
    :header-rows: 1
@@ -328,7 +373,7 @@ Symmetric wiring
 
 A StrongARM latch turns a small difference in the load of its two sides into offset. On the ihp-sg13g2 schematic, 4 fF added to ``latch_p`` alone moved the trip point by 10 mV, 5 fF from ``clk`` to ``latch_hi`` by -28 mV and 8 fF on ``pre_p`` by -11 mV (``signoff sim ... offset --samples 0 --schematic`` with the capacitor added to the netlist). The extraction of the first redraw had 14.7 fF on ``latch_p`` against 10.5 fF on ``latch_q``, 10.2 against 5.2 fF from ``latch_lo`` and ``latch_hi`` to ``vdd``, and 5.0 fF from ``clk`` to ``latch_hi`` with nothing on ``latch_lo``.
 
-The latch and the preamp are therefore drawn as mirror images. Every row is centred in the cell, the right half of each latch row is the reflection of its left half, and the cell names its mirror pairs (``inp`` and ``inn``, ``p`` and ``q``, ``lo`` and ``hi``, ``out`` and ``outb``, ``s1`` and ``s2``, and the preamp outputs and load taps). The engine gives the two nets of a pair fourth-metal columns mirrored about the centre, and one track height in a channel wherever their spans do not overlap. The nets of the preamp pair cross in its ABBA rows, so they keep a track each.
+The latch and the preamp are therefore drawn as mirror images. Every row is centred in the cell, the right half of each latch row is the reflection of its left half, and the cell names its mirror pairs (``inp`` and ``inn``, ``p`` and ``q``, ``lo`` and ``hi``, ``lob`` and ``hib``, ``out`` and ``outb``, ``s1`` and ``s2``, and the preamp outputs and load taps). The engine gives the two nets of a pair fourth-metal columns mirrored about the centre, and one track height in a channel wherever their spans do not overlap. The nets of the preamp pair cross in its ABBA rows, so they keep a track each.
 
 .. list-table:: Systematic offset of the extracted comparator, tt, no mismatch (``signoff sim ... offset --corner tt --samples 0``)
    :header-rows: 1
@@ -344,6 +389,54 @@ The latch and the preamp are therefore drawn as mirror images. Every row is cent
      - -1.95 mV
 
 With the symmetric wiring the 40 mismatch samples at tt have a mean of -1.13 mV on sky130A and -1.80 mV on ihp-sg13g2 (``make signoff-only`` on commit 0b4ab4f, which landed as cf2ee71 after a rebase that changed no comparator or bench file). The sky130A sigma of those samples is 1.77 mV, against 1.50 mV before. The redraw changes the netlist that the fixed seeds are applied to, and 40 samples give a sigma to about 11 % (one standard error). The row is still met, with little margin.
+
+Buffered set-reset latch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below compare the NAND latch of commit 197fcaa with the buffered NOR latch of commit c463778, each built with ``make build`` and run with ``signoff sim`` on signoff's extracted comparator. The trip points after a decision 1 LSB above and 1 LSB below the tap come from ``benches/hysteresis.sp`` and ``benches/sg13g2/hysteresis.sp`` of commit 70d9424 (branch ``hysteresis``), copied with their bench entries into both configurations for these runs. That bench bisects to 1/16 LSB without mismatch at tt.
+
+.. list-table:: Extracted comparator, NAND latch (197fcaa) and buffered NOR latch (c463778)
+   :header-rows: 1
+
+   * - Figure
+     - sky130A, 197fcaa
+     - sky130A, c463778
+     - ihp-sg13g2, 197fcaa
+     - ihp-sg13g2, c463778
+   * - Trip point after a decision above / below, tt
+     - -1.41 / +0.47 mV
+     - -1.41 / -1.41 mV
+     - -1.95 / -1.95 mV
+     - -8.98 / -8.98 mV
+   * - Offset without mismatch, tt (``offset --samples 0``)
+     - -0.47 mV
+     - -1.41 mV
+     - -1.95 mV
+     - -8.98 mV
+   * - Offset sigma, 40 samples at tt (``offset``)
+     - not rerun
+     - 1.49 mV, from -4.22 to 1.41 mV
+     - not rerun
+     - 1.43 mV, from -12.89 to -5.86 mV
+   * - Decision time, tt / ss_hot_low / ff_cold_high
+     - 0.81 / 2.58 / 0.42 ns
+     - 0.84 / 2.78 / 0.49 ns
+     - 1.31 / 2.19 / 0.82 ns
+     - 1.08 / 1.81 / 0.70 ns
+   * - Preamp time constant, ``clk`` low, same corners
+     - 3.33 / 4.11 / 2.73 ns
+     - 3.44 / 4.23 / 2.83 ns
+     - 1.62 / 1.74 / 1.48 ns
+     - 1.56 / 1.68 / 1.43 ns
+   * - Preamp time constant, ``clk`` high, same corners
+     - 4.43 / 5.35 / 3.69 ns
+     - 4.61 / 5.65 / 3.82 ns
+     - 2.63 / 2.73 / 2.48 ns
+     - 2.56 / 2.71 / 2.43 ns
+
+On sky130A the trip point no longer depends on the previous decision within one bracket (0.94 mV), and the decision time at ss_hot_low is 7.7 % longer than before. The preamp outputs now pass the logic row on their way to the pair row, which adds about 0.1 ns to the preamp time constant at ss_hot_low.
+
+**The ihp-sg13g2 comparator now has a systematic offset of -8.98 mV** (0.72 LSB), against -1.95 mV before. Its offset sigma meets the 1.5 mV row, because that row takes the sigma about the mean. We have not found the cause. The first suspect is the common-centroid pair, which leaves ``p`` on the outer strips and ``q`` on the inner ones, since the ihp-sg13g2 StrongARM moved by 10 mV for 4 fF on ``latch_p`` alone (Symmetric wiring, above). The sky130A offset moved by one bracket in the same direction.
 
 Noise
 -----
@@ -496,10 +589,10 @@ Widths are per finger in um, lengths in um, and finger counts are per device.
      - 2.0, 0.13, 2
    * - ``cross_n_w``, ``cross_p_w``
      - 8.0, 8.0
-   * - ``reset_w``
-     - 0.5
-   * - ``logic_n_w``, ``logic_p_w``
-     - 0.3, 0.3
+   * - ``reset_w`` (reset pfets and inverter pfets)
+     - 1.0
+   * - ``logic_n_w`` (inverter and NOR nfets), ``logic_p_w`` (NOR pfets)
+     - 1.0, 1.5
    * - ``l`` (cross-coupled, reset and set-reset devices)
      - 0.3
 
@@ -1027,7 +1120,7 @@ The plan asks for a guard ring between each preamp pair and its latch. The pream
 Structure check
 ~~~~~~~~~~~~~~~
 
-``make structure`` checks ``flash5`` like every other cell, through its instances. A row of devices ends where the next finger along it is more than 2 um away, so each comparator's rows are judged on their own. Three findings are listed in ``signoff/pending``. The latch input pair misses its dummies and common centroid in every comparator, as in the comparator itself (one row for the group in every instance, ``*/latch_M1``). The bias mirror is spread over the block, with the diode in the mirror cell and each tail in its own preamp ring, so it has no common centroid, and the tail rows end in tail fingers, not dummies.
+``make structure`` checks ``flash5`` like every other cell, through its instances. A row of devices ends where the next finger along it is more than 2 um away, so each comparator's rows are judged on their own. The latch input pair passes in the latch, in the comparator and in every comparator of the block, with a dummy gate on ``vss`` at each end of its row and the centroids of M1 and M2 within one grid step (commit c463778, on both kits). The bias mirror is spread over the block, with the diode in the mirror cell and each tail in its own preamp ring, so it has no common centroid, and the tail rows end in tail fingers, not dummies. Both findings are listed in ``signoff/pending``.
 
 Ladder faults
 ~~~~~~~~~~~~~

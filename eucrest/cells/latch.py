@@ -78,8 +78,8 @@ def add_latch(stack, schematic, kit, nets=None, input_w=2.0, input_l=0.3, input_
     # about the middle, so M1 and M2 share a centroid and p and q each have two end strips
     end = shared("MT", [n["vss"], n["vss"], n["x"]], [n["vss"], n["clk"]])
     pair = shared("M1", [n["p"], n["x"], n["q"]], [n["inp"], n["inn"]])
-    n_row = [end, one("M3", n["lo"], n["hi"], n["p"]), pair,
-             mirrored(pair), mirrored(one("M4", n["hi"], n["lo"], n["q"])), mirrored(end)]
+    n_row = [end, mirrored(one("M3", n["lo"], n["hi"], n["p"])), pair,
+             mirrored(pair), one("M4", n["hi"], n["lo"], n["q"]), mirrored(end)]
 
     # buffer and NOR n devices, one island a side
     n_logic = [shared("MI1", [n["lob"], n["vss"], n["outb"], n["vss"]], [n["lo"], n["lob"], n["out"]]),

@@ -194,7 +194,7 @@ Each latch row is mirror-symmetric about the cell's centre. Read left to right, 
    * - inverter and NOR n
      - ``lob|lo|vss|lob|outb|out|vss`` (MI1, MN1, MN2), then its mirror for MI2, MN3, MN4
    * - StrongARM n
-     - ``vss|vss|vss|clk|x`` (dummy MD1, one MT finger), ``lo|hi|p`` (M3), ``p|inp|x|inn|q`` and ``q|inn|x|inp|p`` (M1, M2), ``q|lo|hi`` (M4), ``x|clk|vss|vss|vss`` (MT, MD2)
+     - ``vss|vss|vss|clk|x`` (dummy MD1, one MT finger), ``p|hi|lo`` (M3), ``p|inp|x|inn|q`` and ``q|inn|x|inp|p`` (M1, M2), ``hi|lo|q`` (M4), ``x|clk|vss|vss|vss`` (MT, MD2)
    * - StrongARM and inverter p
      - ``lob|lo|vdd|clk|p`` (MI3, MR3), ``lo|hi|vdd`` (M5), ``lo|clk|vdd|clk|hi`` (MR1, MR2), ``vdd|lo|hi`` (M6), ``q|clk|vdd|hi|hib`` (MR4, MI4)
    * - NOR p
@@ -202,7 +202,7 @@ Each latch row is mirror-symmetric about the cell's centre. Read left to right, 
 
 Strips and gates alternate in each entry. The input pair sits in two islands mirrored about the centre, so the gate-area centroids of M1 and M2 coincide and ``p`` and ``q`` each have two end strips, which gives them the same drain capacitance. Note that this arrangement mirrors M1 onto M1, not onto M2, so the ``p`` and ``q`` strips are not mirror images (``p`` has the outer strips, ``q`` the inner ones). The tail is split into one finger at each row end, behind a dummy gate on ``vss``, because a tail island between the two pair islands would make the row 10.58 um wide against the 9.97 um of the preamp's load row. The tail therefore keeps ``x`` in the channel above this row.
 
-The figures below are the latch part of the comparator, from the preamp ring's top tap bar to the top n tap bar, printed from ``Stack.draw`` for the sizes in ``specs/flash5.yaml`` (before: commit 197fcaa; after: commit c463778).
+The figures below are the latch part of the comparator, from the preamp ring's top tap bar to the top n tap bar, printed from ``Stack.draw`` for the sizes in ``specs/flash5.yaml`` (before: commit 197fcaa; after: commit 2318e68).
 
 .. list-table:: Latch part of the comparator, sky130A
    :header-rows: 1
@@ -215,12 +215,12 @@ The figures below are the latch part of the comparator, from the preamp ring's t
      - 3.80, 1.22, 3.80, 1.22
      - 2.72, 4.64, 3.36, 4.00, 1.44
      - 27.88 um
-   * - buffered NOR latch, commit c463778
+   * - buffered NOR latch, commit 2318e68
      - 1.80, 3.80, 3.80, 2.30
      - 2.08, 5.92, 4.64, 4.00, 2.08
      - 32.10 um
 
-On ihp-sg13g2 the same part grew from 37.43 um to 39.47 um. The sky130A comparator is 101.78 um tall (98.20 um before) and stays 11.95 um wide. ``flash5`` is 46,778 um2 in the sign-off figures, against 45,310 um2 before.
+On ihp-sg13g2 the same part grew from 37.43 um to 40.91 um. The sky130A comparator is 101.78 um tall (98.20 um before) and stays 11.95 um wide. ``flash5`` is 46,778 um2 in the sign-off figures, against 45,310 um2 before.
 
 The latch part is taller mainly because the wider logic devices give the two logic rows 1.66 um more and the pair row's tail, dummies and buffers add nets to every channel. We also drew the latch in three rows, with every pfet in one row 9.90 um wide, which made the latch part 28.4 um at minimum logic sizes. That layout builds as a comparator, but ``flash5`` cannot land its vdd strap on it. Every latch net then has a track in the top channel, so the two fourth-metal columns next to the centre run up to about 2 um below the cell top and leave no room for the strap's via4 on the ``vdd`` column. With the NOR pfets in a row of their own, only ``out``, ``outb`` and ``vdd`` reach the top channel. Note that the slots of the fourth-metal columns also decide whether the block's straps fit, and an order that looks harmless can push the ``vinp`` column next to ``pre_n`` and the clock column, which leaves no place for the vin strap.
 
@@ -393,50 +393,50 @@ With the symmetric wiring the 40 mismatch samples at tt have a mean of -1.13 mV 
 Buffered set-reset latch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below compare the NAND latch of commit 197fcaa with the buffered NOR latch of commit c463778, each built with ``make build`` and run with ``signoff sim`` on signoff's extracted comparator. The trip points after a decision 1 LSB above and 1 LSB below the tap come from ``benches/hysteresis.sp`` and ``benches/sg13g2/hysteresis.sp`` of commit 70d9424 (branch ``hysteresis``), copied with their bench entries into both configurations for these runs. That bench bisects to 1/16 LSB without mismatch at tt.
+The figures below compare the NAND latch of commit 197fcaa with the buffered NOR latch of commit 2318e68, each built with ``make build`` and run with ``signoff sim`` on signoff's extracted comparator. The trip points after a decision 1 LSB above and 1 LSB below the tap come from ``benches/hysteresis.sp`` and ``benches/sg13g2/hysteresis.sp`` of commit 70d9424 (branch ``hysteresis``), copied with their bench entries into both configurations for these runs. That bench bisects to 1/16 LSB without mismatch at tt.
 
-.. list-table:: Extracted comparator, NAND latch (197fcaa) and buffered NOR latch (c463778)
+.. list-table:: Extracted comparator, NAND latch (197fcaa) and buffered NOR latch (2318e68)
    :header-rows: 1
 
    * - Figure
      - sky130A, 197fcaa
-     - sky130A, c463778
+     - sky130A, 2318e68
      - ihp-sg13g2, 197fcaa
-     - ihp-sg13g2, c463778
+     - ihp-sg13g2, 2318e68
    * - Trip point after a decision above / below, tt
      - -1.41 / +0.47 mV
-     - -1.41 / -1.41 mV
+     - -0.47 / -0.47 mV
      - -1.95 / -1.95 mV
-     - -8.98 / -8.98 mV
+     - -7.42 / -7.42 mV
    * - Offset without mismatch, tt (``offset --samples 0``)
      - -0.47 mV
-     - -1.41 mV
+     - -0.47 mV
      - -1.95 mV
-     - -8.98 mV
+     - -7.42 mV
    * - Offset sigma, 40 samples at tt (``offset``)
      - not rerun
-     - 1.49 mV, from -4.22 to 1.41 mV
+     - 1.62 mV, from -4.22 to 2.34 mV
      - not rerun
-     - 1.43 mV, from -12.89 to -5.86 mV
+     - 1.28 mV, from -9.77 to -5.08 mV
    * - Decision time, tt / ss_hot_low / ff_cold_high
      - 0.81 / 2.58 / 0.42 ns
-     - 0.84 / 2.78 / 0.49 ns
+     - 0.83 / 2.78 / 0.49 ns
      - 1.31 / 2.19 / 0.82 ns
-     - 1.08 / 1.81 / 0.70 ns
+     - 1.09 / 1.82 / 0.71 ns
    * - Preamp time constant, ``clk`` low, same corners
      - 3.33 / 4.11 / 2.73 ns
      - 3.44 / 4.23 / 2.83 ns
      - 1.62 / 1.74 / 1.48 ns
-     - 1.56 / 1.68 / 1.43 ns
+     - 1.72 / 1.85 / 1.57 ns
    * - Preamp time constant, ``clk`` high, same corners
      - 4.43 / 5.35 / 3.69 ns
      - 4.61 / 5.65 / 3.82 ns
      - 2.63 / 2.73 / 2.48 ns
-     - 2.56 / 2.71 / 2.43 ns
+     - 2.72 / 2.85 / 2.57 ns
 
-On sky130A the trip point no longer depends on the previous decision within one bracket (0.94 mV), and the decision time at ss_hot_low is 7.7 % longer than before. The preamp outputs now pass the logic row on their way to the pair row, which adds about 0.1 ns to the preamp time constant at ss_hot_low.
+On sky130A the trip point no longer depends on the previous decision within one bracket (0.94 mV), and the decision time at ss_hot_low is 7.8 % longer than before. The preamp outputs now pass the logic row on their way to the pair row, which adds about 0.1 ns to the preamp time constant at ss_hot_low on both kits. The sky130A offset sigma of 1.62 mV is within the 1.8 mV row, with less margin than the 1.49 mV that the same latch gave with M3 and M4 the other way round (commit c463778).
 
-**The ihp-sg13g2 comparator now has a systematic offset of -8.98 mV** (0.72 LSB), against -1.95 mV before. Its offset sigma meets the 1.5 mV row, because that row takes the sigma about the mean. We have not found the cause. The first suspect is the common-centroid pair, which leaves ``p`` on the outer strips and ``q`` on the inner ones, since the ihp-sg13g2 StrongARM moved by 10 mV for 4 fF on ``latch_p`` alone (Symmetric wiring, above). The sky130A offset moved by one bracket in the same direction.
+**The ihp-sg13g2 comparator now has a systematic offset of -7.42 mV** (0.59 LSB), against -1.95 mV before, while the schematic gives +0.39 mV. Its offset sigma meets the 1.5 mV row, because that row takes the sigma about the mean. We have not found the cause. It is not mainly the common-centroid pair, which leaves ``p`` on the outer strips of the pair and ``q`` on the inner ones. Swapping the two gave -9.77 mV against -8.98 mV (commit c463778, scratch builds). Turning M3 and M4 round, so that ``p`` and ``q`` lie on their outer strips, gave the -7.42 mV of commit 2318e68.
 
 Noise
 -----
@@ -1120,7 +1120,7 @@ The plan asks for a guard ring between each preamp pair and its latch. The pream
 Structure check
 ~~~~~~~~~~~~~~~
 
-``make structure`` checks ``flash5`` like every other cell, through its instances. A row of devices ends where the next finger along it is more than 2 um away, so each comparator's rows are judged on their own. The latch input pair passes in the latch, in the comparator and in every comparator of the block, with a dummy gate on ``vss`` at each end of its row and the centroids of M1 and M2 within one grid step (commit c463778, on both kits). The bias mirror is spread over the block, with the diode in the mirror cell and each tail in its own preamp ring, so it has no common centroid, and the tail rows end in tail fingers, not dummies. Both findings are listed in ``signoff/pending``.
+``make structure`` checks ``flash5`` like every other cell, through its instances. A row of devices ends where the next finger along it is more than 2 um away, so each comparator's rows are judged on their own. The latch input pair passes in the latch, in the comparator and in every comparator of the block, with a dummy gate on ``vss`` at each end of its row and the centroids of M1 and M2 within one grid step (commit 2318e68, on both kits). The bias mirror is spread over the block, with the diode in the mirror cell and each tail in its own preamp ring, so it has no common centroid, and the tail rows end in tail fingers, not dummies. Both findings are listed in ``signoff/pending``.
 
 Ladder faults
 ~~~~~~~~~~~~~

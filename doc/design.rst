@@ -249,6 +249,42 @@ A shorter load needs a higher sheet resistance, and the only one in the kit is `
 
 Mixing the two materials in series to cancel the temperature terms would need about 83 % of the resistance in ``res_high_po`` and saves only about a sixth of the length. A higher tail current would shorten the load in proportion, but 31 tails at 30 uA take 1.67 mW from 1.8 V, over the 1.5 mW of the ``power`` row before the clock and the ladder are counted. Within this column of rows, then, the ``area`` row needs a load other than a resistor, and the ``area`` row stays in ``signoff/pending`` with the figure of the last sign-off run.
 
+Buffered latch, drawn and not taken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hysteresis of the comparator (``misses:comparator_hysteresis``) comes from the NAND set-reset latch, whose load on ``lo`` and ``hi`` depends on the state it holds. We drew the fix on branch ``latch`` (commits c463778 to 4c403cc, brought into main's history by a merge that keeps main's tree): an inverter on each of ``lo`` and ``hi`` into a NOR set-reset latch, so both inverter outputs start low in every reset and the load no longer follows the last decision, and the latch input pair as two mirrored islands (``p|inp|x|inn|q`` and ``q|inn|x|inp|p``) with a dummy and a tail finger at each row end, which gives M1 and M2 one centroid and ``p`` and ``q`` two end strips each. Its figures, from ``signoff sim`` on the branch at commit 2318e68 without mismatch unless a sample count is given:
+
+.. list-table:: Buffered NOR latch against the NAND latch, extracted comparator
+   :header-rows: 1
+
+   * - Figure
+     - sky130A, NAND (197fcaa)
+     - sky130A, buffered
+     - ihp-sg13g2, NAND (197fcaa)
+     - ihp-sg13g2, buffered
+   * - trip after a decision above and below, tt (hysteresis bench)
+     - -1.41 and +0.47 mV
+     - -0.47 and -0.47 mV
+     - -1.95 and -1.95 mV
+     - -7.42 and -7.42 mV
+   * - offset sigma, 40 samples, tt
+     - 1.77 mV (0b4ab4f)
+     - 1.62 mV
+     - 1.31 mV (0b4ab4f)
+     - 1.28 mV
+   * - decision time, tt, ss_hot_low, ff_cold_high
+     - 0.81, 2.58, 0.42 ns
+     - 0.83, 2.78, 0.49 ns
+     - 1.31, 2.19, 0.82 ns
+     - 1.09, 1.82, 0.71 ns
+   * - latch part of the comparator (tap bar to n+ tap bar)
+     - 27.9 um
+     - 32.1 um
+     - 37.4 um
+     - 40.9 um
+
+The buffered latch removes the hysteresis on sky130A and gives the pair its dummies and centroid on both kits, but we did not take it, for three reasons. With the tail of the preamp in its pair rows, the merged comparator was 92.8 um tall against 89.2 um, and our RC extraction of ``flash5`` grew from 13,909 to 19,138 resistors (``make rc`` on the merged tree, not committed), over the limit of 15,000 that holds the block's cycle cost. Nearly all of the growth is on ``vss``, from 8,383 to 13,786 resistors for 2,294 against 2,728 device terminals. Without the two dummies the comparator's own netlist came within its limits (78 resistors), but ``flash5`` stayed at 19,182. The ihp-sg13g2 comparator, finally, moved to a systematic offset of -7.42 mV (0.59 LSB), against +0.39 mV on its schematic, and the cause was not found. The buffered latch needs a ``vss`` network that our extraction reduces as well as today's before it can be taken, so the hysteresis and the latch structure misses stay listed.
+
 Operating point
 ---------------
 

@@ -64,6 +64,7 @@ let vnext = 0
 let tmove = 0
 let tramp = 0
 let tstop = 0
+let overshoot = 0
 let tend = edge + (limit + 2) * period
 
 * test order: odd rounds down from 31, even rounds up from 1; at each turn the first two
@@ -96,6 +97,9 @@ destroy $curplot
 * Cycle n is decided at its edge and read 9 ns later. By then vin already holds the level of
 * cycle n + 1, so each stop chooses the level of cycle n + 2. The records go to trip.txt,
 * because ngspice writes its stop messages into the middle of lines on the log.
+* Each stop takes the first step at or past the read time. A stop at an exact time is
+* missed when the step lands a few ULP off it, and the run then goes on to its end, so a
+* read far past its time prints no figure.
 let levels[0] = -grid / 2
 let levels[1] = grid / 2
 let vnow = bottom + levels[0] * lsb / grid
@@ -104,13 +108,18 @@ let tmove = edge + move
 let tramp = tmove + ramp
 alter @vin[pwl] = [ 0 $&vnow $&tmove $&vnow $&tramp $&vnext ]
 let tstop = edge + read
-stop when time = $&tstop
+stop when time ge $&tstop
 echo "trip records: cycle, comparator tested (0 for a stair or a hold), level, d1 to d31" > trip.txt
 tran 50p $&tend 0 500p
 
 while done eq 0
   * decisions of cycle n; every comparator narrows its own bracket
   let last = length(time) - 1
+  if time[last] gt tstop + period / 2
+    echo "trip: the transient ran past the read of cycle $&n, so no figure is printed"
+    let overshoot = 1
+    break
+  end
   let q = levels[n]
   let i = 0
   while i lt comparators
@@ -197,7 +206,7 @@ while done eq 0
     alter @vin[pwl] = [ 0 $&vnow $&tmove $&vnow $&tramp $&vnext ]
     let tstop = edge + n * period + read
     delete all
-    stop when time = $&tstop
+    stop when time ge $&tstop
     resume
   end
 end
@@ -208,6 +217,8 @@ let trip_lsb_v = lsb
 let trip_refn_v = bottom
 let trip_refp_v = top
 let trip_supply_v = supply
-print trip_cycles trip_grid trip_lsb_v trip_refn_v trip_refp_v trip_supply_v
+if overshoot eq 0
+  print trip_cycles trip_grid trip_lsb_v trip_refn_v trip_refp_v trip_supply_v
+end
 .endc
 .end

@@ -186,13 +186,13 @@ The comparator stacks, from the bottom: a substrate tap bar, the load resistors 
      - Width x height
      - Area
    * - ``preamp``
-     - 11.95 um x 60.8 um
+     - 11.84 um x 61.38 um
      - 727 um2
    * - ``latch``
-     - 9.9 um x 27.8 um
+     - 9.88 um x 27.88 um
      - 275 um2
    * - ``comparator``
-     - 11.95 um x 89.2 um
+     - 11.95 um x 89.24 um
      - 1066 um2
 
 Comparator floorplan
@@ -443,6 +443,8 @@ In a run without mismatch on the redraw, the extracted comparator had a systemat
      - 2.0 s
 
 The extracted sky130A comparator misses the row by one bracket, with the same trip points that a scratch copy of the offset bench gave. Every run took 14 tests. The run time is that of the whole ``signoff sim`` command, extraction included, and ngspice itself took 0.6 to 2.3 s.
+
+With the preamp's tail in its pair rows (commit e9d831c, same command) the extracted sky130A comparator gives -2.34 mV after a decision above and -0.47 mV after one below, so the hysteresis is still -1.88 mV and the trip point sits one bracket lower after a high decision. The same layout gives an offset sigma of 1.15 mV over the 40 samples at tt, with a mean of -1.52 mV and a range of -4.22 to +0.47 mV (``signoff sim signoff/flash5_sky130.toml offset --corner tt -j 3`` at commit e061eb2), against 1.77 mV at commit 0b4ab4f, and the extracted preamp gain is 12.50, 11.01, 12.28 and 9.16 at tt, ss_hot_low, ff_cold_high and ss_passives_low, the figures of commit 481bd9a to within 0.04 (``signoff sim ... preamp`` at the same commit). The fixed seeds are applied to a netlist that has changed, so the lower sigma is no sign of a better comparator by itself (40 samples give a sigma to about 11 %).
 
 Symmetric wiring
 ~~~~~~~~~~~~~~~~
@@ -1105,7 +1107,7 @@ The block ``flash5`` puts the reference ladder along the bottom and the 31 compa
 Parts and area
 ~~~~~~~~~~~~~~
 
-.. list-table:: sky130A, from ``signoff run signoff/flash5_sky130.toml`` at commit 8786721 (lvs figures)
+.. list-table:: sky130A, from ``signoff run signoff/flash5_sky130.toml --only drc,lvs`` at commit e061eb2 (area figures), with each part's box from its built layout
    :header-rows: 1
 
    * - Part
@@ -1115,22 +1117,22 @@ Parts and area
      - 391.5 um x 9.3 um
      - 3645 um2
    * - 31 comparators
-     - 31 x 11.95 um x 98.2 um
-     - 36379 um2
+     - 31 x 11.95 um x 89.24 um
+     - 33059 um2
    * - bias mirror
-     - 27.6 um x 14.3 um
-     - 394 um2
+     - 16.6 um x 25.8 um
+     - 428 um2
    * - clock buffer
      - 10.7 um x 33.4 um
      - 357 um2
    * - channel, pin strip and the space at the row's ends
      -
-     - 4535 um2
+     - 3028 um2
    * - ``flash5``
-     - 410.0 um x 110.5 um
-     - 45310 um2
+     - 399.0 um x 101.6 um
+     - 40517 um2
 
-**The area row is not met.** The block takes 45310 um2 against 30000 um2, and the comparators alone take 36379 um2. The width is set by the ladder and the 12 um pitch, so only the height can give. At 410 um the block must be at most 73 um tall, which leaves about 61 um for the comparator against its 98.2 um now. The first change we would make is in the comparator: its load row takes 27.6 um because the gain needs about 92 um of ``res_high_po_0p35`` strip a side, and a higher-resistance load would shorten it several times over. Rows that face each other across a shared channel would take most of the rest. The ``area`` row stays in ``signoff/pending`` until then.
+**The area row is not met.** The block takes 40517 um2 against 30000 um2, and the comparators alone take 33059 um2. At commit 8786721 it was 410.0 um x 110.5 um (45310 um2), with a comparator of 98.2 um. The tail of the preamp now sits in its pair rows, which took 9.0 um off the comparator, and the bias mirror, whose devices now have the tail's 1 um length, stacks taller and narrower, which took 11 um off the block's width. The section "Comparator floorplan" works out why the rest cannot come from this comparator: at 399 um the block may be 75.2 um tall, and the preamp with its resistor loads already takes 62.0 um of the 62.9 um left for the comparator. The ``area`` row stays in ``signoff/pending``.
 
 Wiring
 ~~~~~~

@@ -240,7 +240,7 @@ The ``area`` row allows 30000 um2. The block is 399.0 um wide after the change b
      - 89.2
      -
 
-Moving the tail saves 9.0 um, a row and a channel, and the ``flash5`` block falls from 410.0 um x 110.5 um (45310 um2) to 399.0 um x 101.6 um (40517 um2). The preamp alone now takes 62.0 um from the bottom tap bar to the ring's top, which is all but 0.9 um of the 62.9 um, so no redraw of the latch can bring the block within 30000 um2 while the loads stay as they are. The load row with its two channels takes 34.3 um. Its strip area is set by the gain, because the drop Id R must be the gain over gm/Id, about 0.69 V at tt, and 92 um of ``res_high_po_0p35`` a side at 7.3 uA gives it.
+The ihp-sg13g2 comparator, which is not in a block, keeps its tail row (``tail_rows`` 1), because a tail in the pair rows must have the pair's finger and its tail of 3 um fingers sets its own bias, so its rows are those of commit 197fcaa. Moving the tail saves 9.0 um, a row and a channel, and the ``flash5`` block falls from 410.0 um x 110.5 um (45310 um2) to 399.0 um x 101.6 um (40517 um2). The preamp alone now takes 62.0 um from the bottom tap bar to the ring's top, which is all but 0.9 um of the 62.9 um, so no redraw of the latch can bring the block within 30000 um2 while the loads stay as they are. The load row with its two channels takes 34.3 um. Its strip area is set by the gain, because the drop Id R must be the gain over gm/Id, about 0.69 V at tt, and 92 um of ``res_high_po_0p35`` a side at 7.3 uA gives it.
 
 A shorter load needs a higher sheet resistance, and the only one in the kit is ``res_xhigh_po`` (2000 Ohm per square against 325). We worked it by hand at ``res_xhigh_po_0p69``, two 15.1 um strips a side for the same 95 kOhm, which would save about 9 um of load row, and rejected it before drawing it for two reasons.
 

@@ -252,7 +252,7 @@ Mixing the two materials in series to cancel the temperature terms would need ab
 Buffered latch, drawn and not taken
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The hysteresis of the comparator (``misses:comparator_hysteresis``) comes from the NAND set-reset latch, whose load on ``lo`` and ``hi`` depends on the state it holds. We drew the fix on branch ``latch`` (commits c463778 to 4c403cc, brought into main's history by a merge that keeps main's tree): an inverter on each of ``lo`` and ``hi`` into a NOR set-reset latch, so both inverter outputs start low in every reset and the load no longer follows the last decision, and the latch input pair as two mirrored islands (``p|inp|x|inn|q`` and ``q|inn|x|inp|p``) with a dummy and a tail finger at each row end, which gives M1 and M2 one centroid and ``p`` and ``q`` two end strips each. Its figures, from ``signoff sim`` on the branch at commit 2318e68 without mismatch unless a sample count is given:
+The hysteresis of the comparator, -1.88 mV at commit 197fcaa, comes from the NAND set-reset latch, whose load on ``lo`` and ``hi`` depends on the state it holds. We drew the fix on branch ``latch`` (commits c463778 to 4c403cc, brought into main's history by a merge that keeps main's tree): an inverter on each of ``lo`` and ``hi`` into a NOR set-reset latch, so both inverter outputs start low in every reset and the load no longer follows the last decision, and the latch input pair as two mirrored islands (``p|inp|x|inn|q`` and ``q|inn|x|inp|p``) with a dummy and a tail finger at each row end, which gives M1 and M2 one centroid and ``p`` and ``q`` two end strips each. Its figures, from ``signoff sim`` on the branch at commit 2318e68 without mismatch unless a sample count is given:
 
 .. list-table:: Buffered NOR latch against the NAND latch, extracted comparator
    :header-rows: 1
@@ -283,7 +283,7 @@ The hysteresis of the comparator (``misses:comparator_hysteresis``) comes from t
      - 37.4 um
      - 40.9 um
 
-The buffered latch removes the hysteresis on sky130A and gives the pair its dummies and centroid on both kits, but we did not take it, for three reasons. With the tail of the preamp in its pair rows, the merged comparator was 92.8 um tall against 89.2 um, and our RC extraction of ``flash5`` grew from 13,909 to 19,138 resistors (``make rc`` on the merged tree, not committed), over the limit of 15,000 that holds the block's cycle cost. Nearly all of the growth is on ``vss``, from 8,383 to 13,786 resistors for 2,294 against 2,728 device terminals. Without the two dummies the comparator's own netlist came within its limits (78 resistors), but ``flash5`` stayed at 19,182. The ihp-sg13g2 comparator, finally, moved to a systematic offset of -7.42 mV (0.59 LSB), against +0.39 mV on its schematic, and the cause was not found. The buffered latch needs a ``vss`` network that our extraction reduces as well as today's before it can be taken, so the hysteresis and the latch structure misses stay listed.
+The buffered latch removes the hysteresis on sky130A and gives the pair its dummies and centroid on both kits, but we did not take it, for three reasons. With the tail of the preamp in its pair rows, the merged comparator was 92.8 um tall against 89.2 um, and our RC extraction of ``flash5`` grew from 13,909 to 19,138 resistors (``make rc`` on the merged tree, not committed), over the limit of 15,000 that holds the block's cycle cost. Nearly all of the growth is on ``vss``, from 8,383 to 13,786 resistors for 2,294 against 2,728 device terminals. Without the two dummies the comparator's own netlist came within its limits (78 resistors), but ``flash5`` stayed at 19,182. The ihp-sg13g2 comparator, finally, moved to a systematic offset of -7.42 mV (0.59 LSB), against +0.39 mV on its schematic, and the cause was not found. The buffered latch needs a ``vss`` network that our extraction reduces as well as today's before it can be taken, so the latch structure misses stay listed. With the tail in the middle of the preamp's pair rows the NAND latch's hysteresis now falls within one bracket at tt (section "Extracted comparator, offset and speed"), so the stretch row is met without the buffer, at the bench's resolution.
 
 Operating point
 ---------------
@@ -444,7 +444,7 @@ In a run without mismatch on the redraw, the extracted comparator had a systemat
 
 The extracted sky130A comparator misses the row by one bracket, with the same trip points that a scratch copy of the offset bench gave. Every run took 14 tests. The run time is that of the whole ``signoff sim`` command, extraction included, and ngspice itself took 0.6 to 2.3 s.
 
-With the preamp's tail in its pair rows (commit e9d831c, same command) the extracted sky130A comparator gives -2.34 mV after a decision above and -0.47 mV after one below, so the hysteresis is still -1.88 mV and the trip point sits one bracket lower after a high decision. The same layout gives an offset sigma of 1.15 mV over the 40 samples at tt, with a mean of -1.52 mV and a range of -4.22 to +0.47 mV (``signoff sim signoff/flash5_sky130.toml offset --corner tt -j 3`` at commit e061eb2), against 1.77 mV at commit 0b4ab4f, and the extracted preamp gain is 12.50, 11.01, 12.28 and 9.16 at tt, ss_hot_low, ff_cold_high and ss_passives_low, the figures of commit 481bd9a to within 0.04 (``signoff sim ... preamp`` at the same commit). The fixed seeds are applied to a netlist that has changed, so the lower sigma is no sign of a better comparator by itself (40 samples give a sigma to about 11 %).
+With the first draw of the preamp's tail in its pair rows, one finger at each row end (commit e9d831c, same command), the extracted sky130A comparator gave -2.34 mV after a decision above and -0.47 mV after one below, still -1.88 mV. With the tail in the middle of the rows, the layout of the block, it gives -2.34 mV after either (``.ci/run`` on a clean clone of commit 9fa909b), so the two final brackets coincide and the stretch row ``comparator_hysteresis`` is met at tt. The set-reset latch still loads ``lo`` and ``hi`` by the state it holds, and the bench resolves only 1/16 LSB, so a figure of 0 still leaves room for a true difference of up to one bracket (0.94 mV). The same layout gives an offset sigma of 1.15 mV over the 40 samples at tt, with a mean of -1.52 mV and a range of -4.22 to +0.47 mV (``signoff sim signoff/flash5_sky130.toml offset --corner tt -j 3`` at commit e061eb2), against 1.77 mV at commit 0b4ab4f, and the extracted preamp gain is 12.50, 11.01, 12.28 and 9.16 at tt, ss_hot_low, ff_cold_high and ss_passives_low, the figures of commit 481bd9a to within 0.04 (``signoff sim ... preamp`` at the same commit). The fixed seeds are applied to a netlist that has changed, so the lower sigma is no sign of a better comparator by itself (40 samples give a sigma to about 11 %).
 
 Symmetric wiring
 ~~~~~~~~~~~~~~~~

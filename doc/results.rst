@@ -8,6 +8,8 @@ Trip bench
 
 The deck drives ``refp`` and ``refn`` at 1.28 V and 0.80 V, feeds 15 uA into the block's own mirror diode and clocks the block at 50 MS/s. Each clock edge decides one input level, and ``vin`` moves to the next level 1 ns after the edge, so the ladder and the preamps have 19 ns to settle. The control loop stops the transient 9 ns after every edge, reads ``d1`` to ``d31`` and chooses a level two cycles ahead, because the level of the next cycle is already applied by then.
 
+Each stop takes the first time step at or past the read time (``stop when time ge``). Until commit 4471739 the deck stopped at the exact time (``stop when time =``), which ngspice meets only when a step lands within a few units of the last place of it. In a trip run at tt on the layout of commit e061eb2 one stop, in cycle 114, was missed that way, and the transient ran on to its end, so every later read saw the last sample and 30 comparators came out without a transition (``signoff sim signoff/flash5_sky130.toml trip --corner tt --samples 0``, not committed). The same run with the deck of commit 4471739 found all 31 transitions (section "Static figures with the tail in the pair rows"). A read that lies more than half a period past its time now ends the loop and prints no header figures, so the post script fails the run instead of reading a frozen record. ``tests/test_trip_deck.py`` runs the deck on a block of ideal, edge-sampled comparators with known transitions, and once with a stop that is never met.
+
 The search has two parts. A staircase of 34 levels, from half an LSB below ``refn`` to half an LSB above ``refp`` in steps of 1 LSB, brackets every transition within 1 LSB. Bisection rounds then halve every open bracket, one comparator a cycle, going down the row from comparator 31 in the first round and up from comparator 1 in the next. At each turn the first two comparators of the new round swap, so that no comparator is tested before its last decision has been read. The input therefore moves by about 1 LSB a cycle and never jumps across the range. Four rounds bring every bracket to 1/16 LSB, and the search ends when none is wider. With the hold cycle between the staircase and the first round this takes 159 cycles. Levels are whole numbers of 1/1024 LSB above ``refn``, so the bracket edges in the record are exact.
 
 The post script forms the brackets from every decision of the run, not only those of the search. A comparator's low edge is the highest level at which it decided low, and its high edge the lowest level at which it decided high. A comparator with an undecided output (between a quarter and three quarters of the supply), with only one state over the run, or with a low decision above a high one has no transition.
@@ -87,6 +89,41 @@ Since commit 3e99fbb, ``signoff run signoff/flash5_sky130.toml`` judges the seve
      -
 
 All seven rows are met at their corners. The INL here is mismatch-free: each comparator sees only its own systematic offset, the ladder and the wiring (review finding R18). At tt and ss_hot_low every bracket is equal or one 1/16 LSB step apart on the two netlists, as the comparison at commit 24132c3 found at tt. At ff_cold_high the brackets of comparators 15 and 17 are two steps apart, 15 up and 17 down, and the other comparators of 1 to 16 sit a step higher and those of 18 to 30 a step lower, so the transitions are drawn toward mid-scale, the DNL bound rises by 0.06 LSB and the INL bound by 0.09 LSB. The cause is not investigated; our DC check holds at the tt operating point only, and the difference stands as the listed miss ``misses:flash5_rc_brackets_ff_cold_high``. The records of the three runs are kept in ``tests/fixtures/trip_3e99fbb``, and ``tests/test_trip.py`` checks that the post script gives these figures from them and compares their brackets with the runs of commit 8495dba.
+
+Static figures with the tail in the pair rows
+---------------------------------------------
+
+From commit e061eb2 the preamp's tail sits in the middle of its pair rows (design document, section "Comparator floorplan"), which changes every comparator of the block. The seven rows are still met. The table gives the CI run of ``.ci/run`` on a clean clone of commit 9fa909b, beside the CI run of commit 3e99fbb from the section above. Every figure is without mismatch, and the INL is mismatch-free.
+
+.. list-table:: Static figures in CI, commit 9fa909b / commit 3e99fbb, our RC extraction
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+   * - Missing codes
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - \|DNL\|, largest bound
+     - 0.127 / 0.127 LSB
+     - 0.127 / 0.129 LSB
+     - 0.130 / 0.188 LSB
+   * - \|INL\|, largest bound, mismatch-free
+     - 0.125 / 0.188 LSB
+     - 0.125 / 0.164 LSB
+     - 0.152 / 0.217 LSB
+   * - L2 estimate against the ramp
+     - 0.077 / 0.076 LSB
+     - 0.082 / 0.079 LSB
+     - 0.062 / 0.060 LSB
+   * - Alpha-first estimate against the ramp
+     - 0.074 / 0.073 LSB
+     - 0.081 / 0.078 LSB
+     - 0.073 / 0.073 LSB
+
+The INL bound falls at every corner, by 0.04 to 0.06 LSB, and at ff_cold_high the DNL bound is back at the level of the other corners. Each run took 159 cycles and 17.6 to 19.9 minutes. A trip run at tt on the same layout outside CI (``signoff sim signoff/flash5_sky130.toml trip --corner tt --samples 0`` at commit 4471739) gave a DNL bound of 0.127 LSB, an INL bound of 0.125 LSB and estimator errors of 0.077 and 0.074 LSB. We did not compare these runs with signoff's RC netlist of the new layout, so whether ``misses:flash5_rc_brackets_ff_cold_high`` still holds for it is not known; the row stays listed for the layout of commit 3e99fbb.
 
 Static figures of flash5 on sky130A
 -----------------------------------

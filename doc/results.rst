@@ -268,7 +268,7 @@ The ladder fault gives the same DNL bound as the earlier run of the layout-only 
 
 With the input short, tap 16 is held at ``vin``, so each tap below it is a fixed share of ``vin - refn`` above ``refn`` and each tap above it a fixed share of ``refp - vin`` below ``refp``. Comparators 1 to 15 therefore all change state close to ``refn`` and 17 to 31 close to ``refp``, and comparator 16 never does. Our extraction gave 22 missing codes, with comparators 1 to 15 between 1/16 LSB below ``refn`` and 1.56 LSB above it and 17 to 31 between 28.3 and 31.9 LSB. signoff's RC netlist (commit 8495dba, layout only, the run that ``benches/trip_rc.sh tt FOLDER comparator_input_short.patch`` repeats) gave 21 codes, comparator 15 at 1.0 LSB and 17 at 29.3 LSB, and the capacitance-only extraction (commit 1e4299c) 28 codes, with comparators 8 to 16 left without a transition. In all three the count is set by how many of the piled-up transitions share a bracket or fall outside the search, and where each one falls near ``refn`` or ``refp`` depends on the comparator's systematic offset and on drops of a fraction of a millivolt in the tap wiring, which the three extractions model differently. Between our extraction and signoff's RC netlist this moved comparator 15 by half an LSB, comparator 17 by one LSB and the count by one code. Why the C netlist leaves comparators 8 to 16 without a transition was not investigated. All three fail ``missing_codes_tt``.
 
-With the tail in the pair rows, comparator 16's ``vss`` column runs 0.64 um beside its ``vinn`` column, and the input-short patch's via4 pad, which sat on the tap line 6 um below the ``vinn`` column, touched it, so the fault's build failed LVS with ``vin`` shorted to ``vss`` (``.ci/run`` at commit 9fa909b). From commit 9d2c0e4 on, the pad sits on the tap line in the channel under the row, at the height of the bias line, where no fourth metal of the comparator lies; the patched block is DRC and LVS clean and our RC extraction of it passes its checks (``signoff run --only drc,lvs`` and ``make rc-only RC_CELLS=flash5`` on a clone with the patch applied).
+With the tail in the pair rows, comparator 16's ``vss`` column runs 0.64 um beside its ``vinn`` column, and the input-short patch's via4 pad, which sat on the tap line 6 um below the ``vinn`` column, touched it, so the fault's build failed LVS with ``vin`` shorted to ``vss`` (``.ci/run`` at commit 9fa909b). The patch now puts the pad on the tap line in the channel under the row, at the height of the bias line, where no fourth metal of the comparator lies (commit b15aaad). The patched block is DRC and LVS clean and our RC extraction of it passes its checks (``signoff run --only drc,lvs`` and ``make rc-only RC_CELLS=flash5`` on a clone with the patch applied).
 
 The records of the earlier fault runs on signoff's RC netlist and of its clean runs are kept in ``tests/fixtures/trip_8495dba``, and those of the CI fault runs in ``tests/fixtures/trip_3e99fbb``; ``tests/test_trip.py`` checks that the post script gives these figures from them. The earlier ladder fault run used the layout-only patch, which signoff's RC netlist simulates as drawn; on our extraction signoff would refuse it, because the layout no longer matches the schematic (review finding R23).
 

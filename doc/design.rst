@@ -205,7 +205,7 @@ The ``area`` row allows 30000 um2. The block is 399.0 um wide after the change b
 
    * - Part
      - Commit 197fcaa
-     - Tail in the pair rows
+     - Tail in the pair rows (commit e061eb2)
      - Note
    * - tap bar, channel
      - 0.66 + 2.08

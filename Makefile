@@ -20,7 +20,14 @@ RC_DIR = build/$(RC_KIT)/rc
 RC_REFERENCE = signoff/rc_reference_sky130.toml
 MAGICRC = $(PDK_ROOT)/$(RC_KIT)/libs.tech/magic/$(RC_KIT).magicrc
 
-.PHONY: all build rc rc-only test structure signoff signoff-only check check-estimator check-paper clean
+# the kit's own KLayout LVS deck on every ihp-sg13g2 cell, with the Python that has klayout
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLVS_CONFIG = signoff/flash5_sg13g2.toml
+KLVS_KIT = ihp-sg13g2
+KLVS_DECK = $(PDK_ROOT)/$(KLVS_KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
+KLVS_JOBS ?= 4
+
+.PHONY: all build rc rc-only test structure klvs signoff signoff-only check check-estimator check-paper clean
 
 all: build rc
 
@@ -80,6 +87,11 @@ structure:
 	done; \
 	exit $$status
 
+# one run folder a cell under build/klvs; reads the build, so run make build first
+klvs:
+	@$(PYTHON) -m eucrest.checks.klvs --config $(KLVS_CONFIG) --build build/$(KLVS_KIT) --out build/klvs \
+		--deck $(KLVS_DECK) --python $(PYTHON_EXE) --jobs $(KLVS_JOBS)
+
 # the configurations run side by side, JOBS_NAME cores each; each one's log is printed whole
 signoff: build
 	@$(MAKE) --no-print-directory signoff-only
@@ -122,16 +134,17 @@ check:
 	stage check-estimator || failed="$$failed check-estimator"; \
 	stage check-paper || failed="$$failed check-paper"; \
 	if stage build; then \
+		stage klvs || failed="$$failed klvs"; \
 		stage rc-only || failed="$$failed rc"; \
 		stage structure || failed="$$failed structure"; \
 		stage signoff-only || failed="$$failed signoff"; \
 	else \
 		failed="$$failed build"; \
-		echo "make check: structure check and sign-off not run because the build failed" >&2; \
+		echo "make check: KLayout LVS, RC extraction, structure check and sign-off not run because the build failed" >&2; \
 	fi; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make check: failed:$$failed" >&2; exit 1; fi; \
-	echo "make check: test, estimator and paper checks, build, RC extraction, structure check and sign-off passed"
+	echo "make check: test, estimator and paper checks, build, KLayout LVS, RC extraction, structure check and sign-off passed"
 
 clean:
 	rm -rf build .pytest_cache

@@ -1368,3 +1368,58 @@ An ihp-sg13g2 run takes about 22 minutes. Over the first 5 ns at tt with a 20 ps
 The trip search moves ``vin`` by about 1 LSB a cycle, and a copy of the sky130A deck at ss_hot_low with ``vin`` stepping between 1.0325 V and 1.0475 V instead (one LSB across tap 16, not in the repository) left the worst tap 0.71 mV (up) and 0.76 mV (down) off at the next sampling edge, within the limit. Most of that is the clock kick, since the same run gave 0.69 mV before the step. The full-scale miss therefore matters for the speed bench, which steps from either end of the range, more than for the trip search.
 
 The error scales with the ladder's resistance, so lower segments alone would need about nine times fewer ohms (over 100 strips a segment) to close the step down, at nine times the ladder power. The cheaper fixes are in the comparator: keep the input pair in saturation after a full-scale step (clamp the output swing with devices between ``pre_p`` and ``pre_n``, because a resistor small enough to hold the swing would take most of the gain as well), make the outputs recover faster, which the preamp time constant of 4.11 ns at ss_hot_low against its 2.5 ns budget (``misses:preamp_tau``) already asks for, and, on ihp-sg13g2 above all, let less of the clock edge reach the preamp outputs from the latch. The listed miss ``misses:ladder_settling`` holds these figures until a run meets the limit.
+
+KLayout LVS on ihp-sg13g2
+-------------------------
+
+Every configured ihp-sg13g2 cell is also compared by the kit's own KLayout deck (``run_lvs.py`` in ``libs.tech/klayout/tech/lvs``), besides signoff's lvs check, which runs Magic and Netgen. ``make klvs`` runs the deck as installed on each cell of ``signoff/flash5_sg13g2.toml`` in its own folder under ``build/klvs``, and ``make check`` runs it after the build. The options are ``--run_mode=deep``, so the cell's hierarchy is kept, and ``--topcell``, ``--layout``, ``--netlist`` and ``--run_dir``. The deck's default simplification combines parallel fingers and series strips on both sides, which is what our multi-finger devices need, and ``--combine_devices`` gave the same verdicts and the same extracted device counts on ``comparator``, ``ladder``, ``mirror`` and ``clkbuf``. We pass no ``--ignore_top_ports_mismatch`` and no ``--implicit_nets``, so the ports are compared strictly and no net is joined by name.
+
+The deck reads a CDL netlist, so the build writes one beside the simulation netlist (``build/KIT/cdl/CELL.cdl``), from the same device list. Two differences made every cell fail the deck at first (commit 00a4417, the deck run on each cell with the simulation netlist as its schematic).
+
+* The simulation netlist calls ``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``rppd`` as subcircuits (``XM1 ...``), because the kit's ngspice models define them so. The deck's reader takes only ``M``, ``R`` and the other device cards as kit devices, and treats an ``X`` card as a call of an undefined subcircuit, so the schematic side held no device at all, even for ``tapstrip``. The CDL writes transistors as ``M`` and resistors as ``R`` cards, with the same nets and sizes.
+* The deck removes, from the layout's netlist only, every device whose terminals all sit on one net (``purge_devices`` in its RF MOS mapping step). Our dummies are such devices, with gate, source, drain and body on ``vss``, so the layout side lost them while the schematic side kept them, which is the 24 against 36 of the comparator. The CDL therefore leaves out every such device, with a comment line naming it.
+
+With both, all ten cells match. Neither difference lay in the layout, so the generator is unchanged. Note that the deck compares no dummy. Signoff's lvs check compares them against the simulation netlist, and the structure check checks that each matched row ends in them.
+
+.. list-table:: ``make klvs KLVS_JOBS=1`` on the build of the commit that added it, devices after the deck's combining
+   :header-rows: 1
+
+   * - Cell
+     - Devices, layout and schematic
+     - Seconds
+   * - ``tapstrip``
+     - 1
+     - 3.2
+   * - ``wellstrip``
+     - 1
+     - 3.2
+   * - ``guardring``
+     - 1
+     - 3.0
+   * - ``diffpair``
+     - 2
+     - 3.2
+   * - ``preamp``
+     - 5
+     - 3.2
+   * - ``latch``
+     - 19
+     - 3.1
+   * - ``comparator``
+     - 24
+     - 3.0
+   * - ``mirror``
+     - 3
+     - 3.0
+   * - ``ladder``
+     - 32
+     - 3.4
+   * - ``clkbuf``
+     - 8
+     - 3.0
+
+The deck's own comparison takes 1.0 to 1.3 s of each run, and the rest is KLayout's start and the loading of the deck. The ten cells take 32 s one after another and 9 s four at a time. The ladder's 32 devices are its 32 segments, each of 12 strips in parallel, and its four dummy strips are left out on both sides.
+
+The deck exits 0 whether or not the netlists match. ``eucrest.checks.klvs`` therefore takes the verdict from the deck's summary table, which must hold one status, one mode (``COMPARE``) and one outcome that agree, and reads the cross reference in ``CELL.lvsdb`` for the device counts and the pairs that differ. A pass whose cross reference holds a circuit that does not match fails, and so do a missing table or database, a non-zero exit and a run past its time-out.
+
+The fault ``preamp_tail_width`` draws the ihp-sg13g2 preamp's tail (in its own row on this kit) at 6 um a finger while the schematic keeps 8 um. The deck reports it in ``preamp`` and in ``comparator``, as ``sg13_lv_nmos L=3 W=24`` in the layout against ``M3 sg13_lv_nmos L=3 W=32``, the four fingers of 6 um and of 8 um. ``tests/test_klvs.py`` applies the patch to a copy and runs the deck on it, and signoff's fault check runs it with ``make klvs``.

@@ -226,7 +226,7 @@ The bench ``paper`` reproduces the simulation that the paper quotes from "A Hist
      - 8.48 LSB
      -
 
-The seed's case is a typical one, not a sure one. The same study draws 20 more converters in the same way, and with the same 5-bit stimulus and no noise the L2 error has a median of 0.037 LSB and exceeds 0.05 LSB in 2 of the 20 (largest 0.072 LSB). The alpha-first error has a median of 0.041 LSB and a largest of 0.079 LSB. At 32 samples a code each transition is known to about 1/64 LSB from each record, and the largest of 1023 such errors comes close to the row's limit. A second draw of ten converters from seed 20261223 (``python3 -m eucrest.bist.paper --draw 20261223``, converter k from seed [20261223, k] and its stimulus noise from [20261223, k, 1], on the estimator of commit 8be6c0c) has the L2 error above 0.05 LSB in 5 of the 10, largest 0.0613 LSB, and the alpha-first error at most 0.0647 LSB. The row holds on the fixed seed only, and the miss ``paper_l2_score`` in ``signoff/pending`` carries both draws.
+The seed's case is a typical one, not a sure one. The same study draws 20 more converters in the same way, and with the same 5-bit stimulus and no noise the L2 error has a median of 0.037 LSB and exceeds 0.05 LSB in 2 of the 20 (largest 0.072 LSB). The alpha-first error has a median of 0.041 LSB and a largest of 0.079 LSB. At 32 samples a code each transition is known to about 1/64 LSB from each record, and the largest of 1023 such errors comes close to the row's limit. A second draw of ten converters from seed 20261223 (``python3 -m eucrest.bist.paper --draw 20261223``, converter k from seed [20261223, k] and its stimulus noise from [20261223, k, 1], on the estimator of commit 8be6c0c) has the L2 error above 0.05 LSB in 5 of the 10, largest 0.0613 LSB, and the alpha-first error at most 0.0647 LSB. A third draw from seed 20261224 (``python3 -m eucrest.bist.paper --draw 20261224`` on the estimator of commit 00a4417) has the L2 error above 0.05 LSB in 1 of the 10, largest 0.0551 LSB, and the alpha-first error at most 0.0662 LSB. The row holds on the fixed seed only, and the miss ``paper_l2_score`` in ``signoff/pending`` carries every draw.
 
 Our alpha-first solution is almost as good as the L2 solution without noise, not ten times worse as in the paper. With 32 samples a code both are limited by the counts, each known to within one sample, and the exact per-code form leaves no other error of that size. We cannot tell from the paper which form its alpha-first figures came from.
 

@@ -96,25 +96,29 @@ def load_spec(path, kitname):
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
+# the views of a cell under the output folder
+VIEWS = {"gds": ".gds", "spice": ".spice", "cdl": ".cdl"}
+
 
 def _write(cells, out_dir, fresh=False):
     out_dir = Path(out_dir)
     for cell in cells:
         if not NAME.fullmatch(cell.name):
             raise ValueError(f"cell name {cell.name!r} must be a letter followed by letters, digits or _")
-    (out_dir / "gds").mkdir(parents=True, exist_ok=True)
-    (out_dir / "spice").mkdir(parents=True, exist_ok=True)
+    for view in VIEWS:
+        (out_dir / view).mkdir(parents=True, exist_ok=True)
     if fresh:
         # a whole build leaves no cell of an earlier one behind for sign-off to read
-        for old in [*(out_dir / "gds").glob("*.gds"), *(out_dir / "spice").glob("*.spice")]:
-            old.unlink()
+        for view, suffix in VIEWS.items():
+            for old in (out_dir / view).glob(f"*{suffix}"):
+                old.unlink()
     written = []
     for cell in cells:
-        gds = out_dir / "gds" / f"{cell.name}.gds"
-        spice = out_dir / "spice" / f"{cell.name}.spice"
+        gds, spice, cdl = (out_dir / view / f"{cell.name}{suffix}" for view, suffix in VIEWS.items())
         cell.write(gds)
         cell.schematic.write(spice)
-        written += [gds, spice]
+        cell.schematic.write(cdl, cdl=True)
+        written += [gds, spice, cdl]
     return written
 
 

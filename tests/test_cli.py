@@ -90,8 +90,9 @@ def test_bad_input_leaves_an_earlier_build_unchanged(tmp_path, case):
 def check_tapstrip(folder, out, stdout):
     gds = out / "gds" / "tapstrip.gds"
     spice = out / "spice" / "tapstrip.spice"
-    assert stdout.split() == [str(gds), str(spice)]
-    gds, spice = folder / gds, folder / spice
+    cdl = out / "cdl" / "tapstrip.cdl"
+    assert stdout.split() == [str(gds), str(spice), str(cdl)]
+    gds, spice, cdl = folder / gds, folder / spice, folder / cdl
 
     library = gdstk.read_gds(str(gds))
     assert [cell.name for cell in library.top_level()] == ["tapstrip"]
@@ -100,6 +101,7 @@ def check_tapstrip(folder, out, stdout):
     header = next(line for line in text.splitlines() if line.startswith(".subckt tapstrip "))
     assert "vss" in header.split()[2:]
     assert text.endswith(".ends tapstrip\n")
+    assert cdl.read_text().endswith(".ends tapstrip\n")
 
 
 def test_prim_tapstrip_writes_gds_and_spice(tmp_path):

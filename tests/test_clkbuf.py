@@ -31,7 +31,7 @@ def devices(cell):
 @pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
 def test_builds_from_the_specification(tmp_path, kitname):
     written = library.build(kitname, ROOT / "specs/flash5.yaml", tmp_path, cells=["clkbuf"])
-    assert sorted(path.name for path in written) == ["clkbuf.gds", "clkbuf.spice"]
+    assert sorted(path.name for path in written) == ["clkbuf.cdl", "clkbuf.gds", "clkbuf.spice"]
     assert all(path.stat().st_size > 0 for path in written)
 
 

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).parents[1]
 FAULTS = ROOT / "tests" / "faults"
 CONFIG = ROOT / "signoff" / "flash5_sky130.toml"
+CONFIGS = [CONFIG, ROOT / "signoff" / "flash5_sg13g2.toml"]
 
 # builds flash5 on sky130A with the generator of the tree given first, and prints what the
 # tests compare: the ladder's and the block's schematic lines, and where the comparators sit
@@ -54,7 +55,8 @@ def clean(tmp_path_factory):
 
 
 def test_every_patch_has_an_entry_and_says_it_is_a_deliberate_test_bug():
-    named = {Path(entry["patch"]).stem for entry in entries() if "patch" in entry}
+    named = {Path(entry["patch"]).stem for config in CONFIGS
+             for entry in tomllib.loads(config.read_text())["fault"] if "patch" in entry}
     patches = {path.stem for path in FAULTS.glob("*.patch")}
     assert patches == named
     for path in FAULTS.glob("*.patch"):

@@ -84,3 +84,74 @@ def test_deck_lists_each_child_once_before_its_user():
     assert deck.index(".subckt mos ") < deck.index(".subckt pair ")
     assert "XA d1 g1 s vss mos\n" in deck
     assert "XB d2 g2 s vss mos\n" in deck
+
+
+def test_cdl_writes_transistors_as_m_and_resistors_as_r_cards():
+    top = Subckt("top", ["d", "g", "s", "vss"], {"scale": "u", "fingers": "ng"})
+    top.mos("M1", "sg13_lv_nmos", "d", "g", "s", "vss", w=2.0, l=0.5, fingers=4)
+    top.resistor("R1", "rppd", "d", "s", "vss", w=0.5, l=2.0)
+
+    assert top.lines == ["XM1 d g s vss sg13_lv_nmos w=8u l=0.5u ng=4", "XR1 d s vss rppd w=0.5u l=2u"]
+    assert top.cdl_lines() == ["MM1 d g s vss sg13_lv_nmos w=8u l=0.5u ng=4", "RR1 d s vss rppd w=0.5u l=2u"]
+
+
+def test_cdl_leaves_out_a_device_on_one_net_and_keeps_one_on_two():
+    top = Subckt("top", ["a", "vss"])
+    top.mos("MD1", NFET, "vss", "vss", "vss", "vss", w=1.0, l=0.15)
+    top.mos("MD2", NFET, "a", "vss", "vss", "vss", w=1.0, l=0.15)
+    top.mos("MD3", NFET, "vss", "vss", "vss", "a", w=1.0, l=0.15)
+    top.resistor("RD1", "sky130_fd_pr__res_high_po_0p35", "vss", "vss", "vss", w=0.35, l=2.0)
+    top.resistor("RD2", "sky130_fd_pr__res_high_po_0p35", "vss", "vss", "a", w=0.35, l=2.0)
+
+    lines = top.cdl_lines()
+
+    assert lines[0] == "* MD1: every terminal on vss, left out"
+    assert lines[3] == "* RD1: every terminal on vss, left out"
+    assert [line.split()[0] for line in lines if not line.startswith("*")] == ["MMD2", "MMD3", "RRD2"]
+    assert len(top.lines) == 5
+
+
+def test_cdl_keeps_a_subcircuit_call_on_one_net_and_writes_its_children_as_cdl():
+    top = Subckt("top", ["vss"])
+    top.instance("A", two_finger(), ["vss"] * 4)
+
+    deck = top.deck(cdl=True)
+
+    assert "XA vss vss vss vss mos\n" in deck
+    assert "\nMM1 d g s b " + NFET in deck
+    assert "XM1" not in deck
+
+
+def test_written_cdl_says_what_it_is(tmp_path):
+    path = tmp_path / "mos.cdl"
+    two_finger().write(path, cdl=True)
+
+    title = path.read_text().splitlines()[0]
+    assert title == "* mos: CDL for LVS written by eucrest.netlist"
+
+
+@pytest.mark.parametrize("kitname", ["sky130A", "ihp-sg13g2"])
+def test_every_cell_cdl_holds_the_schematic_devices_but_those_on_one_net(tmp_path, kitname):
+    from eucrest import library
+
+    library.build(kitname, Path(__file__).parents[1] / "specs" / "flash5.yaml", tmp_path)
+    for name in library.cells_for(kitname):
+        spice = (tmp_path / "spice" / f"{name}.spice").read_text().splitlines()[1:]
+        cdl = (tmp_path / "cdl" / f"{name}.cdl").read_text().splitlines()[1:]
+        kept, left = [], []
+        for line in spice:
+            fields = line.split()
+            if not line.startswith("X") or fields[-1].endswith(".ends"):
+                kept.append(line)
+                continue
+            params = sum("=" in field for field in fields)
+            nets = fields[1:len(fields) - params - 1]
+            model = fields[len(fields) - params - 1]
+            if model.startswith(("sky130_fd_pr__", "sg13_", "rppd")) and len(set(nets)) == 1:
+                left.append(f"* {fields[0][1:]}: every terminal on {nets[0]}, left out")
+            elif model.startswith(("sky130_fd_pr__", "sg13_", "rppd")):
+                kept.append(("M" if "fet" in model or "mos" in model else "R") + line[1:])
+            else:
+                kept.append(line)
+        assert sorted(cdl) == sorted(kept + left), name
+        assert len(cdl) == len(spice), name

@@ -9,7 +9,7 @@ from eucrest import library
 @pytest.mark.parametrize("name", sorted(library.PRIMITIVES))
 def test_each_primitive_writes(tmp_path, name, kitname):
     written = library.prim(name, kitname, {}, tmp_path)
-    assert sorted(path.suffix for path in written) == [".gds", ".spice"]
+    assert sorted(path.suffix for path in written) == [".cdl", ".gds", ".spice"]
     assert all(path.stat().st_size > 0 for path in written)
 
 

@@ -19,11 +19,11 @@ make check
 
 The venv must stay active (its `bin` folder first on PATH) while `make check` runs. The fault builds and the bench post scripts that signoff starts in its copy of the tree call `python3` from PATH, and they need gdstk, klayout, NumPy, SciPy and PyYAML.
 
-`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. The block `flash5` is built for sky130A only, because the ihp-sg13g2 comparator is wider than the ladder's 12 um tap pitch. `make` then extracts `flash5`, the comparator and the ladder on sky130A with resistance, reduces each network and checks it (`make rc`, below). `make check` runs the tests, the build, the RC extraction and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, with the same steps and a venv in a scratch folder.
+`make` builds every cell of every kit that has a rule file, sky130A and ihp-sg13g2. The block `flash5` is built for sky130A only, because the ihp-sg13g2 comparator is wider than the ladder's 12 um tap pitch. `make` then extracts `flash5`, the comparator and the ladder on sky130A with resistance, reduces each network and checks it (`make rc`, below). `make check` runs the tests, the build, the kit's KLayout LVS deck on ihp-sg13g2, the RC extraction and the structure check, then sign-off of `signoff/flash5_sky130.toml` and `signoff/flash5_sg13g2.toml`, side by side with four cores each. `bash .ci/run` does the same from nothing, as CI does, with the same steps and a venv in a scratch folder.
 
 ## Tools
 
-The Python packages come from `pyproject.toml`. Sign-off needs `signoff`, which is installed on the machine with the EDA tools it calls (Magic, Netgen, KLayout, ngspice) and the kits under `$PDK_ROOT` (`/opt/pdk`). `make rc` calls Magic and ngspice itself, and `signoff extract` for its reference. None of these is a Debian package, so `.ci/run` does not install them.
+The Python packages come from `pyproject.toml`. Sign-off needs `signoff`, which is installed on the machine with the EDA tools it calls (Magic, Netgen, KLayout, ngspice) and the kits under `$PDK_ROOT` (`/opt/pdk`). `make rc` calls Magic and ngspice itself, and `signoff extract` for its reference. `make klvs` runs the kit's own LVS deck, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py`, with the Python in `$PYTHON_EXE` (`/opt/eda/bin/python3` when unset), which must have the klayout module, and with `klayout` on PATH. None of these is a Debian package, so `.ci/run` does not install them.
 
 A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, and `make check` accepts it while those rows are open.
 
@@ -35,12 +35,23 @@ A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS
 | `make build`, `make build KIT=sky130A` | the build alone, of every kit or of one |
 | `make rc` | the build, then our own RC extraction of `comparator`, `ladder` and `flash5` on sky130A into `build/sky130A/rc/CELL.spice`: Magic runs `eucrest/rcx/rc.tcl` on a flat copy of each cell, `signoff extract signoff/rc_reference_sky130.toml` gives signoff's RC netlist beside it, `eucrest.rcx.reduce` reduces Magic's network, and `eucrest.rcx.check` prints the DC error, capacitance and size of every net and fails on any limit missed (`specs/extraction.yaml` holds the size limits); `make rc-only` skips the build |
 | `make test` | pytest; a run that collects no test fails |
+| `make klvs` | the kit's KLayout LVS deck on every cell of `signoff/flash5_sg13g2.toml`, from `build/ihp-sg13g2/gds/CELL.gds` and `build/ihp-sg13g2/cdl/CELL.cdl`, each in its own run folder `build/klvs/CELL`, `KLVS_JOBS` (4) at a time; prints one line a cell and fails when a cell does not match, when the deck, the Python with klayout or a view is missing, or when the deck's summary or LVS database cannot be read (below) |
 | `make structure`, `make structure KIT=sky130A` | the structure check (guard rings, dummies, centroids) on every built cell of each kit; failures listed as `misses:structure:` rows in `signoff/pending` are printed but pass |
 | `make signoff` | the build, then `signoff run` on both configurations, side by side, sky130A on 6 cores and ihp-sg13g2 on 2 (`JOBS_flash5_sky130`, `JOBS_flash5_sg13g2`); sky130A's run holds the trip bench at three corners and its two block faults, about 36 minutes on 8 cores (*CI time budget*, section "CI with the trip bench") |
 | `make check-estimator` | both estimator solutions on the saved 5-bit case `tests/cases/flash5_transitions.txt`, against the known shift and the ramp INL |
 | `make check-paper` | the behavioural 10-bit study against the `paper_l2` and `paper_alpha` rows, which signoff cannot run (see `signoff/pending`) |
-| `make check` | test, the estimator and paper checks, build, RC extraction, structure check and sign-off, each with its time, then prints `signoff/pending`; fails if any stage fails |
+| `make check` | test, the estimator and paper checks, build, KLayout LVS, RC extraction, structure check and sign-off, each with its time, then prints `signoff/pending`; fails if any stage fails |
 | `make clean` | removes `build/` |
+
+## KLayout LVS on ihp-sg13g2
+
+`make klvs` runs the deck as installed, once a cell:
+
+```
+$PYTHON_EXE run_lvs.py --layout=CELL.gds --netlist=CELL.cdl --topcell=CELL --run_mode=deep --run_dir=build/klvs/CELL
+```
+
+`--run_mode=deep` keeps the hierarchy, and the deck's default simplification joins parallel fingers and series strips on both sides, so `--combine_devices` adds nothing. No port is ignored and no net is joined implicitly. The deck exits 0 whether or not the netlists match, so `make klvs` takes the verdict from the deck's summary table (status, mode and outcome, each exactly once) and reads the cross reference of `CELL.lvsdb` for the device counts and the pairs that differ. A PASS whose database does not match, a missing table or database, a non-zero exit and a run past 600 s all fail. Each cell takes about 3 s (design document, section "KLayout LVS on ihp-sg13g2").
 
 ## Runs outside CI
 
@@ -60,6 +71,6 @@ eucrest build --kit sky130A --spec specs/flash5.yaml [--out DIR] [--cell NAME ..
 eucrest prim tapstrip --kit sky130A [--out DIR] length=5
 ```
 
-Each cell is written as `gds/CELL.gds` and `spice/CELL.spice` under the output folder, which is `build/KIT` by default. `--cell` builds only the named cells. `prim` draws one primitive with `key=value` parameters, where a value is read as an integer, a number or else a word.
+Each cell is written as `gds/CELL.gds`, `spice/CELL.spice` and `cdl/CELL.cdl` under the output folder, which is `build/KIT` by default. The SPICE file is the simulation netlist, which calls every kit device as a subcircuit (`X`), as the kits' ngspice models define them. The CDL file is the same device list written for a KLayout LVS deck: transistors as `M` and resistors as `R` cards, and every device whose terminals all sit on one net (the dummies) left out, because the ihp-sg13g2 deck removes such devices from the layout's netlist. `--cell` builds only the named cells. `prim` draws one primitive with `key=value` parameters, where a value is read as an integer, a number or else a word.
 
 Bad input (an unknown kit, a spec with a missing or garbled key, an unknown primitive or cell, a parameter without `=` or with a bad value) prints one line to stderr and exits with status 2. Every cell is drawn before anything is written, so a failed run leaves the output folder as it was.

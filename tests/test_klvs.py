@@ -98,8 +98,8 @@ def test_tail_drawn_narrow_is_reported_with_both_widths(fault):
 
 @pytest.mark.parametrize("case, says", [
     ("exit", "the deck exited 3"),
-    ("no_summary", "the deck's summary has no single Status, Mode, Outcome line"),
-    ("two_status", "the deck's summary has no single Status, Mode, Outcome line"),
+    ("no_summary", "the deck's summary has not exactly one line of Status and Mode and Outcome"),
+    ("two_status", "the deck's summary has not exactly one line of Status and Mode and Outcome"),
     ("odd_status", "the deck's summary gives status 'MAYBE'"),
     ("extract_only", "not COMPARE, so it compared nothing"),
     ("disagree", "the deck's status PASS and outcome"),

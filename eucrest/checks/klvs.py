@@ -15,7 +15,7 @@ class SetupError(RuntimeError):
     pass
 
 
-SUMMARY = re.compile(r"\|\s*(Status|Mode|Outcome|Errors)\s*\|\s*(.*?)\s*\|\s*$")
+SUMMARY = re.compile(r"\|\s*(Status|Mode|Outcome)\s*\|\s*(.*?)\s*\|\s*$")
 MATCHED = ("Match", "MatchWithWarning")
 
 
@@ -55,13 +55,14 @@ def check_setup(python, deck):
         raise SetupError(f"{python!r}: no such Python to run the deck (set PYTHON_EXE)")
     probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
     if probe.returncode != 0:
-        raise SetupError(f"{python}: has no klayout module ({probe.stderr.strip().splitlines()[-1:]})")
+        said = probe.stderr.strip().splitlines()
+        raise SetupError(f"{python}: has no klayout module ({said[-1] if said else 'no message'})")
     if shutil.which("klayout") is None:
         raise SetupError("klayout is not on PATH, and the deck runs klayout -b")
 
 
 def summary(text):
-    """The deck's summary table: Status, Mode, Outcome and Errors, each exactly once."""
+    """The deck's summary table, whose Status, Mode and Outcome must each appear exactly once."""
     found = {}
     for line in text.splitlines():
         match = SUMMARY.search(line)
@@ -69,7 +70,7 @@ def summary(text):
             found.setdefault(match.group(1), []).append(match.group(2))
     missing = [key for key in ("Status", "Mode", "Outcome") if len(found.get(key, [])) != 1]
     if missing:
-        raise ValueError(f"the deck's summary has no single {', '.join(missing)} line")
+        raise ValueError(f"the deck's summary has not exactly one line of {' and '.join(missing)}")
     table = {key: values[0] for key, values in found.items()}
     if table["Status"] not in ("PASS", "FAIL"):
         raise ValueError(f"the deck's summary gives status {table['Status']!r}")

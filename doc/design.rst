@@ -1377,9 +1377,9 @@ Every configured ihp-sg13g2 cell is also compared by the kit's own KLayout deck 
 The deck reads a CDL netlist, so the build writes one beside the simulation netlist (``build/KIT/cdl/CELL.cdl``), from the same device list. Two differences made every cell fail the deck at first (commit 00a4417, the deck run on each cell with the simulation netlist as its schematic).
 
 * The simulation netlist calls ``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``rppd`` as subcircuits (``XM1 ...``), because the kit's ngspice models define them so. The deck's reader takes only ``M``, ``R`` and the other device cards as kit devices, and treats an ``X`` card as a call of an undefined subcircuit, so the schematic side held no device at all, even for ``tapstrip``. The CDL writes transistors as ``M`` and resistors as ``R`` cards, with the same nets and sizes.
-* The deck removes, from the layout's netlist only, every device whose terminals all sit on one net (``purge_devices`` in its RF MOS mapping step). Our dummies are such devices, with gate, source, drain and body on ``vss``, so the layout side lost them while the schematic side kept them. The comparator's simulation netlist holds 36 instances, 6 of them dummies, and the deck combines the other 30 (the 8 load strips into two chains) into the 24 devices that it extracts from the layout. The CDL therefore leaves out every such device, with a comment line naming it.
+* The deck removes, from the layout's netlist only, every device whose terminals all sit on one net (``purge_devices``, which it calls on the layout's netlist in its RF MOS mapping step). Our dummies are such devices, with gate, source, drain and body on ``vss``, so the layout side lost them while the schematic side kept them. The comparator's simulation netlist holds 36 instances, 6 of them dummies, and the deck combines the other 30 (the 8 load strips into two chains) into the 24 devices that it extracts from the layout. The CDL therefore leaves out every such device, with a comment line naming it.
 
-With both, all ten cells match. Neither difference lay in the layout, so the generator is unchanged. Note that the deck compares no dummy. Signoff's lvs check compares them against the simulation netlist, and the structure check checks that each matched row ends in them.
+With both, all ten cells match. Neither difference lay in the layout, so the generator is unchanged. Note that the deck compares no dummy. Signoff's lvs check reads the simulation netlist, which keeps them, and the structure check checks that each matched row ends in them.
 
 .. list-table:: ``make klvs KLVS_JOBS=1`` on the build of commit 6c3f5aa, devices after the deck's combining
    :header-rows: 1

@@ -1372,7 +1372,7 @@ The error scales with the ladder's resistance, so lower segments alone would nee
 KLayout LVS on ihp-sg13g2
 -------------------------
 
-Every configured ihp-sg13g2 cell is also compared by the kit's own KLayout deck (``run_lvs.py`` in ``libs.tech/klayout/tech/lvs``), besides signoff's lvs check, which runs Magic and Netgen. ``make klvs`` runs the deck as installed on each cell of ``signoff/flash5_sg13g2.toml`` in its own folder under ``build/klvs``, and ``make check`` runs it after the build. The options are ``--run_mode=deep``, so the cell's hierarchy is kept, and ``--topcell``, ``--layout``, ``--netlist`` and ``--run_dir``. The deck's default simplification combines parallel fingers and series strips on both sides, which is what our multi-finger devices need, and ``--combine_devices`` gave the same verdicts and the same extracted device counts on ``comparator``, ``ladder``, ``mirror`` and ``clkbuf``. We pass no ``--ignore_top_ports_mismatch`` and no ``--implicit_nets``, so the ports are compared strictly and no net is joined by name.
+Every configured ihp-sg13g2 cell is also compared by the kit's own KLayout deck (``run_lvs.py`` in ``libs.tech/klayout/tech/lvs``), besides signoff's lvs check, which runs Magic and Netgen. ``make klvs`` runs the deck as installed on each cell of ``signoff/flash5_sg13g2.toml`` in its own folder under ``build/klvs``, and ``make check`` runs it after the build. The options are ``--run_mode=deep``, so the cell's hierarchy is kept, and ``--topcell``, ``--layout``, ``--netlist`` and ``--run_dir``. The deck's default simplification combines parallel fingers and series strips on both sides, which is what our multi-finger devices need, and ``--combine_devices`` gave the same verdicts and the same extracted device counts on ``comparator``, ``ladder``, ``mirror`` and ``clkbuf`` (the build of commit 6c3f5aa). We pass no ``--ignore_top_ports_mismatch`` and no ``--implicit_nets``, so the ports are compared strictly and no net is joined by name.
 
 The deck reads a CDL netlist, so the build writes one beside the simulation netlist (``build/KIT/cdl/CELL.cdl``), from the same device list. Two differences made every cell fail the deck at first (commit 00a4417, the deck run on each cell with the simulation netlist as its schematic).
 
@@ -1418,7 +1418,7 @@ With both, all ten cells match. Neither difference lay in the layout, so the gen
      - 8
      - 3.0
 
-The deck's own comparison takes 1.0 to 1.3 s of each run, and the rest is KLayout's start and the loading of the deck. The ten cells take 32 s one after another and 9 s four at a time, on this machine's 8 cores. The ladder's 32 devices are its 32 segments, each of 12 strips in parallel, and its four dummy strips are left out on both sides.
+The deck's own comparison takes 1.0 to 1.3 s of each run, and the rest is KLayout's start and the loading of the deck. The ten cells take 32 s one after another and 9 s four at a time, on this machine's 8 cores (the same build), and ``make klvs`` took 10 s in the clean-clone ``.ci/run`` of commits 6c3f5aa and 6cb2f4a. The ladder's 32 devices are its 32 segments, each of 12 strips in parallel, and its four dummy strips are left out on both sides.
 
 The deck exits 0 whether or not the netlists match. ``eucrest.checks.klvs`` therefore takes the verdict from the deck's summary table, which must hold one status, one mode (``COMPARE``) and one outcome that agree, and reads the cross reference in ``CELL.lvsdb`` for the device counts and the pairs that differ. A pass whose cross reference holds a circuit that does not match fails, and so do a missing table or database, a non-zero exit and a run past its time-out.
 

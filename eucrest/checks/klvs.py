@@ -90,7 +90,8 @@ def _describe(device):
 
 
 def _flat_devices(circuit):
-    return len(list(circuit.each_device())) + sum(_flat_devices(sub.circuit_ref()) for sub in circuit.each_subcircuit())
+    inner = sum(_flat_devices(sub.circuit_ref()) for sub in circuit.each_subcircuit())
+    return len(list(circuit.each_device())) + inner
 
 
 def read_database(path, cell):

@@ -1,0 +1,1 @@
+"""Comparator study of the preamp candidates on both kits."""

@@ -1,0 +1,2 @@
+[[arrangement]
+kit = "sky130A"

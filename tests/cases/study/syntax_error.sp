@@ -1,0 +1,13 @@
+* supply current of one resistor, with an operator missing its operand
+.param vdd=1.0
+Vdd vdd 0 {vdd}
+Xload vdd 0 load
+
+.control
+op
+let supply_v = v(vdd)
+print supply_v
+let current_ma = -i(vdd) +* 1000
+print current_ma
+.endc
+.end

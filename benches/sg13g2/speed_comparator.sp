@@ -27,6 +27,7 @@ let tau_reset = 0
 let tau_high = 0
 let decision_worst = 0
 let valid = 1
+let tau_valid = 1
 let k = 0
 let index = 0
 let gain = 0
@@ -81,7 +82,7 @@ while k lt 3
       let index = index + 1
     end
     if f3 eq 0
-      let valid = 0
+      let tau_valid = 0
     else
       let tau = 1 / (2 * pi * f3) * 1e9
       echo "tau at $&level V, clk $&phase: $&tau ns"
@@ -172,16 +173,20 @@ while k lt 3
   let k = k + 1
 end
 
-* a wrong decision or a missing crossing prints no number
+* a wrong decision or a missing crossing prints no decision time, and a
+* response that never falls 3 dB (a clocked preamp in reset) no time constant
 if valid
   let decision_ns = decision_worst
+  print decision_ns
+else
+  echo "decision_ns = nan"
+end
+if tau_valid
   let preamp_tau_ns = tau_reset
   let preamp_tau_clk_high_ns = tau_high
-  print decision_ns
   print preamp_tau_ns
   print preamp_tau_clk_high_ns
 else
-  echo "decision_ns = nan"
   echo "preamp_tau_ns = nan"
   echo "preamp_tau_clk_high_ns = nan"
 end

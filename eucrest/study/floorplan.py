@@ -1,8 +1,11 @@
 """Comparator candidates drawn as one column of rows, and the flash5 area that each gives."""
 import argparse
 import math
+import os
 import sys
 import tomllib
+from collections import namedtuple
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from eucrest import kit as kits
@@ -12,7 +15,7 @@ from eucrest.cells.clkbuf import clkbuf as draw_clkbuf
 from eucrest.cells.comparator import PORTS
 from eucrest.cells.flash import Drops, centre, strap_heights
 from eucrest.cells.preamp import add_preamp
-from eucrest.netlist import Subckt
+from eucrest.netlist import STYLE, Subckt
 from eucrest.primitives.diffpair import pair_rows
 from eucrest.primitives.mirror import mirror as draw_mirror
 from eucrest.primitives.mos import check_size, island as mos_island
@@ -27,6 +30,8 @@ LIMITS = {"sky130A": "signoff/flash5_sky130.limits.toml", "ihp-sg13g2": "signoff
 PREAMP_NETS = {"inp": "vinp", "inn": "vinn", "outp": "pre_p", "outn": "pre_n"}
 LATCH_NETS = {"inp": "pre_p", "inn": "pre_n", "outb": "outb"}
 LATCH_ROWS = ("n", "n logic", "p", "p logic", "n tap")
+# the pair rows' devices by gate, as the preamp cell names them
+PAIR_DEVICES = {"ga": "pre_M1", "gb": "pre_M2", "tail": "pre_M3"}
 
 # flash5's placement: the gaps in nm to the bias mirror and the clock buffer past the last
 # comparator, the reach of the supply straps past the buffer's columns, the channel in um under
@@ -40,6 +45,16 @@ PIN_STRIP = 1000
 
 class FloorplanError(ValueError):
     pass
+
+
+@dataclass
+class Named(Island):
+    """An island of the file, with the device that each of its fingers belongs to."""
+    devices: list = field(default_factory=list)
+
+
+# w is the total width in um, ends the drain and source in sorted order
+Device = namedtuple("Device", "kind gate ends body w l fingers")
 
 
 def um(value):
@@ -79,7 +94,7 @@ def read_floorplan(path, kitname, candidate=None):
     entries = data.get("arrangement")
     if not isinstance(entries, list) or not entries:
         raise FloorplanError(f"{path}: no [[arrangement]] tables")
-    chosen = []
+    picked, choices = [], {}
     for number, entry in enumerate(entries, 1):
         where = f"{path}: arrangement {number}"
         if not isinstance(entry, dict):
@@ -89,12 +104,24 @@ def read_floorplan(path, kitname, candidate=None):
                 raise FloorplanError(f"{where} has no {key}")
         if entry["kit"] not in kits.KITS:
             raise FloorplanError(f"{where}: unknown kit {entry['kit']!r}")
+        if not isinstance(entry.get("chosen", False), bool):
+            raise FloorplanError(f"{where}: chosen must be true or false")
+        if entry.get("chosen"):
+            key = (entry["kit"], entry["candidate"])
+            if key in choices:
+                raise FloorplanError(f"{where}: {entry['kit']} {entry['candidate']} has a chosen arrangement "
+                                     f"already, {choices[key]!r}")
+            choices[key] = entry["name"]
+        if "netlist" in entry:
+            if not isinstance(entry["netlist"], str) or not entry["netlist"]:
+                raise FloorplanError(f"{where}: netlist must be a path")
+            entry["netlist"] = Path(os.path.normpath(Path(path).parent / entry["netlist"]))
         if entry["kit"] == kitname and candidate in (None, entry["candidate"]):
-            chosen.append(entry)
-    if not chosen:
+            picked.append(entry)
+    if not picked:
         which = f"candidate {candidate}" if candidate else "arrangement"
         raise FloorplanError(f"{path}: no {which} for {kitname}")
-    return chosen
+    return picked
 
 
 def sizes_of(path, kitname):
@@ -136,21 +163,33 @@ def names(table, key, where, count=None):
     return value
 
 
+def sized(kit, w, l, fingers, where):
+    try:
+        check_size(kit, w, l, fingers, where)
+    except ValueError as error:
+        raise FloorplanError(str(error)) from None
+
+
 def make_island(kit, table, where):
+    """One transistor from drain, gate, source and fingers, or several from strips and gates,
+    with the device of each gate in devices."""
     if not isinstance(table, dict):
         raise FloorplanError(f"{where}: an island must be a table, not {table!r}")
-    name = text(table, "name", where)
+    stacked = "strips" in table or "gates" in table
+    name = " ".join(dict.fromkeys(names(table, "devices", where))) if stacked else text(table, "name", where)
     where = f"{where}, island {name}"
     w, l = positive(table, "w", where), positive(table, "l", where)
-    if "strips" in table or "gates" in table:
+    if stacked:
         gates = names(table, "gates", where)
         strips = names(table, "strips", where, len(gates) + 1)
-        check_size(kit, w, l, len(gates), where)
-        return Island(strips, gates, w, l, name)
+        devices = names(table, "devices", where, len(gates))
+        sized(kit, w, l, len(gates), where)
+        return Named(strips, gates, w, l, name, devices)
     fingers = positive(table, "fingers", where, 1)
-    check_size(kit, w, l, fingers, where)
-    return mos_island(text(table, "drain", where), text(table, "gate", where), text(table, "source", where),
-                      w, l, int(fingers), name)
+    sized(kit, w, l, fingers, where)
+    drawn = mos_island(text(table, "drain", where), text(table, "gate", where), text(table, "source", where),
+                       w, l, int(fingers), name)
+    return Named(drawn.strips, drawn.gates, w, l, name, [name] * int(fingers))
 
 
 def islands_of(kit, table, key, where):
@@ -185,17 +224,24 @@ def input_rows(kit, table, where):
     if not isinstance(nets, dict) or any(not isinstance(nets.get(key), str) for key in ("da", "db", "ga", "gb", "s")):
         raise FloorplanError(f"{where}: pair must name the nets da, db, ga, gb and s")
     w, l = positive(table, "w", where), positive(table, "l", where)
-    check_size(kit, w, l, 1, where)
+    sized(kit, w, l, 1, where)
     rail = table.get("rail", "vss")
     tail = table.get("tail")
     source = table.get("tail_source", rail)
     if tail is not None:
         text(table, "tail", where)
+    devices = {nets["ga"]: PAIR_DEVICES["ga"], nets["gb"]: PAIR_DEVICES["gb"]}
+    if tail is not None:
+        devices[tail] = PAIR_DEVICES["tail"]
+    if len(devices) != 2 + (tail is not None) or rail in devices:
+        raise FloorplanError(f"{where}: the gates ga, gb and tail must be nets of their own, apart from {rail}")
     rows = pair_rows(w, l, positive(table, "fingers", where), table.get("dummies", 1), nets, rail=rail,
                      rows=positive(table, "rows", where), tail=tail)
     for row in rows:
-        row.islands = [Island([source if net == rail else net for net in item.strips], item.gates, item.w, item.l,
-                              item.name) if item.name == "pair" else item for item in row.islands]
+        row.islands = [Named([source if net == rail else net for net in item.strips], item.gates, item.w, item.l,
+                             item.name, [devices[net] for net in item.gates]) if item.name == "pair"
+                       else Named(item.strips, item.gates, item.w, item.l, item.name, [None] * len(item.gates))
+                       for item in row.islands]
     return rows
 
 
@@ -291,7 +337,7 @@ def built(kit, sizes):
 
 
 def arrangement_stack(kit, entry, latch_sizes, where):
-    """The stack of one arrangement and a name for each of its items."""
+    """The stack of one arrangement, a name for each of its items and the latch's schematic."""
     stack = Stack(kit, "comparator", PORTS)
     labels = []
     for pair in pairs_of(entry, "mirror", where):
@@ -327,8 +373,8 @@ def arrangement_stack(kit, entry, latch_sizes, where):
         raise FloorplanError(f"{where}: latch_nets names {unknown[0]}, which is no latch port")
     nets.update(extra)
     start = len(stack.items)
-    latch_cell.add_latch(stack, Subckt("latch", latch_cell.PORTS, kit.netlist), kit, nets=nets,
-                         prefix="latch_", **latch_sizes)
+    latch = Subckt("latch", latch_cell.PORTS, kit.netlist)
+    latch_cell.add_latch(stack, latch, kit, nets=nets, prefix="latch_", **latch_sizes)
     if len(stack.items) - start != len(LATCH_ROWS):
         raise FloorplanError(f"{where}: the latch drew {len(stack.items) - start} items, "
                              f"not the {len(LATCH_ROWS)} rows named here")
@@ -343,7 +389,7 @@ def arrangement_stack(kit, entry, latch_sizes, where):
             raise
         except ValueError as error:
             raise FloorplanError(f"{where}: latch entry {number}: {error}") from None
-    return stack, labels
+    return stack, labels, latch
 
 
 def check_rows(stack, labels, limit_column, where):
@@ -363,7 +409,7 @@ def check_rows(stack, labels, limit_column, where):
             raise FloorplanError(f"{where}: p row {label} lies in no n-well with an n tap bar")
 
     owners, loose, row_of = {}, set(), {}
-    for item, label in zip(stack.items, labels):
+    for row, (item, label) in enumerate(zip(stack.items, labels)):
         if isinstance(item, TapBar):
             parts = [[(item.net, False)]]
         elif isinstance(item, ResistorRow):
@@ -371,15 +417,167 @@ def check_rows(stack, labels, limit_column, where):
         else:
             parts = [[(net, 0 < index < len(island.strips) - 1) for index, net in enumerate(island.strips)]
                      + [(net, False) for net in island.gates] for island in item.islands]
-        for part in parts:
+        for number, part in enumerate(parts):
             for net, inner in part:
-                owners.setdefault(net, set()).add(id(part))
+                owners.setdefault(net, set()).add((row, number))
                 row_of.setdefault(net, label)
                 if not inner:
                     loose.add(net)
     for net, held in owners.items():
         if len(held) == 1 and net in loose and net not in stack.ports:
             raise FloorplanError(f"{where}: net {net} in row {row_of[net]} reaches no other device")
+
+
+# devices
+
+def size(value, scale, where):
+    """A width or length in um from a card, where the kit's netlists write um with the suffix scale."""
+    digits = value
+    if scale:
+        digits = value[:-len(scale)] if value.lower().endswith(scale) else ""
+    try:
+        number = float(digits)
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number) or number <= 0:
+        unit = f"um with the suffix {scale}" if scale else "um"
+        raise FloorplanError(f"{where}: {value!r} is no size in {unit}")
+    return round(number, 4)
+
+
+def cards(kit, lines, where):
+    """The transistors of a subcircuit's cards, by instance name without the X."""
+    style = dict(STYLE, **kit.netlist)
+    kinds = {kit.devices["nmos"]: "n", kit.devices["pmos"]: "p"}
+    devices = {}
+    for line in lines:
+        words = line.split()
+        terminals = [word for word in words[1:] if "=" not in word]
+        values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        card = f"{where}: {words[0]}"
+        if words[0][0].lower() != "x" or len(terminals) != 5 or terminals[4] not in kinds:
+            raise FloorplanError(f"{card} is no call of the {kit.name} transistors {', '.join(kinds)}")
+        unknown = [key for key in values if key not in ("w", "l", style["fingers"])]
+        if unknown or "w" not in values or "l" not in values:
+            raise FloorplanError(f"{card} must give w, l and {style['fingers']} alone, not {', '.join(values)}")
+        fingers = values.get(style["fingers"], "1")
+        if not fingers.isdigit() or int(fingers) < 1:
+            raise FloorplanError(f"{card}: {style['fingers']}={fingers} is no whole number of fingers")
+        name = words[0][1:]
+        if name in devices:
+            raise FloorplanError(f"{card} appears twice")
+        drain, gate, source, body, model = terminals
+        devices[name] = Device(kinds[model], gate, tuple(sorted((drain, source))), body,
+                               size(values["w"], style["scale"], card), size(values["l"], style["scale"], card),
+                               int(fingers))
+    return devices
+
+
+def read_netlist(kit, path, name="comparator"):
+    """The transistors of one subcircuit of a SPICE file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FloorplanError(f"{path}: {error.strerror}") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.lower().split()
+        if body is None:
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
+                body = []
+        elif words[0] == ".ends":
+            return cards(kit, body, f"{path}: subckt {name}")
+        elif words[0].startswith("."):
+            raise FloorplanError(f"{path}: subckt {name} holds a {words[0]} line, which is not read here")
+        else:
+            body.append(line)
+    raise FloorplanError(f"{path}: no subckt {name}" if body is None else f"{path}: subckt {name} has no .ends")
+
+
+def body_net(stack, index, label, where):
+    """The substrate's net under an n row, the net of the n tap of its well under a p row."""
+    item = stack.items[index]
+    if item.kind == "n":
+        taps = [other for other in stack.items if isinstance(other, TapBar) and other.kind == "p"]
+    else:
+        taps = [other for first, last in stack.wells if first <= index <= last
+                for other in stack.items[first:last + 1] if isinstance(other, TapBar) and other.kind == "n"]
+    nets = sorted({tap.net for tap in taps})
+    if len(nets) != 1:
+        raise FloorplanError(f"{where}: row {label} has its body on {len(nets)} nets ({', '.join(nets)}), not one")
+    return nets[0]
+
+
+def drawn_devices(kit, stack, labels, latch, where):
+    """The transistors of the rows: the latch's own from its schematic, every other from the
+    fingers of the file's islands, where fingers of one name make one device."""
+    devices = cards(kit, latch.lines, f"{where}: latch")
+    fingers = {}
+    for index, (item, label) in enumerate(zip(stack.items, labels)):
+        if isinstance(item, ResistorRow):
+            raise FloorplanError(f"{where}: row {label} holds resistors, and only transistors are compared "
+                                 f"with a netlist")
+        if not isinstance(item, DeviceRow):
+            continue
+        body = body_net(stack, index, label, where)
+        for island in item.islands:
+            if not isinstance(island, Named):
+                continue
+            for finger, (gate, name) in enumerate(zip(island.gates, island.devices)):
+                # the pair rows' dummies have no name, as the study's netlists hold none
+                if name is None:
+                    continue
+                ends = tuple(sorted(island.strips[finger:finger + 2]))
+                fingers.setdefault(name, []).append(((item.kind, gate, ends, body, island.w, island.l), label))
+    for name, group in fingers.items():
+        first, label = group[0]
+        for other, other_label in group[1:]:
+            if other != first:
+                raise FloorplanError(f"{where}: the fingers of {name} in rows {label} and {other_label} "
+                                     f"differ in nets or size")
+        if name in devices:
+            raise FloorplanError(f"{where}: {name} is a device of the latch as well")
+        kind, gate, ends, body, w, l = first
+        devices[name] = Device(kind, gate, ends, body, round(w * len(group), 4), round(l, 4), len(group))
+    return devices
+
+
+def as_text(key, value):
+    if key == "ends":
+        return " and ".join(value)
+    if key in ("w", "l"):
+        return f"{value:g} um"
+    return str(value)
+
+
+def differences(drawn, wanted):
+    """What tells the drawn devices from a netlist's, one phrase a device."""
+    found = [f"{name} is in the netlist but not in the rows" for name in wanted if name not in drawn]
+    found += [f"{name} is in the rows but not in the netlist" for name in drawn if name not in wanted]
+    for name in (name for name in wanted if name in drawn):
+        parts = [f"{'drain and source' if key == 'ends' else key} {as_text(key, ours)} in the rows, "
+                 f"{as_text(key, theirs)} in the netlist"
+                 for key, ours, theirs in zip(Device._fields, drawn[name], wanted[name]) if ours != theirs]
+        if parts:
+            found.append(f"{name} has {', '.join(parts)}")
+    return found
+
+
+def check_devices(kit, stack, labels, latch, netlist, where):
+    """The number of transistors, once the rows hold exactly those of the netlist's comparator."""
+    wanted = read_netlist(kit, netlist)
+    found = differences(drawn_devices(kit, stack, labels, latch, where), wanted)
+    if found:
+        more = f" (and {len(found) - 1} more)" if len(found) > 1 else ""
+        raise FloorplanError(f"{where}: not the devices of {netlist}: {found[0]}{more}")
+    return len(wanted)
 
 
 def column_width(stack):
@@ -415,6 +613,9 @@ def straps(kit, comparator):
         strap_heights(kit, comparator, Drops(kit, comparator))
     except ValueError as error:
         return f"not placed, {str(error).removeprefix('flash5: ')}"
+    except KeyError as error:
+        # a net whose terminals all face one channel gets no fourth-metal column
+        return f"not placed, the comparator has no {error.args[0]} column for the strap's via4"
     return "each finds its via4 places"
 
 
@@ -450,7 +651,9 @@ def measure(setting, entry):
     kit = setting.kit
     where = f"{kit.name} {entry['candidate']} ({entry['name']})"
     try:
-        stack, labels = arrangement_stack(kit, entry, setting.sizes["latch"], where)
+        stack, labels, latch = arrangement_stack(kit, entry, setting.sizes["latch"], where)
+        netlist = entry.get("netlist")
+        devices = check_devices(kit, stack, labels, latch, netlist, where) if netlist else None
         check_rows(stack, labels, setting.column, where)
         cell = stack.draw()
         width, height = block(kit, setting.parts, cell)
@@ -465,14 +668,16 @@ def measure(setting, entry):
     left, bottom, right, top = cell.bbox()
     column = (right - left, top - bottom)
     area = width * height / 1e6
-    return {"where": where, "rows": rows, "column": column, "widest": column_width(stack),
+    return {"where": where, "chosen": entry.get("chosen", False), "netlist": netlist, "devices": devices,
+            "rows": rows, "column": column, "widest": column_width(stack),
             "column_limit": setting.column, "pitch": setting.pitch, "block": (width, height),
             "extra": height - column[1], "area": area, "limit": setting.limit,
             "verdict": verdict(area, setting.limit), "straps": straps(kit, cell)}
 
 
 def report(result):
-    lines = [result["where"], f"  {'row':<24}{'height':>8}{'channel':>9}"]
+    title = result["where"] + (", chosen" if result["chosen"] else "")
+    lines = [title, f"  {'row':<24}{'height':>8}{'channel':>9}"]
     for label, height, channel in result["rows"]:
         shown = f"{um(channel):9.2f}" if channel is not None else f"{'-':>9}"
         lines.append(f"  {label:<24}{um(height):8.2f}{shown}")
@@ -490,6 +695,8 @@ def report(result):
         f"  the area row allows a column {allowed:.2f} um tall",
         f"  straps: {result['straps']}",
     ]
+    if result["netlist"]:
+        lines.append(f"  devices: the {result['devices']} transistors of the comparator in {result['netlist']}")
     return "\n".join(lines)
 
 

@@ -28,7 +28,7 @@ net = "vss"
 [[arrangement.row]]
 name = "loads"
 kind = "p"
-islands = [{ name = "M5M6", strips = ["pre_n", "vdd", "pre_p"], gates = ["bias", "bias"], w = 2.0, l = 1.0 }]
+islands = [{ devices = ["M6", "M5"], strips = ["pre_n", "vdd", "pre_p"], gates = ["bias", "bias"], w = 2.0, l = 1.0 }]
 
 [[arrangement.row]]
 name = "top tap"

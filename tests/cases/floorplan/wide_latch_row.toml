@@ -56,4 +56,4 @@ net = "vss"
 
 [[arrangement.latch]]
 row = "p logic"
-right = [{ name = "M7M8", strips = ["pre_p", "pre_cm", "pre_n", "pre_cm", "pre_p", "pre_cm", "pre_n"], gates = ["vss", "vss", "vss", "vss", "vss", "vss"], w = 0.42, l = 1.0 }]
+right = [{ devices = ["M7", "M8", "M8", "M7", "M7", "M8"], strips = ["pre_p", "pre_cm", "pre_n", "pre_cm", "pre_p", "pre_cm", "pre_n"], gates = ["vss", "vss", "vss", "vss", "vss", "vss"], w = 0.42, l = 1.0 }]

@@ -27,7 +27,10 @@ KLVS_KIT = ihp-sg13g2
 KLVS_DECK = $(PDK_ROOT)/$(KLVS_KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 KLVS_JOBS ?= 4
 
-.PHONY: all build rc rc-only test structure klvs signoff signoff-only check check-estimator check-paper clean
+# the comparator study at schematic level, outside CI
+STUDY_JOBS ?= 6
+
+.PHONY: all build rc rc-only test structure klvs signoff signoff-only check check-estimator check-paper study clean
 
 all: build rc
 
@@ -145,6 +148,18 @@ check:
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make check: failed:$$failed" >&2; exit 1; fi; \
 	echo "make check: test, estimator and paper checks, build, KLayout LVS, RC extraction, structure check and sign-off passed"
+
+# reads the build and our RC extraction of the ladder (make rc); signoff's C netlist of the
+# ihp-sg13g2 ladder is extracted here for the kickback deck
+study:
+	@mkdir -p build/study; $(SIGNOFF) extract benches/study/ladder_c_sg13g2.toml ladder --out build/study/ladder_extract \
+		--to build/study/ladder > build/study/ladder_extract.log 2>&1 || \
+		{ tail -20 build/study/ladder_extract.log >&2; echo "make study: signoff extract failed" >&2; exit 1; }
+	@status=0; $(PYTHON) -m eucrest.study.run -j $(STUDY_JOBS) || status=1; \
+	$(PYTHON) -m eucrest.study.table build/study/sky130A/records.csv build/study/ihp-sg13g2/records.csv \
+		--csv build/study/table.csv || status=1; \
+	for kit in $(KITS); do $(PYTHON) -m eucrest.study.floorplan --kit $$kit || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build .pytest_cache

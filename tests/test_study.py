@@ -140,6 +140,14 @@ def test_runner_brings_back_the_figure(tmp_path, capsys):
     assert "current_ma 1.2" in capsys.readouterr().out
 
 
+def test_runner_puts_the_root_into_a_deck(tmp_path):
+    assert run_study(tmp_path, "--bench", "rooted") == 0
+    deck = (tmp_path / "ihp-sg13g2/load/rooted/tt_sample_0/run.sp").read_text()
+    assert "$ROOT" not in deck and f".include {ROOT}/tests/cases/study/load.spice" in deck
+    records = read_csv(tmp_path / "ihp-sg13g2/records.csv")
+    assert float(records[0]["value"]) == pytest.approx(1.2, rel=1e-6)
+
+
 def test_runner_records_a_rejected_deck(tmp_path, capsys):
     assert run_study(tmp_path, "--bench", "broken") == 1
     records = read_csv(tmp_path / "ihp-sg13g2/records.csv")

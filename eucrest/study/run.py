@@ -316,7 +316,9 @@ def new_run(kit, candidate, bench, corner, sample, header, args, netlists, init)
         run.problem = f"missing {', '.join(missing)}"
         return run
     title = f"{kit} {candidate} {bench['name']} at {corner['name']} ({describe(corner)}), sample {sample}"
-    run.deck = run_deck(title, header, corner, sample, [path.resolve() for path in netlists], read_text(deck))
+    # decks name files of the build from the project's root, which each run folder is not
+    deck_text = read_text(deck).replace("$ROOT", str(Path.cwd()))
+    run.deck = run_deck(title, header, corner, sample, [path.resolve() for path in netlists], deck_text)
     return run
 
 

@@ -31,3 +31,10 @@ deck = { ihp-sg13g2 = "tests/cases/study/syntax_error.sp" }
 corners = ["tt"]
 samples = 0
 candidates = ["load"]
+
+[[bench]]
+name = "rooted"
+deck = { ihp-sg13g2 = "tests/cases/study/rooted.sp" }
+corners = ["tt"]
+samples = 0
+candidates = ["load"]

@@ -285,6 +285,645 @@ The hysteresis of the comparator, -1.88 mV at commit 197fcaa, comes from the NAN
 
 The buffered latch removes the hysteresis on sky130A and gives the pair its dummies and centroid on both kits, but we did not take it, for three reasons. With the tail of the preamp in its pair rows, the merged comparator was 92.8 um tall against 89.2 um, and our RC extraction of ``flash5`` grew from 13,909 to 19,138 resistors (``make rc`` on the merged tree, not committed), over the limit of 15,000 that holds the block's cycle cost. Nearly all of the growth is on ``vss``, from 8,383 to 13,786 resistors for 2,294 against 2,728 device terminals. Without the two dummies the comparator's own netlist came within its limits (78 resistors), but ``flash5`` stayed at 19,182. The ihp-sg13g2 comparator, finally, moved to a systematic offset of -7.42 mV (0.59 LSB), against +0.39 mV on its schematic, and the cause was not found. The buffered latch needs a ``vss`` network that our extraction reduces as well as today's before it can be taken, so the latch structure misses stay listed. With the tail in the middle of the preamp's pair rows the NAND latch's hysteresis now falls within one bracket at tt (section "Extracted comparator, offset and speed"), so the stretch row is met without the buffer, at the bench's resolution.
 
+Comparator study
+----------------
+
+The ``area`` row needs the comparator at 62.9 um tall in the 12 um column, and the resistor-loaded preamp alone takes 62.0 um of that (section "Comparator floorplan"). On ihp-sg13g2 the same preamp reaches a gain of only 3.25 at ss_passives_low. Before anything else is drawn, we therefore compared three preamps at schematic level on both kits, each followed by our StrongARM latch and set-reset latch with the sizes of ``specs/flash5.yaml``. The candidates are subcircuits ``comparator`` with the ports of the built cell, so every comparator bench runs on them unchanged.
+
+.. list-table:: Candidates
+   :header-rows: 1
+
+   * - Candidate
+     - Preamp
+     - Netlist
+   * - resistor
+     - the preamp as built, an n pair on the mirror's tail with resistor loads
+     - ``build/KIT/spice/comparator.spice``
+   * - integrating
+     - the same n pair, whose drains ``pre_p`` and ``pre_n`` are held at ``vdd`` by two small pfets while ``clk`` is low and are discharged by the pair when it rises; a timer clocks the latch about 1.3 to 1.6 ns later
+     - ``benches/study/KIT/integrating.spice``
+   * - pload
+     - the same n pair with pfet current-source loads, whose gates are driven by a common-mode feedback from the outputs
+     - ``benches/study/KIT/pload.spice``
+
+``make study`` runs the study (``eucrest.study.run`` on the plan ``benches/study/study.toml``, one ngspice thread a run), forms the table (``eucrest.study.table``, which takes each row's limit from the two configurations) and prints the floorplans (``eucrest.study.floorplan``). It reads the build and our RC extraction of the ladder, so ``make rc`` comes first. Every figure below is from one ``make study`` run at commit e7be93d on this machine's 8 cores, unless a sentence names another run.
+
+Integrating preamp
+~~~~~~~~~~~~~~~~~~
+
+The latch must fire while the two nodes are still high, because the StrongARM's input pair needs gate drive to regenerate. The latch's clock ``pre_clk`` therefore comes from a timer. A small copy of the tail (``pre_M7``) discharges a node of its own, precharged like ``pre_p`` and ``pre_n``, and three inverters turn its fall into ``pre_clk``. Both discharges come from the bias line, so the preamp's common-mode drop at the decision follows the tail current and the node capacitance over corners (0.38 to 0.53 V on sky130A, 0.27 to 0.31 V on ihp-sg13g2, ``gain`` bench). The tail runs all the time. We first put a clock switch under the tail, but its source's gate capacitance kicked the bias line at every edge, and the tail current then took about 1.5 ns to return. A switch above the tail shares the pair's source charge with the node under it at every edge instead, which gave a burst of common-mode drop, and most of those runs missed decisions. While ``clk`` is low the tail current flows through the precharge pfets, so the candidate has a static current like the others.
+
+The tail is 7.5 uA on sky130A (two 8 um fingers at 1 um) and 13 uA on ihp-sg13g2. A tail of 15 uA on sky130A, the four 8 um fingers that fit the pair rows, integrates twice as fast. We tried it with 24 sizings of the timer, of a capacitor on each node and of the latch clock's driver (scratch runs of ``eucrest.study.run`` at commit 932cfbf, 40 samples at tt, ss_hot_low and ff_cold_high), and every one gave an offset sigma of 5.0 to 38.7 mV, or none, at one corner or more, and missed a decision of the speed bench at one corner or more. The 7.5 uA tail needs a row of its own, which the floorplan below counts.
+
+The gain into the latch is read by ``benches/study/gain.sp`` (and ``benches/study/sg13g2/gain.sp``) as the spread of ``pre_p`` and ``pre_n`` when ``pre_clk`` passes a tenth of the supply, for inputs 0.5 mV either side of each of three taps. At that instant the latch input pair has not yet pulled its own inputs. Half a nanosecond later it has, and that is where this candidate fails. When the StrongARM's tail turns on, ``latch_x`` falls by about 0.8 V and drags both high-impedance nodes down through the input pair's gate capacitance, and as the latch resolves, the side that falls first pulls its own input further. We traced this on sample 5 at ff_cold_high on sky130A: with 5 mV at the input, the spread was 46 mV when the latch fired, then both nodes fell by 0.48 V within 0.2 ns, the spread reversed, and the latch decided the wrong way. Over 40 samples this gives an offset sigma of 4.0 mV at ff_cold_high, with samples at -16.4 and -9.8 mV. Our latch's input devices are sized for the low-impedance outputs of a continuous preamp.
+
+P-load preamp
+~~~~~~~~~~~~~
+
+The loads ``pre_M5`` and ``pre_M6`` share the gate line ``pre_feedback``. Two pfets in triode with their gates on ``vss`` (``pre_M7``, ``pre_M8``) join the outputs to ``pre_cm``, which sits at their common mode. They carry no current at balance, so their mismatch adds no offset, and their resistance sets the differential load. An nfet follower (``pre_M9``, with its sink ``pre_M10`` on the bias line) puts ``pre_feedback`` a gate-source voltage below ``pre_cm``, so the outputs settle where the load's source-gate voltage less the follower's gate-source voltage is left across the load, about 0.35 V on sky130A and 0.2 to 0.25 V on ihp-sg13g2. This is what frees the gain from the load drop. The follower's sink also slews the loads' gate capacitance, so the load size trades offset against recovery after a full-scale step. With 8 x 4 um loads on sky130A (scratch runs on top of commit f5685d3) the gain was 18 to 21, but decisions after a full-scale step were missed at tt and ss_hot_low, the two corners run.
+
+Hand sizing
+~~~~~~~~~~~
+
+The sizes came from these estimates first and then from a few schematic runs at tt, ss_hot_low and ff_cold_high in scratch folders, which moved the timer, the loads and the follower. The offset budget is worked at ss_passives_low as in section "Offset budget", with the root sum of squares of the pair, the loads (or the integrating node) referred to the input, and the latch over the preamp's gain. The load term of the p-load preamp is sqrt(2) times the load's threshold sigma times gm of the load over gm of the pair. The integrating node's capacitance is mostly the latch input gates, and neither kit's models give capacitance a mismatch of its own, so that term is zero in simulation. A 1 % mismatch of the node capacitance would add 1 % of Id/gm, about 0.6 mV. The operating points are from the candidates' netlists with both inputs at ``refn`` (or ``refp`` where a sentence says so) and ``clk`` low, in scratch decks on the netlists of commit e7be93d.
+
+.. list-table:: Offset budget at ss_passives_low, in mV, against the simulated sigma of 40 samples on the schematic
+   :header-rows: 1
+
+   * - Kit and candidate
+     - Pair
+     - Loads or node
+     - Latch over gain
+     - Total
+     - Simulated
+   * - sky130A, resistor
+     - 1.23
+     - 0.34
+     - 5.2 / 9.2 = 0.57
+     - 1.40
+     - 1.72
+   * - sky130A, integrating
+     - 1.23
+     - 0 (no capacitance mismatch in the models)
+     - 5.2 / 7.5 = 0.69
+     - 1.41
+     - 1.90
+   * - sky130A, pload
+     - 1.23
+     - sqrt(2) x 3.21 x 45.4 uS / 116.1 uS = 1.77
+     - 5.2 / 10.3 = 0.50
+     - 2.21
+     - 2.25
+   * - ihp-sg13g2, resistor
+     - 0.98 and 0.15 (mobility and length)
+     - 0.19
+     - 6.72 / 3.25 = 2.07
+     - 2.30
+     - 2.33
+   * - ihp-sg13g2, integrating
+     - 0.98 and 0.15
+     - 0
+     - 6.72 / 3.97 = 1.69
+     - 1.96
+     - 8.24 (38 samples; two stopped with "timestep too small")
+   * - ihp-sg13g2, pload
+     - 0.98 and 0.15
+     - sqrt(2) x 1.1 x 48.8 uS / 135.4 uS = 0.56
+     - 6.72 / 6.5 = 1.03
+     - 1.54
+     - 1.85
+
+The simulated sigma carries the quantisation of the 1/16 LSB bracket (about 0.27 mV rms on sky130A and 0.23 mV on ihp-sg13g2), which the totals leave out. The hand figure holds within 0.3 mV for the continuous candidates. The integrating candidate is worse than its budget at ss_passives_low on both kits, because the latch's own kick described above is not a mismatch term. The pload's load term is the largest on sky130A, so longer loads are its lever. With 4 x 2 um loads, sense pfets of 2 um and a 5.6 uA follower sink (scratch runs of ``eucrest.study.run`` at commit e7be93d) it gave 1.71, 1.75 and 1.56 mV at tt, ss_hot_low and ff_cold_high, but one decision after a full-scale step at tt was wrong and a comparator took 45.6 uW at ff_cold_high.
+
+Headroom on ihp-sg13g2 at 1.08 V is what shapes all three. With the input at ``refp`` (0.95 V) the pair's source sits near 0.65 V, so its drains must stay above about 0.75 V. The resistor preamp needs a load drop of the gain over gm/Id (about 0.4 V for a gain of 8), which that leaves no room for. The integrating preamp's nodes may fall by only about 0.3 V before the pair leaves saturation, which at gm/Id of 20 V^-1 limits its gain to about 6, and 3.97 at ss_passives_low. The p-load outputs sit at 0.83 to 1.0 V. At ss_cold_low the pload's tail keeps 0.23 V with the input at ``refn``. With the input at ``refp`` its loads have 0.24 V across them at ff_hot_low and its pair 0.09 V, and at ss_hot_low the pair has 0.14 V, which is why its gain falls from 9.0 at ``refn`` to 6.5 at ``refp`` there. On sky130A the same operating points leave at least 0.27 V on the loads at ff_hot_low and 0.67 V on the pair at ss_cold_low.
+
+Kickback into the ladder
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every comparator's pair draws charge from its tap through its gate capacitance while its drains and tail move. For the integrating preamp both drains fall by most of the supply in each cycle, and a falling drain pulls the gate down through Cgd. With the other gate held, the tail follows half of a move on one gate, so the tap also sees half of Cgs. The hand figure (``eucrest.study.kickback``) takes Cgd, Cgs and the swings from one comparator's operating point and transient, the tap's capacitance from the extracted ladder and the comparators' gate load, and the 31 taps' charge as a uniform injection into a chain of 32 segments held at both ends, whose middle tap moves by I R N^2 / 8. The extracted ladder is 4179 Ohm on sky130A and 3082 Ohm on ihp-sg13g2, so the middle tap sits behind 1.04 kOhm and 0.77 kOhm.
+
+.. list-table:: Kickback at tap 16 on sky130A at tt, hand figure against the 31-comparator deck
+   :header-rows: 1
+
+   * - Candidate, time after the edge
+     - Charge a pair draws
+     - Tap capacitance
+     - Time constant
+     - Hand figure
+     - Simulated
+   * - integrating, 2 ns
+     - 3.88 fC
+     - 57.3 fF
+     - 0.96 ns
+     - 28.4 mV
+     - 35.4 mV
+   * - resistor, 0.5 ns
+     - 1.20 fC
+     - 58.9 fF
+     - 0.98 ns
+     - 15.9 mV
+     - 16.8 mV
+
+``benches/study/kickback.sp`` (and ``benches/study/sg13g2/kickback.sp``) holds ``vin`` half an LSB above tap 16, loads the extracted ladder (our extraction on sky130A, signoff's C netlist of the ladder on ihp-sg13g2, from ``benches/study/ladder_c_sg13g2.toml``) with 31 comparators, and prints how far each tap has moved from its operating point at the fourth sampling edge and 0.5, 1, 1.5, 2, 3 and 5 ns after it. The tap error that reaches a decision is the one at the edge for the continuous preamps, which decide on what the preamp holds at the edge, and the one over the integration window for the integrating preamp, which integrates from the edge until its latch fires about 1.5 ns later.
+
+.. list-table:: Largest tap move over the 31 taps at tt, in mV (1/16 LSB is 0.94 mV on sky130A and 0.78 mV on ihp-sg13g2)
+   :header-rows: 1
+
+   * - Kit and candidate
+     - At the edge
+     - 0.5 ns
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+     - 3 ns
+     - 5 ns
+   * - sky130A, resistor
+     - 0.2
+     - 17.5
+     - 6.4
+     - 1.2
+     - 2.5
+     - 3.3
+     - 2.1
+   * - sky130A, integrating
+     - 0.6
+     - 12.7
+     - 16.8
+     - 44.8
+     - 36.7
+     - 26.9
+     - 23.1
+   * - sky130A, pload
+     - 3.9
+     - 20.4
+     - 6.3
+     - 5.7
+     - 14.7
+     - 24.3
+     - 4.0
+   * - ihp-sg13g2, resistor
+     - 0.4
+     - 52.2
+     - 20.2
+     - 1.8
+     - 7.7
+     - 11.1
+     - 6.6
+   * - ihp-sg13g2, integrating
+     - 0.0
+     - 22.5
+     - 30.5
+     - 88.3
+     - 92.5
+     - 62.1
+     - 52.4
+   * - ihp-sg13g2, pload
+     - 5.3
+     - 52.4
+     - 21.8
+     - 2.5
+     - 11.1
+     - 21.0
+     - 13.1
+
+The resistor preamp's taps are back within a quarter of 1/16 LSB at the edge. The integrating preamp's taps move by up to 17 mV (more than an LSB) inside its own integration window, and the latch's kick adds 45 mV just after it fires, while ``vin`` is held by an ideal source. This kick is common mode, since both drains fall together, so a cross-coupled neutralising pair, which cancels only the differential part, would not reduce it, and we added none. A cascode on the pair's drains would hold them still, at the cost of about 0.3 V of headroom, which ihp-sg13g2 does not have. The p-load preamp leaves 3.9 mV on the taps at the edge on sky130A. Its outputs recover slowly from the latch's kick (``pre_p`` is at 1.27 V at the edge against 1.51 V at its operating point), so its pair and tail are still moving when the next decision is taken.
+
+Cost of a cycle
+~~~~~~~~~~~~~~~
+
+The kickback deck is also the cost figure, because it is a 50 MS/s block of 31 comparators on the extracted ladder. ``cycle_s`` is ngspice's own transient time over the four cycles. The six decks ran side by side in one run of ``python3 -m eucrest.study.run --bench kickback -j 6`` at commit e7be93d, with nothing else on the machine.
+
+.. list-table:: Seconds a 50 MS/s cycle of 31 schematic comparators on the extracted ladder at tt, one thread each, the six runs side by side
+   :header-rows: 1
+
+   * - Kit
+     - resistor
+     - integrating
+     - pload
+   * - sky130A
+     - 5.66
+     - 8.97
+     - 7.04
+   * - ihp-sg13g2
+     - 72.7
+     - 85.4
+     - 88.1
+
+The deck runs with reltol 1e-4 and the default solver, so these figures are for comparing the candidates, not for the CI budget, whose block cycle is timed on the extracted block. On both kits the continuous resistor preamp is the cheapest to simulate, and the other two cost 1.2 to 1.6 times as much. ihp-sg13g2 costs about 13 times sky130A here, which the budget's ihp-sg13g2 column has to take into account once its block is drawn.
+
+Floorplans
+~~~~~~~~~~
+
+``eucrest.study.floorplan`` builds each candidate's rows with ``eucrest.stack``, the same code that draws the cells, reads back each row's height and the channel above it, and gives the block's area from the width of the block as ``eucrest.cells.flash`` places it and the 12.3 um of ladder, channel and pin strip under the column (10.2 um on ihp-sg13g2). Its plan ``benches/study/floorplan.toml`` holds each candidate's devices, and a test compares them with the candidate's netlist device by device. The resistor candidate comes out at 89.24 um on sky130A, the height of the drawn cell. Heights are in um, each a row and the channel above it.
+
+.. list-table:: Floorplans on sky130A (``python3 -m eucrest.study.floorplan --kit sky130A`` at commit e7be93d), rows bottom to top as row + channel in um
+   :header-rows: 1
+
+   * - Candidate
+     - Rows
+     - Column
+     - Block and area
+   * - resistor, as built
+     - tap bar 0.66 + 2.08, loads 27.56 + 4.00, ring 0.66 + 2.72, pair 8.80 + 4.00 and 8.80 + 2.08, ring 0.66 + 2.72, latch n 3.80 + 4.64, n logic 1.22 + 3.36, p 3.80 + 4.00, p logic 1.22 + 1.44, n+ tap bar 1.02
+     - 11.95 x 89.24
+     - 398.99 x 101.55, 40517 um2
+   * - integrating, timer in the latch rows
+     - ring 0.66 + 0.80, tail 8.80 + 3.36, pair 8.80 + 3.36 and 8.80 + 2.08, ring 0.66 + 2.72, latch n 3.80 + 5.28, n logic 1.22 + 4.64, p 3.80 + 5.92, p logic 1.22 + 2.72, n+ tap bar 1.02
+     - 11.83 x 69.66
+     - 398.93 x 81.97, 32700 um2
+   * - pload, loads in the latch p row
+     - ring 0.66 + 2.72, pair 8.80 + 4.00 and 8.80 + 2.08, ring 0.66 + 3.36, latch n 8.80 + 5.28, n logic 1.80 + 4.64, p 4.80 + 5.28, p logic 1.22 + 2.72, n+ tap bar 1.02
+     - 11.72 x 66.64
+     - 398.88 x 78.95, 31491 um2
+
+.. list-table:: Floorplans on ihp-sg13g2 (``python3 -m eucrest.study.floorplan --kit ihp-sg13g2`` at commit e7be93d), rows bottom to top as row + channel in um
+   :header-rows: 1
+
+   * - Candidate
+     - Rows
+     - Column
+     - Block and area
+   * - resistor, as built
+     - tap bar 0.66 + 1.82, loads 16.22 + 3.35, ring 0.66 + 0.80, tail 9.22 + 2.33, pair 9.22 + 3.35 and 9.22 + 2.33, ring 0.66 + 2.33, latch n 9.22 + 3.86, n logic 1.75 + 2.84, p 9.22 + 3.35, p logic 1.75 + 1.31, n+ tap bar 1.14
+     - 16.06 x 96.62, wider than the pitch
+     - 416.89 x 106.80, 44524 um2
+   * - integrating, timer in the latch rows
+     - ring 0.66 + 0.80, tail 9.22 + 2.33 and 9.22 + 2.33, pair 9.22 + 3.35 and 9.22 + 2.33, ring 0.66 + 2.33, latch n 9.22 + 4.88, n logic 1.75 + 3.86, p 9.22 + 4.37, p logic 1.75 + 2.33, n+ tap bar 1.14
+     - 11.84 x 90.20
+     - 414.78 x 100.38, 41636 um2
+   * - pload, loads in the latch n-well
+     - ring 0.66 + 0.80, tail 9.22 + 1.82 and 9.22 + 2.33, pair 9.22 + 3.35 and 9.22 + 2.33, ring 0.66 + 2.33, latch n 9.22 + 4.37, n logic 9.22 + 2.33, loads 5.22 + 2.84, p 9.22 + 3.35, p logic 1.75 + 1.31, n+ tap bar 1.14
+     - 11.84 x 101.14
+     - 414.78 x 111.32, 46173 um2
+
+The integrating candidate's 7.5 uA tail takes a row of its own on sky130A (two 8 um fingers, where the pair rows take four). Putting its timer in rows of its own instead costs 7.5 um and a column of 12.55 um. Its latch is clocked by ``pre_clk``, so ``clk`` reaches only the precharge devices and the comparator has no ``clk`` column for the block's clock strap. The p-load loads fit the latch p row under its n-well, and a well of their own costs 5.1 um more. On ihp-sg13g2 the tails of 3 um fingers take two rows in the 12 um column, and the kit's rule file has no via4 rule, so the straps are not placed there. The ihp-sg13g2 block width assumes that the clock buffer and the bias mirror stay within the row's height, as on sky130A.
+
+Results
+~~~~~~~
+
+The table gives each candidate's figures against the comparator rows of the two configurations, over the study's four corners, so a row held at tt alone is shown at all four. The worst corner is the one farthest from the limit. A figure that could not be formed (nan) fails. ``preamp_gain`` is judged on ``preamp.gain`` (the DC gain of the continuous preamps) and on ``gain.gain`` (the integrating preamp's spread at the latch's clock), and ``preamp_tau`` has no meaning for the integrating preamp, whose response in reset is zero. The block's power and area follow the table.
+
+.. list-table:: Comparator rows, ``python3 -m eucrest.study.table build/study/sky130A/records.csv build/study/ihp-sg13g2/records.csv --judged`` on the records of ``make study`` at commit e7be93d (generated; margin in the row's unit)
+   :header-rows: 1
+
+   * - candidate
+     - kit
+     - figure
+     - corners
+     - worst
+     - limit
+     - margin
+     - verdict
+   * - resistor
+     - sky130A
+     - offset_sigma (offset.offset_mv)
+     - tt 1.391, ss_hot_low 1.603, ff_cold_high 1.455, ss_passives_low 1.717
+     - 1.717
+     - <= 1.8 mV
+     - 0.08327
+     - pass
+   * - resistor
+     - sky130A
+     - offset_sigma_passives (offset.offset_mv)
+     - ss_passives_low 1.717, tt 1.391, ss_hot_low 1.603, ff_cold_high 1.455
+     - 1.717
+     - <= 1.8 mV
+     - 0.08327
+     - pass
+   * - resistor
+     - sky130A
+     - preamp_gain (preamp.gain)
+     - tt 12.5, ss_hot_low 10.9, ff_cold_high 12.17, ss_passives_low 9.211
+     - 9.211
+     - >= 8 V/V
+     - 1.211
+     - pass
+   * - resistor
+     - sky130A
+     - comparator_hysteresis (hysteresis.hysteresis_mv)
+     - tt 0.9375
+     - 0.9375
+     - -0.94 to 0.94 mV
+     - 0.0025
+     - pass
+   * - resistor
+     - sky130A
+     - preamp_tau (speed_comparator.preamp_tau_ns)
+     - ss_hot_low 1.52, tt 1.035, ff_cold_high 0.831, ss_passives_low 0.9238
+     - 1.52
+     - <= 2.5 ns
+     - 0.98
+     - pass
+   * - resistor
+     - sky130A
+     - decision_time (speed_comparator.decision_ns)
+     - tt 0.3873, ss_hot_low 1.31, ff_cold_high 0.2112, ss_passives_low nan
+     - nan
+     - <= 2.5 ns
+     - nan
+     - fail
+   * - integrating
+     - sky130A
+     - offset_sigma (offset.offset_mv)
+     - tt 1.469, ss_hot_low 1.896, ff_cold_high 4.008, ss_passives_low 1.896
+     - 4.008
+     - <= 1.8 mV
+     - -2.208
+     - fail
+   * - integrating
+     - sky130A
+     - offset_sigma_passives (offset.offset_mv)
+     - ss_passives_low 1.896, tt 1.469, ss_hot_low 1.896, ff_cold_high 4.008
+     - 4.008
+     - <= 1.8 mV
+     - -2.208
+     - fail
+   * - integrating
+     - sky130A
+     - comparator_hysteresis (hysteresis.hysteresis_mv)
+     - tt 0.9375
+     - 0.9375
+     - -0.94 to 0.94 mV
+     - 0.0025
+     - pass
+   * - integrating
+     - sky130A
+     - preamp_tau (speed_comparator.preamp_tau_ns)
+     - ss_hot_low nan, tt nan, ff_cold_high nan, ss_passives_low nan
+     - nan
+     - <= 2.5 ns
+     - nan
+     - fail
+   * - integrating
+     - sky130A
+     - decision_time (speed_comparator.decision_ns)
+     - tt 1.732, ss_hot_low 3.08, ff_cold_high 2.269, ss_passives_low 3.08
+     - 3.08
+     - <= 2.5 ns
+     - -0.5799
+     - fail
+   * - integrating
+     - sky130A
+     - preamp_gain (gain.gain)
+     - tt 8.378, ss_hot_low 7.483, ff_cold_high 11.01, ss_passives_low 7.483
+     - 7.483
+     - >= 8 V/V
+     - -0.5169
+     - fail
+   * - pload
+     - sky130A
+     - offset_sigma (offset.offset_mv)
+     - tt 1.936, ss_hot_low 2.255, ff_cold_high 1.721, ss_passives_low 2.255
+     - 2.255
+     - <= 1.8 mV
+     - -0.4548
+     - fail
+   * - pload
+     - sky130A
+     - offset_sigma_passives (offset.offset_mv)
+     - ss_passives_low 2.255, tt 1.936, ss_hot_low 2.255, ff_cold_high 1.721
+     - 2.255
+     - <= 1.8 mV
+     - -0.4548
+     - fail
+   * - pload
+     - sky130A
+     - preamp_gain (preamp.gain)
+     - tt 15.05, ss_hot_low 10.28, ff_cold_high 11.99, ss_passives_low 10.28
+     - 10.28
+     - >= 8 V/V
+     - 2.283
+     - pass
+   * - pload
+     - sky130A
+     - comparator_hysteresis (hysteresis.hysteresis_mv)
+     - tt -0.9375
+     - -0.9375
+     - -0.94 to 0.94 mV
+     - 0.0025
+     - pass
+   * - pload
+     - sky130A
+     - preamp_tau (speed_comparator.preamp_tau_ns)
+     - ss_hot_low 1.31, tt 1.549, ff_cold_high 1.05, ss_passives_low 1.31
+     - 1.549
+     - <= 2.5 ns
+     - 0.951
+     - pass
+   * - pload
+     - sky130A
+     - decision_time (speed_comparator.decision_ns)
+     - tt 0.3213, ss_hot_low 0.3522, ff_cold_high 0.2577, ss_passives_low 0.3522
+     - 0.3522
+     - <= 2.5 ns
+     - 2.148
+     - pass
+   * - resistor
+     - ihp-sg13g2
+     - offset_sigma (offset.offset_mv)
+     - tt 1.658, ss_hot_low nan (39 of 40 samples), ff_cold_high 1.607, ss_passives_low 2.333
+     - nan
+     - <= 1.5 mV
+     - nan
+     - fail
+   * - resistor
+     - ihp-sg13g2
+     - offset_sigma_passives (offset.offset_mv)
+     - ss_passives_low 2.333, tt 1.658, ss_hot_low nan (39 of 40 samples), ff_cold_high 1.607
+     - nan
+     - <= 1.5 mV
+     - nan
+     - fail
+   * - resistor
+     - ihp-sg13g2
+     - preamp_gain (preamp.gain)
+     - tt 4.732, ss_hot_low 3.433, ff_cold_high 5.7, ss_passives_low 3.246
+     - 3.246
+     - >= 8 V/V
+     - -4.754
+     - fail
+   * - resistor
+     - ihp-sg13g2
+     - comparator_hysteresis (hysteresis.hysteresis_mv)
+     - tt 0.7812
+     - 0.7812
+     - -0.79 to 0.79 mV
+     - 0.00875
+     - pass
+   * - resistor
+     - ihp-sg13g2
+     - preamp_tau (speed_comparator.preamp_tau_ns)
+     - ss_hot_low 0.9158, tt 0.8646, ff_cold_high 0.7968, ss_passives_low 0.7635
+     - 0.9158
+     - <= 2.5 ns
+     - 1.584
+     - pass
+   * - resistor
+     - ihp-sg13g2
+     - decision_time (speed_comparator.decision_ns)
+     - tt 0.5863, ss_hot_low 1.035, ff_cold_high 0.3868, ss_passives_low 1.043
+     - 1.043
+     - <= 2.5 ns
+     - 1.457
+     - pass
+   * - resistor
+     - ihp-sg13g2
+     - offset.run_failed
+     - ss_hot_low 1
+     - 1
+     -
+     -
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - offset_sigma (offset.offset_mv)
+     - tt nan (39 of 40 samples), ss_hot_low nan (38 of 40 samples), ff_cold_high nan (39 of 40 samples), ss_passives_low nan (38 of 40 samples)
+     - nan
+     - <= 1.5 mV
+     - nan
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - offset_sigma_passives (offset.offset_mv)
+     - ss_passives_low nan (38 of 40 samples), tt nan (39 of 40 samples), ss_hot_low nan (38 of 40 samples), ff_cold_high nan (39 of 40 samples)
+     - nan
+     - <= 1.5 mV
+     - nan
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - comparator_hysteresis (hysteresis.hysteresis_mv)
+     - tt nan (run failed)
+     - nan
+     - -0.79 to 0.79 mV
+     - nan
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - preamp_tau (speed_comparator.preamp_tau_ns)
+     - ss_hot_low nan, tt nan, ff_cold_high nan, ss_passives_low nan
+     - nan
+     - <= 2.5 ns
+     - nan
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - decision_time (speed_comparator.decision_ns)
+     - tt nan, ss_hot_low 2.841, ff_cold_high 1.735, ss_passives_low 2.841
+     - nan
+     - <= 2.5 ns
+     - nan
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - preamp_gain (gain.gain)
+     - tt 5.914, ss_hot_low 3.974, ff_cold_high 7.313, ss_passives_low 3.974
+     - 3.974
+     - >= 8 V/V
+     - -4.026
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - hysteresis.run_failed
+     - tt 1
+     - 1
+     -
+     -
+     - fail
+   * - integrating
+     - ihp-sg13g2
+     - offset.run_failed
+     - tt 1, ss_hot_low 2, ff_cold_high 1, ss_passives_low 2
+     - 6
+     -
+     -
+     - fail
+   * - pload
+     - ihp-sg13g2
+     - offset_sigma (offset.offset_mv)
+     - tt 1.74, ss_hot_low 1.85, ff_cold_high 1.855, ss_passives_low 1.85
+     - 1.855
+     - <= 1.5 mV
+     - -0.3546
+     - fail
+   * - pload
+     - ihp-sg13g2
+     - offset_sigma_passives (offset.offset_mv)
+     - ss_passives_low 1.85, tt 1.74, ss_hot_low 1.85, ff_cold_high 1.855
+     - 1.855
+     - <= 1.5 mV
+     - -0.3546
+     - fail
+   * - pload
+     - ihp-sg13g2
+     - preamp_gain (preamp.gain)
+     - tt 8.16, ss_hot_low 6.503, ff_cold_high 7.663, ss_passives_low 6.503
+     - 6.503
+     - >= 8 V/V
+     - -1.497
+     - fail
+   * - pload
+     - ihp-sg13g2
+     - comparator_hysteresis (hysteresis.hysteresis_mv)
+     - tt 0.7812
+     - 0.7812
+     - -0.79 to 0.79 mV
+     - 0.00875
+     - pass
+   * - pload
+     - ihp-sg13g2
+     - preamp_tau (speed_comparator.preamp_tau_ns)
+     - ss_hot_low 2.544, tt 1.888, ff_cold_high 1.303, ss_passives_low 2.544
+     - 2.544
+     - <= 2.5 ns
+     - -0.0435
+     - fail
+   * - pload
+     - ihp-sg13g2
+     - decision_time (speed_comparator.decision_ns)
+     - tt 0.5509, ss_hot_low 1.161, ff_cold_high 0.3723, ss_passives_low 1.161
+     - 1.161
+     - <= 2.5 ns
+     - 1.339
+     - pass
+
+.. list-table:: Block power and area against their rows. Power is 31 comparators (supply and clock input, ``power`` bench, each deciding high and low in turn at 50 MS/s) and the ladder's current, without the clock buffer; area from the floorplans
+   :header-rows: 1
+
+   * - Kit and candidate
+     - One comparator at tt (static + switching)
+     - Block power tt / ss_hot_low / ff_cold_high
+     - Margin against 1.5 mW
+     - Area
+     - Margin against 30000 um2
+   * - sky130A, resistor
+     - 26.1 + 5.0 uW
+     - 1.025 / 0.910 / 1.154 mW
+     - 0.346 mW
+     - 40517 um2
+     - -10517 um2
+   * - sky130A, integrating
+     - 19.5 + 4.2 uW
+     - 0.789 / 0.685 / 0.960 mW
+     - 0.540 mW
+     - 32700 um2
+     - -2700 um2
+   * - sky130A, pload
+     - 29.2 + 9.8 uW
+     - 1.270 / 1.136 / 1.419 mW
+     - 0.081 mW
+     - 31491 um2
+     - -1491 um2
+   * - ihp-sg13g2, resistor
+     - 17.2 + 12.9 uW
+     - 0.993 / 0.853 / 1.186 mW
+     - 0.314 mW
+     - 44524 um2 (column wider than the pitch)
+     - -14524 um2
+   * - ihp-sg13g2, integrating
+     - 21.8 + 9.3 uW
+     - 1.016 / 0.885 / 1.188 mW
+     - 0.312 mW
+     - 41636 um2
+     - -11636 um2
+   * - ihp-sg13g2, pload
+     - 27.0 + 7.7 uW
+     - 1.133 / 0.968 / 1.361 mW
+     - 0.139 mW
+     - 46173 um2
+     - -16173 um2
+
+Static power is the supply current in the 4 ns before a sampling edge with ``clk`` low, and switching power the average over four periods less it. ``tests/test_study_benches.py`` compares the static power of the built sky130A comparator at tt with its preamp's tail current times the supply from ``benches/preamp.sp`` (within 5 %), the p-load preamp's DC gain with gm over the conductance at its output from the operating point (within 15 %), and the integrating preamp's gain with gm/Id times its common-mode drop at the decision (between 0.6 and 1.2 times).
+
+Choice
+~~~~~~
+
+No candidate meets every row on both kits, and none reaches the ``area`` row on either kit. This study is therefore the first of the three attempts that ``out_of_reach`` asks of the ``area`` row, on both kits, with the best figures of 31,491 um2 on sky130A (the p-load preamp) and 41,636 um2 on ihp-sg13g2 (the integrating preamp). The ``area`` rows in ``signoff/pending`` say so.
+
+We draw the p-load preamp on both kits next. It is the only candidate without resistor loads that decides every step of the speed bench correctly on both kits, it comes within 5 % of the ``area`` row on sky130A, and it doubles the ihp-sg13g2 gain at ss_passives_low (6.5 against 3.25). The integrating preamp is 2,700 um2 over the row on sky130A with its 7.5 uA tail, and it fails on its own latch's kick into its outputs and its kick into the ladder inside its integration window, neither of which its sizes can mend. The resistor preamp meets every comparator row on sky130A but is 10,517 um2 over the ``area`` row.
+
+The p-load preamp brings three open items into the drawing. Its offset on sky130A is over the budget at tt (1.94 mV against 1.8 mV, the binding ``offset_sigma`` row) because of the load mismatch, and longer loads need a faster common-mode loop, whose sink current takes the power margin (45.6 uW a comparator at ff_cold_high with the sizes that met the offset, 1.41 mW for 31 of them before the ladder and the clock). Its slow common-mode recovery leaves 3.9 mV on the taps at the edge, four times 1/16 LSB. And on ihp-sg13g2 its column is 101.1 um, because the tail of 3 um fingers needs two rows of its own at the 12 um pitch.
+
 Operating point
 ---------------
 

@@ -172,3 +172,23 @@ Five cases came from a review of the plan's change to our own RC extraction of `
      - A half-width strip of ``res_high_po_0p35`` is extracted as the generic ``res_high_po``, and the ``_0p35`` model has no width term, so the DNL fault cannot be drawn in both views by halving widths.
      - Segment 16 keeps 6 of its 12 strips between its taps, in layout and schematic, and its other 6 become dummies on ``vss``. ``ladder_half_width_lvs`` stays a layout-only patch that LVS catches.
      - ``tests/faults/ladder_half_width_dnl.patch`` and ``tests/test_faults.py``. The design document, section "Ladder faults", works the segment out at 1.96 to 1.99 times its neighbours from the extraction, and the fault check of ``.ci/run`` at commit 3e99fbb caught it by ``spec:dnl_tt``.
+
+Review of the budget and comparator change
+------------------------------------------
+
+Five cases came from a review of the plan's change to the CI budget, the split benches and the comparator. R26 is covered by the comparator study now. R24 and R25 are the budget of both kits, which the ihp-sg13g2 block work measures, R27 comes with the split trip bench and R28 with the mismatch bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix taken
+     - Test or run
+   * - R26
+     - high
+     - The levers of the resistor-loaded preamp do not reach the ``area`` row. Its pair is already in weak inversion, the load drop for a gain of 8 does not depend on the current, and 16 % more current saves about 3 um, so about 11 of the 26.3 um needed can be found. On ihp-sg13g2, 31 of its comparators take 48,100 um2 before the ladder.
+     - The comparator is chosen again by a study at schematic level on both kits, which compares the preamp as built with an integrating preamp and a p-load preamp with common-mode feedback, with the kickback into the ladder, before anything is drawn. Where no candidate reaches the ``area`` row, the study is the first of its three attempts.
+     - The design document, section "Comparator study", from ``make study`` at commit e7be93d: three candidates on both kits at tt, ss_hot_low, ff_cold_high and ss_passives_low, with their floorplans. No candidate reaches the row on either kit (best 31,491 um2 on sky130A and 41,636 um2 on ihp-sg13g2), so the study stands as the first attempt, and the p-load preamp is drawn next. ``tests/test_study.py``, ``tests/test_study_benches.py``, ``tests/test_floorplan.py`` and ``tests/test_kickback.py`` test the study's code and compare its gain, power and kickback figures with figures worked from the operating point.

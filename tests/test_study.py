@@ -372,3 +372,15 @@ def test_unreadable_records_exit_2(name, capsys):
     assert table.main([str(CASES / name), "--study", str(STUDY)]) == 2
     error = capsys.readouterr().err
     assert error.startswith("table: ") and error.count("\n") == 1
+
+
+def test_judged_table_keeps_rows_and_failures_only(tmp_path):
+    study = run.load_study(STUDY)
+    records = [record("preamp", "tt", "gain", 9.0), record("preamp", "tt", "tail_ua", 14.5),
+               record("power", "tt", "total_uw", 30.0), record("offset", "tt", "run_failed", "nan", sample=1)]
+    runs = table.read_records([write_records(tmp_path, records)], study["kits"])
+    full = {line["figure"] for line in table.table_lines(study, runs)}
+    judged = {line["figure"] for line in table.table_lines(study, runs, judged_only=True)}
+    assert {"preamp.tail_ua", "power.total_uw"} <= full
+    assert not {"preamp.tail_ua", "power.total_uw"} & judged
+    assert {"preamp_gain (preamp.gain)", "offset.run_failed"} <= judged

@@ -196,7 +196,7 @@ def judged_lines(study, runs, kit, candidate, judged):
     return lines
 
 
-def extra_lines(study, runs, kit, candidate, judged):
+def extra_lines(study, runs, kit, candidate, judged, failures_only=False):
     """Figures that no row judges, and every failed run, by bench."""
     taken = {figure for _, figure, _ in judged}
     figures = {}
@@ -214,7 +214,7 @@ def extra_lines(study, runs, kit, candidate, judged):
                 figures.setdefault(label, {}).setdefault(corner, []).append(value)
 
     lines = []
-    for label in sorted(figures):
+    for label in [] if failures_only else sorted(figures):
         values = figures[label]
         lines.append({
             "candidate": candidate, "kit": kit, "figure": label,
@@ -232,7 +232,7 @@ def extra_lines(study, runs, kit, candidate, judged):
     return lines
 
 
-def table_lines(study, runs):
+def table_lines(study, runs, judged_only=False):
     judged = load_rows(study)
     lines = []
     for kit in study["kits"]:
@@ -242,7 +242,7 @@ def table_lines(study, runs):
             if candidate not in recorded:
                 continue
             lines += judged_lines(study, runs, kit, candidate, judged[kit])
-            lines += extra_lines(study, runs, kit, candidate, judged[kit])
+            lines += extra_lines(study, runs, kit, candidate, judged[kit], failures_only=judged_only)
     return lines
 
 
@@ -261,11 +261,12 @@ def main(argv=None):
     parser.add_argument("records", nargs="+", type=Path, help="records.csv files of the runner")
     parser.add_argument("--study", type=Path, default=STUDY, help="study plan (%(default)s)")
     parser.add_argument("--csv", type=Path, help="write the table as CSV here too")
+    parser.add_argument("--judged", action="store_true", help="only the rows' figures and the failed runs")
     args = parser.parse_args(argv)
 
     try:
         study = load_study(args.study)
-        lines = table_lines(study, read_records(args.records, study["kits"]))
+        lines = table_lines(study, read_records(args.records, study["kits"]), judged_only=args.judged)
     except StudyError as error:
         print(f"table: {error}", file=sys.stderr)
         return 2

@@ -63,6 +63,7 @@ These take longer than CI allows, and their figures go into the documents with t
 | `benches/timing/rc_cycle.sh FOLDER NAME=NETLIST ...` | seconds a 50 MS/s cycle of several extracted `flash5` netlists, run side by side, and their ratio to the first (*CI time budget*) |
 | `benches/timing/flash5_tran.sh [RUN] [FOLDER]` | start cost and seconds a clock cycle of the extracted block from a sign-off run's netlist (*CI time budget*) |
 | `benches/timing/time_decks.sh RUN [FOLDER]` | seconds a clock cycle of the extracted comparator, alone and as 31 copies (*CI time budget*) |
+| `make study` | the comparator study at schematic level on both kits: the three candidates of `benches/study/study.toml` through the comparator benches and the study's own decks at four corners, `STUDY_JOBS` (6) runs at a time into `build/study/KIT/`, then their table against the configurations' rows and each candidate's floorplan; reads the build and `make rc`'s ladder, takes about 9 minutes on 8 cores, and fails when a run fails (design document, section "Comparator study") |
 
 ## Command line
 

@@ -466,7 +466,7 @@ Every comparator's pair draws charge from its tap through its gate capacitance w
      - 21.0
      - 13.1
 
-The resistor preamp's taps are back within a quarter of 1/16 LSB at the edge. The integrating preamp's taps move by up to 17 mV (more than an LSB) inside its own integration window, and the latch's kick adds 45 mV just after it fires, while ``vin`` is held by an ideal source. This kick is common mode, since both drains fall together, so a cross-coupled neutralising pair, which cancels only the differential part, would not reduce it, and we added none. A cascode on the pair's drains would hold them still, at the cost of about 0.3 V of headroom, which ihp-sg13g2 does not have. The p-load preamp leaves 3.9 mV on the taps at the edge on sky130A. Its outputs recover slowly from the latch's kick (``pre_p`` is at 1.27 V at the edge against 1.51 V at its operating point), so its pair and tail are still moving when the next decision is taken.
+The resistor preamp's taps are back within a quarter of 1/16 LSB at the edge. The integrating preamp's taps move by up to 17 mV (more than an LSB) inside its own integration window, and the latch's kick adds 45 mV just after it fires, while ``vin`` is held by an ideal source. This kick is common mode, since both drains fall together, so a cross-coupled neutralising pair, which cancels only the differential part, would not reduce it, and we added none. A cascode on the pair's drains would hold them still, at the cost of about 0.3 V of headroom, which ihp-sg13g2 does not have. The p-load preamp leaves 3.9 mV on the taps at the edge on sky130A. Its outputs recover slowly from the latch's kick. In comparator 16, ``pre_p`` is at 1.29 V and ``pre_n`` at 1.11 V at the edge against 1.51 and 1.39 V at the operating point, and ``pre_p`` is at 1.62 V 5 ns later (the kickback deck with these nets saved, at commit e7be93d), so the pair and tail are still moving when the next decision is taken.
 
 Cost of a cycle
 ~~~~~~~~~~~~~~~

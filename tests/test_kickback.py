@@ -7,12 +7,12 @@ from pathlib import Path
 import pytest
 
 from eucrest.study import kickback
+from ladder_chain import TAPS, tap_moves as moves, transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/kickback"
 DECKS = {"sky130A": ROOT / "benches/study/kickback.sp", "ihp-sg13g2": ROOT / "benches/study/sg13g2/kickback.sp"}
 INCLUDE = re.compile(r"^\.include\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
-TAPS = 31
 SEGMENT = 100.0
 
 # stand-ins for the kit diode, so the deck's own control section runs alone
@@ -75,19 +75,6 @@ def run(folder, kitname, ladder_text, comparator=QUIET, extra="", prepare=None):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return result, figures
-
-
-def transfer(segments, i, j):
-    """Voltage at tap i per ampere drawn out of tap j, with both ends held."""
-    cumulative = [sum(segments[:k]) for k in range(len(segments) + 1)]
-    total = cumulative[-1]
-    low, high = sorted((cumulative[i], cumulative[j]))
-    return -low * (total - high) / total
-
-
-def moves(segments, currents):
-    return {tap: abs(sum(amps * transfer(segments, tap, source) for source, amps in currents.items()))
-            for tap in range(1, TAPS + 1)}
 
 
 # deck on an ideal ladder

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from ladder_chain import TAPS, tap_moves as errors, transfer
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"sky130A": ROOT / "benches/ladder_settling.sp", "ihp-sg13g2": ROOT / "benches/sg13g2/ladder_settling.sp"}
 RESISTANCE = {"sky130A": ROOT / "benches/ladder.sp", "ihp-sg13g2": ROOT / "benches/sg13g2/ladder.sp"}
 LSB_MV = {"sky130A": 15.0, "ihp-sg13g2": 12.5}
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-TAPS = 31
 
 # stand-ins for the kit diode and the comparator, so the deck's own control section runs alone
 STAND_INS = """
@@ -53,19 +54,6 @@ def run(folder, kitname, segments, injections, ladder_text=None, decks=DECKS):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return result, figures
-
-
-def transfer(segments, i, j):
-    """Voltage at tap i per ampere drawn out of tap j, with both ends held."""
-    cumulative = [sum(segments[:k]) for k in range(len(segments) + 1)]
-    total = cumulative[-1]
-    low, high = sorted((cumulative[i], cumulative[j]))
-    return -low * (total - high) / total
-
-
-def errors(segments, currents):
-    return {tap: abs(sum(amps * transfer(segments, tap, source) for source, amps in currents.items()))
-            for tap in range(1, TAPS + 1)}
 
 
 @pytest.mark.parametrize("kitname", sorted(DECKS))

@@ -63,14 +63,18 @@ def um(value):
 
 # reading
 
-def read_area_limit(path):
-    """The max of the limits file's area row, in um2."""
+def read_toml(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise FloorplanError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise FloorplanError(f"{path}: not valid TOML ({error})") from None
+
+
+def read_area_limit(path):
+    """The max of the limits file's area row, in um2."""
+    data = read_toml(path)
     rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("name") == "area"]
     if len(rows) != 1:
         raise FloorplanError(f"{path}: {len(rows)} rows named area, not one")
@@ -85,12 +89,7 @@ def read_area_limit(path):
 
 def read_floorplan(path, kitname, candidate=None):
     """The arrangements of one kit, in file order, optionally of one candidate only."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise FloorplanError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FloorplanError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path)
     entries = data.get("arrangement")
     if not isinstance(entries, list) or not entries:
         raise FloorplanError(f"{path}: no [[arrangement]] tables")

@@ -382,7 +382,7 @@ Kickback into the ladder
 
 Every comparator's pair draws charge from its tap through its gate capacitance while its drains and tail move. For the integrating preamp both drains fall by most of the supply in each cycle, and a falling drain pulls the gate down through Cgd. With the other gate held, the tail follows half of a move on one gate, so the tap also sees half of Cgs. The hand figure (``eucrest.study.kickback``) takes Cgd, Cgs and the swings from one comparator's operating point and transient, the tap's capacitance from the extracted ladder and the comparators' gate load, and the 31 taps' charge as a uniform injection into a chain of 32 segments held at both ends, whose middle tap moves by I R N^2 / 8. The extracted ladder is 4179 Ohm on sky130A and 3082 Ohm on ihp-sg13g2, so the middle tap sits behind 1.04 kOhm and 0.77 kOhm.
 
-.. list-table:: Kickback at tap 16 on sky130A at tt, hand figure against the 31-comparator deck
+.. list-table:: Kickback at tap 16 on sky130A at tt, hand figure against the 31-comparator deck (``python3 -m eucrest.study.kickback tests/cases/kickback/sky130A_CANDIDATE_tt.txt`` with the ladder of ``make rc`` and the kickback log of ``make study`` at commit e7be93d)
    :header-rows: 1
 
    * - Candidate, time after the edge
@@ -396,13 +396,15 @@ Every comparator's pair draws charge from its tap through its gate capacitance w
      - 57.3 fF
      - 0.96 ns
      - 28.4 mV
-     - 35.4 mV
+     - 36.3 mV
    * - resistor, 0.5 ns
      - 1.20 fC
      - 58.9 fF
      - 0.98 ns
      - 15.9 mV
-     - 16.8 mV
+     - 17.2 mV
+
+The hand figure is 0.78 and 0.92 of the simulation, and ``tests/test_kickback.py`` holds the integrating line between 0.7 and 1.3 times the simulation on a saved log of the same deck. One comparator's own kick at its tap is about 2 mV by the same figure, so the taps move by the sum of all 31.
 
 ``benches/study/kickback.sp`` (and ``benches/study/sg13g2/kickback.sp``) holds ``vin`` half an LSB above tap 16, loads the extracted ladder (our extraction on sky130A, signoff's C netlist of the ladder on ihp-sg13g2, from ``benches/study/ladder_c_sg13g2.toml``) with 31 comparators, and prints how far each tap has moved from its operating point at the fourth sampling edge and 0.5, 1, 1.5, 2, 3 and 5 ns after it. The tap error that reaches a decision is the one at the edge for the continuous preamps, which decide on what the preamp holds at the edge, and the one over the integration window for the integrating preamp, which integrates from the edge until its latch fires about 1.5 ns later.
 

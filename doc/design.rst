@@ -869,7 +869,7 @@ The table gives each candidate's figures against the comparator rows of the two 
      - 1.339
      - pass
 
-.. list-table:: Block power and area against their rows. Power is 31 comparators (supply and clock input, ``power`` bench, each deciding high and low in turn at 50 MS/s) and the ladder's current, without the clock buffer; area from the floorplans
+.. list-table:: Block power and area against their rows. Power is 31 comparators (supply and clock input, ``power`` bench, each deciding high and low in turn at 50 MS/s) and the ladder's current at schematic level; area from the floorplans. The margin leaves out the clock buffer and the wiring, so it is not the block's margin: the built block fails the ``power`` row at the 1.98 V corners ff_cold_high and ff_hot_high
    :header-rows: 1
 
    * - Kit and candidate
@@ -1643,7 +1643,7 @@ The figures below are from ``signoff sim CONFIG clkbuf --corner CORNER`` on ``si
 
 Every row is met with margin at every corner. The edges at ss_hot_low are within 0.14 ns, and rise and fall differ by at most 14 ps at these corners, so the duty cycle stays within 0.03 % of the input's. The skew is the strap's alone and is a few picoseconds at most.
 
-The power figure counts the load's switching (C V^2 f, 131 uW on sky130A at ff_cold_high) and the buffer's own, which is another 98 uW there. The power split in *Eucrest architecture* (section "The converter") gives latches and clock together about 0.35 mW at 1.98 V on sky130A, so the buffer and its load take most of that share. A larger taper with a smaller third stage is the first saving to try if the block's power row comes close to its limit, at the cost of slower edges.
+The power figure counts the load's switching (C V^2 f, 131 uW on sky130A at ff_cold_high) and the buffer's own, which is another 98 uW there. The power split in *Eucrest architecture* (section "The converter") gives latches and clock together about 0.35 mW at 1.98 V on sky130A, so the buffer and its load take most of that share. A larger taper with a smaller third stage is the first saving to try for the block's ``power`` row, at the cost of slower edges.
 
 The current into the feed peaks at 18.0 mA and has an rms value of 1.30 mA over one period on sky130A at ff_cold_high, and 16.1 mA and 1.00 mA on ihp-sg13g2 (a scratch copy of the bench with three more measures, ``signoff sim`` at commit 24dcbf6). The stack brings ``clkout`` out on one third-metal track and one fourth-metal column with single via cuts. Sign-off does not check current density, so the cuts on ``clkout`` and on the feed's landing must be checked against the kits' current rules, and multiplied where needed.
 

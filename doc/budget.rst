@@ -502,7 +502,7 @@ From commit 3e99fbb the trip bench runs in CI at tt, ss_hot_low and ff_cold_high
      - 95
      - about 56 min
 
-The total is within the 45 minutes in this run, with 6 minutes to spare. A second ``.ci/run`` of the same kind at commit 7fe4ad1, whose design, benches and configuration are those of 3e99fbb, took 44.3 minutes (``make check`` 2643 s): its trip runs took 17.0, 18.0 and 19.5 minutes, its fault builds 1.9 minutes and the faults' trip runs 18.7 and 11.3 minutes, each 10 to 20 % longer than in the first run, with the same figures and the same catches. A third run at commit 1c7e343, again with the same design, benches and configuration, took 47.1 minutes (``make check`` 2811 s), past the 45: its trip runs took 16.6, 17.8 and 19.5 minutes, its fault builds 2.5 minutes, and the ladder fault's trip run 21.1 minutes, against 15.4 in the first run. Two more runs at commit 197fcaa, whose design, benches and configuration are again those of 3e99fbb, took 50.1 minutes (a clean clone with a bare ``python3``, ``make check`` 2990 s) and 52.8 minutes (the CI run of the landing, 3168 s in all). With the preamp's tail in its pair rows, a clean-clone run at commit 11bcb94 took 46.0 minutes (``make check`` 2740 s, ``signoff run`` of sky130A 2559 s with its fault check 1248 s), again past the 45. From commit 6c3f5aa ``make check`` also runs the kit's KLayout LVS deck on the ten ihp-sg13g2 cells (``make klvs``, 10 s, four cells at a time), and a clean-clone run there took 45.3 minutes (``make check`` 2703 s, ``signoff run`` of sky130A 2480 s with its fault check 1242 s, ihp-sg13g2 229 s). A second clean-clone run at commit 6cb2f4a, the same design and benches, took 45.0 minutes (``make check`` 2685 s, ``signoff run`` of sky130A 2452 s with its fault check 1262 s, ihp-sg13g2 233 s). A third at commit f5685d3 took 48.5 minutes (``make check`` 2895 s, ``signoff run`` of sky130A 2641 s, ihp-sg13g2 257 s). A clean-clone run at commit 17c8c1b, which adds the comparator study's tests (``make test`` 96 s against 84 s at f5685d3), took 43.5 minutes (``make check`` 2591 s, ``signoff run`` of sky130A 2330 s, ihp-sg13g2 256 s), and failed only its tests, because a saved log of the kickback tests had not been committed. The spread between runs of one deck on this machine is larger than the margin, so the 45 minutes are not held, and the row ``misses:ci_time`` lists it. The two trip runs in series are the cause, because signoff starts the fault check only after the other checks. Running ``make test`` beside the build and the extraction would save about a minute; a cheaper cycle (``misses:flash5_rc_cost``) is what would bring the run back within 45 minutes with room. The trip runs took 5.6 to 6.6 s a cycle with their start, close to the 6 s that the section above assumed. The faults' trip runs are shorter than the clean ones where the fault leaves comparators without a transition: the input short ended after 95 cycles. The estimate on 2 cores is worked from the core-minutes, not run. With ``-j 2`` the sky130A spec runs two trip runs side by side and the third after them (16.6 and 17.5 minutes, then 14.9), about 33 minutes with the ihp-sg13g2 run and the comparator benches sharing the cores at the start, and the fault check keeps its 18 minutes, because its two trip runs again run side by side. With ``-j 1`` for each configuration the sky130A spec alone would take 52 minutes and its faults about 30, one after another.
+The total is within the 45 minutes in this run, with 6 minutes to spare. A second ``.ci/run`` of the same kind at commit 7fe4ad1, whose design, benches and configuration are those of 3e99fbb, took 44.3 minutes (``make check`` 2643 s): its trip runs took 17.0, 18.0 and 19.5 minutes, its fault builds 1.9 minutes and the faults' trip runs 18.7 and 11.3 minutes, each 10 to 20 % longer than in the first run, with the same figures and the same catches. A third run at commit 1c7e343, again with the same design, benches and configuration, took 47.1 minutes (``make check`` 2811 s), past the 45: its trip runs took 16.6, 17.8 and 19.5 minutes, its fault builds 2.5 minutes, and the ladder fault's trip run 21.1 minutes, against 15.4 in the first run. Two more runs at commit 197fcaa, whose design, benches and configuration are again those of 3e99fbb, took 50.1 minutes (a clean clone with a bare ``python3``, ``make check`` 2990 s) and 52.8 minutes (the CI run of the landing, 3168 s in all). With the preamp's tail in its pair rows, a clean-clone run at commit 11bcb94 took 46.0 minutes (``make check`` 2740 s, ``signoff run`` of sky130A 2559 s with its fault check 1248 s), again past the 45. From commit 6c3f5aa ``make check`` also runs the kit's KLayout LVS deck on the ten ihp-sg13g2 cells (``make klvs``, 10 s, four cells at a time), and a clean-clone run there took 45.3 minutes (``make check`` 2703 s, ``signoff run`` of sky130A 2480 s with its fault check 1242 s, ihp-sg13g2 229 s). A second clean-clone run at commit 6cb2f4a, the same design and benches, took 45.0 minutes (``make check`` 2685 s, ``signoff run`` of sky130A 2452 s with its fault check 1262 s, ihp-sg13g2 233 s). A third at commit f5685d3 took 48.5 minutes (``make check`` 2895 s, ``signoff run`` of sky130A 2641 s, ihp-sg13g2 257 s). A clean-clone run at commit 17c8c1b, which adds the comparator study's tests (``make test`` 96 s against 84 s at f5685d3), took 43.5 minutes (``make check`` 2591 s, ``signoff run`` of sky130A 2330 s, ihp-sg13g2 256 s), and failed only its tests, because a saved log of the kickback tests had not been committed. A clean-clone run at commit aea0bdd, with that log committed, took 51.9 minutes (``make check`` 3088 s, ``make test`` 117 s, ``signoff run`` of sky130A 2761 s, ihp-sg13g2 265 s). A clean-clone run at commit d95c548, whose design and benches are those of aea0bdd, took 86.8 minutes and failed: on that host ``benches/timing/rc_cycle.sh`` gave 12.5 s a cycle for our netlist alone against 5.67 s in the section "Our own RC extraction", ``make test`` took 193 s, and the trip runs took 16 s a cycle, so ss_hot_low finished in 30 minutes while tt and ff_cold_high passed the bench's 40-minute time-out at 146 of 159 cycles. The trip bench's time-out is 90 minutes since, twice the about 43 minutes those runs needed. The spread between runs of one deck on this machine is larger than the margin, so the 45 minutes are not held, and the row ``misses:ci_time`` lists it. The two trip runs in series are the cause, because signoff starts the fault check only after the other checks. Running ``make test`` beside the build and the extraction would save about a minute; a cheaper cycle (``misses:flash5_rc_cost``) is what would bring the run back within 45 minutes with room. The trip runs took 5.6 to 6.6 s a cycle with their start, close to the 6 s that the section above assumed. The faults' trip runs are shorter than the clean ones where the fault leaves comparators without a transition: the input short ended after 95 cycles. The estimate on 2 cores is worked from the core-minutes, not run. With ``-j 2`` the sky130A spec runs two trip runs side by side and the third after them (16.6 and 17.5 minutes, then 14.9), about 33 minutes with the ihp-sg13g2 run and the comparator benches sharing the cores at the start, and the fault check keeps its 18 minutes, because its two trip runs again run side by side. With ``-j 1`` for each configuration the sky130A spec alone would take 52 minutes and its faults about 30, one after another.
 
 The mismatch, speed and power benches of the section above would add about 181 core-minutes to sky130A at 6 s a cycle, and the speed bench's runs of about 38 minutes a corner would set the wall time, so they need either a cheaper cycle (``misses:flash5_rc_cost``) or runs split by corner and comparator before they join CI within 45 minutes.
 
